@@ -1,0 +1,32 @@
+* wake: pd falls with light on, receiver woken by its sequencer
+.param iavg=50e-6 cnt=0
+.param treset=20n tpd=100n pd_final=0 tstop=500n
+.include $ROOT/tb/top_rig.spice
+vlight light 0 {iavg*1e6}
+.save v(outp) v(outn) v(in) v(ready) v(probe_vddd)
+
+.control
+tran 20p 500n 0 50p
+let pd_edge = 100.05e-9
+let difference = v(outp) - v(outn)
+
+* settled: the last time outside 10% of the final value
+let final = difference[length(difference) - 1]
+let band = 0.1 * abs(final)
+let outside = abs(difference - final) gt band
+let last_outside = vecmax(time * outside)
+let settle_ns = (last_outside - pd_edge) * 1e9
+
+let half = v(probe_vddd)[0] / 2
+meas tran ready_rise when v(ready)=$&half rise=1
+let ready_ns = (ready_rise - pd_edge) * 1e9
+let ready_margin_ns = ready_ns - settle_ns
+
+* input node asleep and through the wake
+meas tran in_sleep max v(in) from=1n to=100e-9
+meas tran in_wake max v(in) from=100e-9 to=500e-9
+let vin_sleep_mv = in_sleep * 1e3
+let vin_wake_mv = in_wake * 1e3
+print settle_ns ready_ns ready_margin_ns vin_sleep_mv vin_wake_mv final
+.endc
+.end
