@@ -1,0 +1,90 @@
+tia_bias start-up after enable and after a slow supply ramp
+
+* STIMULUS
+.param mode=0
+.param tdelay=100n tramp=10u
+.param vstart={mode >= 2 ? 0 : vdd}
+.param cstart={mode == 0 || mode == 2 ? 1 : 0}
+.param ton={mode == 3 ? tdelay + tramp * 0.6 / vdd : tdelay}
+
+vsupply vramp 0 pwl(0 {vstart} {tdelay} {vstart} {tdelay + tramp} {vdd})
+vsense vramp vdd 0
+vcontrol control 0 pwl(0 {cstart} {ton} {cstart} {ton + 100p} 1)
+benable drive 0 v = v(vramp) * v(control)
+ren drive en 1k
+rrel drive rel 1k
+
+* DEVICE UNDER TEST
+xdut vdd 0 en rel vbn vbp vbg tia_bias
+
+* USER GATE LOADS
+xloadn 0 vbn 0 0 sg13_lv_nmos w=60u l=1u ng=6
+xloadp vramp vbp vramp vramp sg13_lv_pmos w=150u l=1u ng=15
+xloadg 0 vbg 0 0 sg13_lv_nmos w=40u l=0.5u ng=40
+
+.nodeset v(xdut.ngate)=0.4 v(xdut.pgate)={vdd - 0.6}
+
+.control
+set num_threads=1
+
+* CONDUCTING STATE
+* The nodeset steers this op to the conducting solution even with a broken start-up device, so a dead bias cannot set its own band.
+op
+let conduct = i(vsense)
+let halfway = 0.5 * v(vramp)
+let topped = 0.9999 * v(vramp)
+let healthy = (conduct gt 20u) * (v(xdut.ngate) gt 0.25)
+if healthy = 0
+  echo "startup: no conducting operating point, so every case fails"
+end
+let i_conduct_ua = conduct * 1e6
+print i_conduct_ua
+
+foreach case 1 2 3
+
+* RUN
+  alterparam mode=$case
+  reset
+  if $case = 1
+    tran 50p 600n 0 0.1n
+  else
+    tran 1n 10.7u 0 1n
+  end
+
+* EVENTS
+  let tenable = -1
+  meas tran tenable when v(en)=0.3 rise=1
+  let tevent = -1
+  if $case = 1
+    meas tran tevent when v(en)=$&op1.halfway rise=1
+  else
+    meas tran tevent when v(vramp)=$&op1.topped rise=1
+  end
+  let found = (tenable ge 0) * (tevent ge 0)
+  if found = 0
+    echo "startup: case $case found no enable or no end of ramp"
+  end
+
+* BAND
+* The band is the conducting-state current plus or minus 10%. The time is the last exit from it after the event, interpolated.
+  let tend = time[length(time) - 1]
+  let error = abs(i(vsense) - op1.conduct) / op1.conduct - 0.1
+  let index = vector(length(time))
+  let last = vecmax(index * (error gt 0) * (time ge tevent))
+* A case that ends outside the band reports the time to the end of the run, so a dead bias never reads 0.
+  let answer = 0
+  if error[length(time) - 1] > 0 | op1.healthy = 0 | found = 0
+    let answer = (tend - tevent) * 1e9
+    echo "startup: case $case fails"
+  else
+    if last > 0
+      let k = last
+      let tcross = time[k] + (time[k + 1] - time[k]) * error[k] / (error[k] - error[k + 1])
+      let answer = (tcross - tevent) * 1e9
+    end
+  end
+  echo "t_start_ns = $&answer"
+end
+quit
+.endc
+.end
