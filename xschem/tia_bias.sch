@@ -122,12 +122,12 @@ C {lab_pin.sym} 240 660 0 0 {name=l76 lab=pgate}
 C {lab_pin.sym} 280 690 0 1 {name=l77 lab=vbg}
 C {lab_pin.sym} 280 660 0 1 {name=l78 lab=vdd}
 T {feeds vbg: 20 uA} 200 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 660 0 0 {name=MN12 w=4u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 660 0 0 {name=MN12 w=4u l=0.25u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 630 0 1 {name=l79 lab=vbg}
 C {lab_pin.sym} 500 660 0 0 {name=l80 lab=vbg}
 C {lab_pin.sym} 540 690 0 1 {name=l81 lab=level}
 C {lab_pin.sym} 540 660 0 1 {name=l82 lab=vss}
-T {vbg diode: 4 x 1u/0.5u at 5 uA} 460 710 0 0 0.2 0.2 {}
+T {vbg diode: 4 x 1u/0.25u at 5 uA} 460 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 660 0 0 {name=MP9 w=16u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 630 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} 760 660 0 0 {name=l84 lab=pgate}
@@ -156,12 +156,12 @@ C {lab_pin.sym} 240 880 0 0 {name=l98 lab=rel}
 C {lab_pin.sym} 280 910 0 1 {name=l99 lab=sink}
 C {lab_pin.sym} 280 880 0 1 {name=l100 lab=vss}
 T {cut: no clamp current, no leak} 200 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 880 0 0 {name=MP10 w=24u l=1u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 880 0 0 {name=MP10 w=15u l=1u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 850 0 1 {name=l101 lab=vdd}
 C {lab_pin.sym} 500 880 0 0 {name=l102 lab=vbp}
 C {lab_pin.sym} 540 910 0 1 {name=l103 lab=vbp}
 C {lab_pin.sym} 540 880 0 1 {name=l104 lab=vdd}
-T {vbp diode: 6 x 4u/1u at 10 uA} 460 930 0 0 0.2 0.2 {}
+T {vbp diode: 6 x 2.5u/1u at 10 uA} 460 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 880 0 0 {name=MP11 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 850 0 1 {name=l105 lab=vdd}
 C {lab_pin.sym} 760 880 0 0 {name=l106 lab=rel}

@@ -12,13 +12,13 @@ C {iopin.sym} -400 -220 0 0 {name=p5 lab=vbp}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=outp}
 C {iopin.sym} -400 -180 0 0 {name=p7 lab=outn}
 T {CURRENT SOURCES} 0 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -160 0 0 {name=M3 l=1u w=200u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -160 0 0 {name=M3 l=1u w=125u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -190 0 1 {name=p8 lab=vdd}
 C {lab_pin.sym} 20 -130 0 1 {name=p9 lab=outp}
 C {lab_pin.sym} -20 -160 0 0 {name=p10 lab=vbp}
 C {lab_pin.sym} 20 -160 0 1 {name=p11 lab=vdd}
-T {50x vbp unit (4u/1u) for 500 uA} -60 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -160 0 0 {name=M4 l=1u w=200u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {50x vbp unit (2.5u/1u) for 500 uA} -60 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -160 0 0 {name=M4 l=1u w=125u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -190 0 1 {name=p12 lab=vdd}
 C {lab_pin.sym} 420 -130 0 1 {name=p13 lab=outn}
 C {lab_pin.sym} 380 -160 0 0 {name=p14 lab=vbp}

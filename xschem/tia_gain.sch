@@ -12,13 +12,13 @@ C {iopin.sym} -400 -220 0 0 {name=p5 lab=fast}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=gp}
 C {iopin.sym} -400 -180 0 0 {name=p7 lab=gn}
 T {PAIR} 0 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M1 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M1 l=0.13u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -90 0 1 {name=p8 lab=vdd}
 C {lab_pin.sym} 20 -30 0 1 {name=p9 lab=gn}
 C {lab_pin.sym} -20 -60 0 0 {name=p10 lab=o1}
 C {lab_pin.sym} 20 -60 0 1 {name=p11 lab=vdd}
-T {4x M5 (8u/0.13u ng=2) for the 4:1 mirror} -60 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -60 0 0 {name=M2 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {4x M5 (16u/0.13u ng=4) for the 4:1 mirror} -60 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -60 0 0 {name=M2 l=0.13u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -90 0 1 {name=p12 lab=vdd}
 C {lab_pin.sym} 420 -30 0 1 {name=p13 lab=gp}
 C {lab_pin.sym} 380 -60 0 0 {name=p14 lab=o1f}
