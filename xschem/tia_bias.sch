@@ -22,10 +22,14 @@ C {lab_pin.sym} 500 0 0 0 {name=l10 lab=en}
 C {lab_pin.sym} 540 30 0 1 {name=l11 lab=mid}
 C {lab_pin.sym} 540 0 0 1 {name=l12 lab=vss}
 T {sleep cut: stops the leak of MN2} 460 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 780 0 0 0 {name=R1 w=1e-6 l=9.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 780 0 0 0 {name=R1 w=1e-6 l=5.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 -30 0 0 {name=l13 lab=degen}
-C {lab_pin.sym} 780 30 0 0 {name=l14 lab=vss}
-T {sets core current: 2.4k for 40 uA} 720 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 780 30 0 0 {name=l14 lab=degen_tail}
+T {with R1S sets 40 uA: 2.4k in all} 720 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 860 0 0 0 {name=R1S w=0.5e-6 l=70e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 860 -30 0 0 {name=l13s lab=degen_tail}
+C {lab_pin.sym} 860 30 0 0 {name=l14s lab=vss}
+T {rsil share: its +3100 ppm/K offsets the mobility, so the current holds up at ss_cold} 840 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MP1 w=16u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 1020 0 0 0 {name=l16 lab=pgate}
@@ -144,24 +148,24 @@ C {lab_pin.sym} 1280 660 0 0 {name=l90 lab=rel_n}
 C {lab_pin.sym} 1320 690 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 1320 660 0 1 {name=l92 lab=vss}
 T {clamp} 1240 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=MN14 w=12u l=1u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=MN14 w=24u l=1u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 850 0 1 {name=l93 lab=sink}
 C {lab_pin.sym} -20 880 0 0 {name=l94 lab=ngate}
 C {lab_pin.sym} 20 910 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 20 880 0 1 {name=l96 lab=vss}
-T {sinks 60 uA for vbp} -60 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 880 0 0 {name=MN15 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sinks 120 uA: vbp settles under 3.5 pF of gates} -60 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 880 0 0 {name=MN15 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 850 0 1 {name=l97 lab=vbp}
 C {lab_pin.sym} 240 880 0 0 {name=l98 lab=rel}
 C {lab_pin.sym} 280 910 0 1 {name=l99 lab=sink}
 C {lab_pin.sym} 280 880 0 1 {name=l100 lab=vss}
 T {cut: no clamp current, no leak} 200 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 880 0 0 {name=MP10 w=15u l=1u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 880 0 0 {name=MP10 w=30u l=1u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 850 0 1 {name=l101 lab=vdd}
 C {lab_pin.sym} 500 880 0 0 {name=l102 lab=vbp}
 C {lab_pin.sym} 540 910 0 1 {name=l103 lab=vbp}
 C {lab_pin.sym} 540 880 0 1 {name=l104 lab=vdd}
-T {vbp diode: 6 x 2.5u/1u at 10 uA} 460 930 0 0 0.2 0.2 {}
+T {vbp diode: 12 x 2.5u/1u at 10 uA} 460 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 880 0 0 {name=MP11 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 850 0 1 {name=l105 lab=vdd}
 C {lab_pin.sym} 760 880 0 0 {name=l106 lab=rel}

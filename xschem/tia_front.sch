@@ -23,8 +23,8 @@ C {lab_pin.sym} 860 -30 0 1 {name=p9 lab=y}
 C {lab_pin.sym} 820 0 0 0 {name=p10 lab=x}
 C {lab_pin.sym} 860 30 0 1 {name=p11 lab=vss}
 C {lab_pin.sym} 860 0 0 1 {name=p12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 0 0 0 {name=M4A l=1u w=26u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {sink, 2u/1u fingers as the vbn diode} 1200 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 0 0 0 {name=M4A l=1u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sink, 2u/1u fingers as the vbn diode; 32u leaves M1 current at the 91 uA one level, ss_cold} 1200 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1280 -30 0 1 {name=p13 lab=in}
 C {lab_pin.sym} 1240 0 0 0 {name=p14 lab=vbn}
 C {lab_pin.sym} 1280 30 0 1 {name=p15 lab=vss}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 440 250 0 1 {name=p37 lab=y}
 C {lab_pin.sym} 400 280 0 0 {name=p38 lab=x}
 C {lab_pin.sym} 440 310 0 1 {name=p39 lab=vss}
 C {lab_pin.sym} 440 280 0 1 {name=p40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 280 0 0 {name=M4B l=1u w=26u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 280 0 0 {name=M4B l=1u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {second unit of M4} 780 330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 860 250 0 1 {name=p41 lab=in}
 C {lab_pin.sym} 820 280 0 0 {name=p42 lab=vbn}
@@ -124,7 +124,7 @@ C {lab_pin.sym} 860 1090 0 1 {name=p73 lab=yr}
 C {lab_pin.sym} 820 1120 0 0 {name=p74 lab=xr}
 C {lab_pin.sym} 860 1150 0 1 {name=p75 lab=vss}
 C {lab_pin.sym} 860 1120 0 1 {name=p76 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1120 0 0 {name=M4R l=1u w=26u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1120 0 0 {name=M4R l=1u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {replica unit, half of M4} 1200 1170 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1280 1090 0 1 {name=p77 lab=inr}
 C {lab_pin.sym} 1240 1120 0 0 {name=p78 lab=vbn}

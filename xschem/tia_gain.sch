@@ -25,11 +25,11 @@ C {lab_pin.sym} 380 -60 0 0 {name=p14 lab=o1f}
 C {lab_pin.sym} 420 -60 0 1 {name=p15 lab=vdd}
 T {same as M1, gate on filtered o1r} 340 -10 0 0 0.2 0.2 {}
 T {LOADS} 0 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 20 200 0 0 {name=R1 w=2e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 200 0 0 {name=R1 w=2e-6 l=2.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 170 0 0 {name=p16 lab=gn}
 C {lab_pin.sym} 20 230 0 0 {name=p17 lab=vss}
-T {550 ohm: gain 2.4, gn 0.36 V} -40 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 200 0 0 {name=R2 w=2e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {310 ohm: 60 dBohm overall, gn 0.2 V, o1 Miller kept low} -40 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 200 0 0 {name=R2 w=2e-6 l=2.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 170 0 0 {name=p18 lab=gp}
 C {lab_pin.sym} 420 230 0 0 {name=p19 lab=vss}
 T {same as R1} 360 250 0 0 0.2 0.2 {}
