@@ -11,6 +11,7 @@ module tia_seq (
 );
 
   localparam logic [3:0] SETTLE = 4'd7;  // stage_en to ready is SETTLE + 1 cycles
+  localparam logic [3:0] FILTER = 4'd4;  // fast falls 4 cycles after stage_en
 
   logic pd_meta, pd_sync;
   logic [3:0] count;
@@ -58,12 +59,13 @@ module tia_seq (
         count <= count - 4'd1;
       end
     end else if (!ready) begin
-      if (count == 4'd0) begin
+      // the filter switch opens halfway, so its charge has settled out by ready
+      if (count == FILTER)
+        fast <= 1'b0;
+      if (count == 4'd0)
         ready <= 1'b1;
-        fast  <= 1'b0;
-      end else begin
+      else
         count <= count - 4'd1;
-      end
     end
   end
 

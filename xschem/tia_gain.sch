@@ -55,12 +55,12 @@ C {lab_pin.sym} 1160 -90 0 0 {name=p28 lab=o1f}
 C {lab_pin.sym} 1160 -30 0 0 {name=p29 lab=vss}
 T {wire} 1100 -10 0 0 0.2 0.2 {}
 T {WAKE SWITCH} 800 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 200 0 0 {name=M3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 200 0 0 {name=M3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 840 170 0 1 {name=p30 lab=o1r}
 C {lab_pin.sym} 840 230 0 1 {name=p31 lab=o1f}
 C {lab_pin.sym} 800 200 0 0 {name=p32 lab=fast}
 C {lab_pin.sym} 840 200 0 1 {name=p33 lab=vss}
-T {small to keep charge injection under 0.5 mV} 760 250 0 0 0.2 0.2 {}
+T {4u: o1f follows o1r within the 32 ns of fast at ss_cold} 760 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 200 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 170 0 1 {name=p34 lab=o1r}
 C {lab_pin.sym} 1120 230 0 1 {name=p35 lab=o1f}
