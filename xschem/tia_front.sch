@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {MAIN STAGE} -60 -120 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1A l=0.25u w=15u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {CG input, L 0.25u for low Vth and y headroom} -60 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1A l=0.25u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CG input, L 0.25u for low Vth and y headroom; 20u a unit keeps VDSAT low at ss_hot} -60 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 1 {name=p1 lab=o1}
 C {lab_pin.sym} -20 0 0 0 {name=p2 lab=g1}
 C {lab_pin.sym} 20 30 0 1 {name=p3 lab=in}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 2540 -30 0 1 {name=p25 lab=vdd}
 C {lab_pin.sym} 2500 0 0 0 {name=p26 lab=vbp7}
 C {lab_pin.sym} 2540 30 0 1 {name=p27 lab=y}
 C {lab_pin.sym} 2540 0 0 1 {name=p28 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2940 0 0 0 {name=M1B l=0.25u w=15u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 0 0 0 {name=M1B l=0.25u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {second unit of M1} 2880 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2960 -30 0 1 {name=p29 lab=o1}
 C {lab_pin.sym} 2920 0 0 0 {name=p30 lab=g1}
@@ -106,7 +106,7 @@ T {nulling 2k, zero near the input pole} 360 610 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 530 0 0 {name=p63 lab=cz}
 C {lab_pin.sym} 420 590 0 0 {name=p64 lab=y}
 T {REPLICA} -60 1000 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1120 0 0 {name=M1R l=0.25u w=15u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1120 0 0 {name=M1R l=0.25u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {replica unit, half of M1} -60 1170 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1090 0 1 {name=p65 lab=o1r}
 C {lab_pin.sym} -20 1120 0 0 {name=p66 lab=g1r}

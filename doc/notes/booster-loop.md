@@ -1,0 +1,19 @@
+# Booster loop stability in the input stage
+
+## Failures
+
+- With M3 driving M1's gate directly, the booster loop (M2, M3, M1) had too little phase margin
+  to reach the 60 degree target at ff_cold.
+- With M6 and M7 on one bare vbp line, the line closed a positive loop through M6, `x` and M7,
+  and the open-loop response showed right-half-plane poles.
+
+Both were found in the block's own bench before the receiver was assembled.
+
+## Fixes
+
+- A Miller network from `x` to `y` (77 fF cmim with 2 kohm) gives a left-half-plane zero near the
+  input pole.
+- M7's gates take vbp through 10 kohm (R7, R7R), which breaks the loop through the line.
+
+The loop bench now reads at least 62 degrees at every corner (Middlebrook double injection at
+`y`/`g1`).
