@@ -61,12 +61,12 @@ C {lab_pin.sym} 840 230 0 1 {name=p31 lab=o1f}
 C {lab_pin.sym} 800 200 0 0 {name=p32 lab=fast}
 C {lab_pin.sym} 840 200 0 1 {name=p33 lab=vss}
 T {4u: o1f follows o1r within the 32 ns of fast at ss_cold} 760 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 200 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 200 0 0 {name=M4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 170 0 1 {name=p34 lab=o1r}
 C {lab_pin.sym} 1120 230 0 1 {name=p35 lab=o1f}
 C {lab_pin.sym} 1080 200 0 0 {name=p36 lab=fastb}
 C {lab_pin.sym} 1120 200 0 1 {name=p37 lab=vdd}
-T {passes o1f near vdd at wake} 1040 250 0 0 0.2 0.2 {}
+T {4u: passes o1f near vdd at wake, cancels part of M3 charge} 1040 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 420 0 0 {name=MI1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 840 390 0 1 {name=p38 lab=fastb}
 C {lab_pin.sym} 840 450 0 1 {name=p39 lab=vss}

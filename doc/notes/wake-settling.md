@@ -8,18 +8,31 @@ cnt = 15 (`signoff run signoff/tia.toml` at commit b26370e, schematic).
 ## Causes
 
 - vbp was fed from a 60 uA diode and loads about 3.5 pF of gates (M6, M7 and the followers'
-  sources). It was released only with stage_en and crept to its final value over some 60 ns,
-  dragging the common mode and the replica balance with it.
+  sources), so it crept to its final value over some 60 ns after stage_en.
 - The replica filter switch (0.5u NMOS, 1u PMOS) was hardly stronger than the 5 kohm filter
-  resistor, and the PMOS is off at ss_cold, so the filter node still trailed `o1r` when the switch
-  opened at ready. At 5 uA the 10% band is only 0.6 mV, so the opening step alone cost 10 ns.
+  resistor. The NMOS is off while the filter node is near vdd and the PMOS is weak, so the filter
+  node still trailed `o1r` when the switch opened at ready. At 5 uA the 10% band is only 0.6 mV,
+  so the step at the opening alone cost about 10 ns.
 
 ## Fix
 
 - The vbp diode carries 120 uA.
-- `rel` of tia_bias is driven by bias_en, so every bias line settles during the count. The
-  stages stay off through their own clamps until stage_en, and the `in` clamp still waits for vbn.
-- The filter switch NMOS is 4u, and the sequencer holds `fast` for the first four cycles after
-  stage_en only. The filter then settles through its resistor well before ready.
+- The filter switch is 4u NMOS and 4u PMOS, and the sequencer holds `fast` for the first four
+  cycles after stage_en only. The filter then settles through its resistor before ready.
 
-The worst settle is now 193 ns at 50 uA and 185 ns at 5 uA (commit 62b9a57).
+The 50 uA row now holds at every corner. The 5 uA row still misses by a few ns at ss_cold,
+cnt = 15, and stays on signoff/pending.
+
+## Tried and dropped
+
+Releasing the bias lines with bias_en (`rel` tied to bias_en) let every line settle during the
+count and brought the 5 uA row to 185 ns. It also let M6 and M7 overpower the small clamps on `x`
+and `y` during the count, so the input stage ran half-way with `o1` near 0.43 V and `y` near
+1.04 V. In one sign-off run at tt, cnt = 15, the stage stayed in that state after stage_en and the
+output never reached its proper value, while a rerun of the same deck woke normally. We went back
+to releasing the lines with stage_en, where the clamps hold every node until the stage is
+enabled.
+
+Doubling the vbp diode again (240 uA) made ss_cold slower (211 ns), so vbp is no longer what
+limits the wake there. The remaining time is the replica's own settling after stage_en, which
+trails the main stage by about 10 ns.
