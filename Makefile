@@ -10,7 +10,7 @@ XSCHEM_HOME := $(BUILD)/home
 STIMULUS := $(BUILD)/stim/prbs7.spice
 CONFIG := signoff/tia.toml
 
-.PHONY: all netlists vvp stimulus demo test unit-tests seq-test signoff clean
+.PHONY: all netlists vvp stimulus demo test unit-tests seq-test signoff datasheet plots clean
 all: netlists vvp stimulus
 
 # LEAF NETLISTS
@@ -70,6 +70,14 @@ test: all
 	done; \
 	echo "make test: $$passed passed, $$failed failed"; \
 	test $$failed -eq 0
+
+# DATASHEET
+# both read the last sign-off run; plots need gnuplot
+datasheet:
+	tclsh tools/datasheet.tcl $(BUILD)/signoff/tia/spec/values.csv doc/results.md
+
+plots:
+	tclsh tools/plots.tcl $(BUILD)/signoff/tia/spec doc/plots
 
 clean:
 	rm -rf $(BUILD)

@@ -19,6 +19,7 @@ meas ac peak max relative from=100e6 to=20e9
 let bw_mhz = f3db / 1e6
 let peaking_db = peak
 print bw_mhz peaking_db
+wrdata zt.txt zt_db
 
 * outp - outn must rise with photocurrent
 let polarity = cos(zt100_phase * pi / 180)

@@ -28,5 +28,6 @@ meas tran in_wake max v(in) from=100e-9 to=500e-9
 let vin_sleep_mv = in_sleep * 1e3
 let vin_wake_mv = in_wake * 1e3
 print settle_ns ready_ns ready_margin_ns vin_sleep_mv vin_wake_mv final
+wrdata wake.txt difference v(in) v(ready)
 .endc
 .end
