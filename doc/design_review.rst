@@ -29,15 +29,16 @@ last column names the row, bench or part that covers it. Rows are those of signo
      - blocker
      - the replica's noise current meets twice the impedance at ``o1r``, so the receiver reaches
        about 490 nA at tt against 400 nA
-     - RC low-pass on ``o1r`` in tia_gain (rppd and cap_cmim, corner near 30 MHz)
-     - noise row at every corner, 5 and 50 uA
+     - RC low-pass on ``o1r`` in tia_gain (5 kohm rppd and 1 pF cmim, 32 MHz)
+     - noise row at every corner, 5 and 50 uA; the row is still missed (443 to 709 nA) for other
+       sources and is listed in signoff/pending
    * - 3
      - M4 at 0.8 mA is too noisy
      - blocker
      - with ``in`` near 0.25 V the overdrive of M4 is at most 0.15 V, so its noise alone is
        about 340 nA
-     - M4 carries only M1 and M2 (230 uA); the booster branch does not load ``in``
-     - noise row at every corner
+     - M4 carries only M1 and M2; the booster branch does not load ``in``
+     - noise row at every corner (missed, see doc/notes/input-noise.md)
    * - 4
      - ``in`` has no DC path while asleep under light
      - major
@@ -59,8 +60,8 @@ last column names the row, bench or part that covers it. Rows are those of signo
      - stage_en at 24 + 8 (cnt + 1) ns puts the settle at 212 ns; at cnt = 0 ready rises before the
        bias has started
      - cnt sets only the bias wait; ready follows stage_en by 8 cycles
-     - settle row at cnt 0 and 15 at every corner; ready_after_settle row at the least count of
-       the datasheet
+     - settle row at cnt 0 and 15 at every corner; ready_after_settle row at the datasheet's least
+       count (6)
    * - 7
      - The supply-ramp start-up figure can neither pass on a working bias nor fail on a dead one
      - major
@@ -88,8 +89,8 @@ last column names the row, bench or part that covers it. Rows are those of signo
      - major
      - asleep with 50 uA of light and cnt = 0, stage_en rises with the bias still starting, so
        nothing sinks the photocurrent and ``in`` passes 1.2 V within a few ns
-     - the clamp's gate comes from a current comparator on vbn, so it releases only once M4's
-       bias carries current, whatever the count
+     - the clamp's gate comes from a current comparator on vbn (M15 against M16 and M17), so it
+       releases only once M4's bias carries current, whatever the count
      - vin_wake row (peak of ``in`` through the whole wake, 50 uA, cnt 0 and 15)
    * - 11
      - A bias that never starts after the supply ramp can score 0 ns
@@ -113,4 +114,5 @@ last column names the row, bench or part that covers it. Rows are those of signo
        200 ns at cnt = 15
      - a switch across the filter resistor, closed from stage_en until ready (the sequencer's
        ``fast`` output)
-     - settle_5ua row (5 uA, cnt 0 and 15)
+     - settle_5ua row (5 uA, cnt 0 and 15); still 2 ns over at ss_cold, cnt = 15, and listed in
+       signoff/pending
