@@ -68,7 +68,7 @@ test: all
 	  if $(MAKE) --no-print-directory $$target; then passed=$$((passed + 1)); \
 	  else failed=$$((failed + 1)); echo "test target $$target failed"; fi; \
 	done; \
-	echo "make test: $$passed passed, $$failed failed"; \
+	echo "test: $$passed passed, $$failed failed"; \
 	test $$failed -eq 0
 
 # DATASHEET
