@@ -11,7 +11,7 @@ module tia_seq (
 );
 
   localparam logic [3:0] SETTLE = 4'd7;  // stage_en to ready is SETTLE + 1 cycles
-  localparam logic [3:0] FILTER = 4'd4;  // fast falls 4 cycles after stage_en
+  localparam logic [3:0] FILTER = 4'd3;  // fast falls 5 cycles after stage_en
 
   logic pd_meta, pd_sync;
   logic [3:0] count;

@@ -1,5 +1,7 @@
 // Vector-port wrapper of tia_seq for the d_cosim device in ngspice.
-`timescale 1ns / 1ps
+// The 100 ps precision is the tick of the ngspice shim: a rejected SPICE step that backs up
+// by more than one tick behind Icarus is reported as a time reversal, which voids the run.
+`timescale 1ns / 100ps
 
 module tia_seq_cosim (
   input  logic [6:0] din,   // {clk, rst_n, pd, cnt[3:0]}

@@ -37,7 +37,7 @@ module seq_tb;
 
   // Outputs n edges after the first edge that samples pd low (or rst_n high).
   function automatic logic [3:0] schedule(input int n, input int wait_cycles);
-    return {n >= 3, n >= 3 + wait_cycles, n >= 3 + wait_cycles && n < 7 + wait_cycles, n >= 11 + wait_cycles};
+    return {n >= 3, n >= 3 + wait_cycles, n >= 3 + wait_cycles && n < 8 + wait_cycles, n >= 11 + wait_cycles};
   endfunction
 
   task automatic check_wake(input int wait_cycles, input int first, input int last, input string name);
