@@ -61,7 +61,7 @@ last column names the row, bench or part that covers it. Rows are those of signo
        bias has started
      - cnt sets only the bias wait; ready follows stage_en by 8 cycles
      - settle row at cnt 0 and 15 at every corner; ready_after_settle row at the datasheet's least
-       count (6)
+       count (4)
    * - 7
      - The supply-ramp start-up figure can neither pass on a working bias nor fail on a dead one
      - major
@@ -112,7 +112,6 @@ last column names the row, bench or part that covers it. Rows are those of signo
      - major
      - the o1r filter needs about 42 ns at 5 uA against 30 ns at 50 uA, which puts the wake past
        200 ns at cnt = 15
-     - a switch across the filter resistor, closed from stage_en until ready (the sequencer's
-       ``fast`` output)
-     - settle_5ua row (5 uA, cnt 0 and 15); still 2 ns over at ss_cold, cnt = 15, and listed in
-       signoff/pending
+     - a switch across the filter resistor, closed for the first five cycles after stage_en (the
+       sequencer's ``fast`` output)
+     - settle_5ua row (5 uA, cnt 0 and 15)

@@ -27,7 +27,7 @@ after a sleep.
 ## Results
 
 Every figure below comes from the schematic (xschem netlists with estimated wire loads), in the
-sign-off run `signoff run signoff/tia.toml` at commit 22924ec. No block is drawn yet, so nothing
+sign-off run `signoff run signoff/tia.toml` at commit 3420505. No block is drawn yet, so nothing
 here is from an extracted layout. The per-corner table is [doc/results.md](doc/results.md), and
 the datasheet is [doc/datasheet.md](doc/datasheet.md).
 
@@ -38,17 +38,16 @@ the datasheet is [doc/datasheet.md](doc/datasheet.md).
 | Peaking | <= 1 dB | 0.01 dB | 0.03 dB (ff_hot) | met |
 | Input noise, 10 kHz to 1 GHz (.noise estimate) | <= 400 nA | 573 nA | 709 nA (ff_hot) | missed, pending |
 | Active power | <= 7 mW | 4.7 mW | | met |
-| Wake, pd to 10% settle, 50 uA | <= 200 ns | 162 ns (cnt = 15) | 185 ns (ss_cold, cnt = 15) | met |
+| Wake, pd to 10% settle, 50 uA | <= 200 ns | 162 ns (cnt = 15) | 179 ns (ss_cold, cnt = 15) | met |
 | Power-down supply current | <= 5 uA | 0.02 uA | 2.4 uA (ff_hot) | met |
 | PRBS7 eye, woken by the sequencer | >= 70% | 176% | 156% (ff_hot, 5 uA) | met |
 | Booster loop phase margin | >= 45 deg | 70 deg | 63 deg (ff_cold) | met |
 | Bias start-up | <= 100 ns | 28 ns | 42 ns (ss_cold) | met |
 | Supply headroom | >= 50 mV | 100 mV | 50 mV (ss_hot) | met |
 
-The noise row and one row of our own (the wake at 5 uA, 202 ns at ss_cold) are not met. They
-are listed in [signoff/pending](signoff/pending) with their figures, together with the parts not
-built yet: the Verilog-A model, the sequencer's sign-off benches, the layout of tia_front and the
-planted faults.
+The noise row is not met. It is listed in [signoff/pending](signoff/pending) with its figures,
+together with the parts not built yet: the Verilog-A model, the sequencer's sign-off benches, the
+layout of tia_front and the planted faults. `signoff run` therefore ends in SIGNOFF OPEN.
 
 ## Commands
 

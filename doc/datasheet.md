@@ -7,7 +7,7 @@ replica, and PMOS followers drive the limiting amplifier. The output is DC coupl
 photocurrent appears as a differential offset (about 6 mV at 5 uA and 57 mV at 50 uA, tt).
 
 Every figure here is from the schematic, in the sign-off run `signoff run signoff/tia.toml` at
-commit 22924ec. The per-corner values of every row are in [results.md](results.md), written from
+commit 3420505. The per-corner values of every row are in [results.md](results.md), written from
 that run by `make datasheet`.
 
 ## Ports of tia_top
@@ -61,22 +61,22 @@ it together with the photocurrent's own offset.
 
 `pd` is synchronised by two flops. bias_en follows its fall by 2 to 3 cycles, stage_en comes
 `cnt` cycles later, and ready 8 cycles after stage_en. `fast` closes the replica filter's switch
-for the first 4 cycles after stage_en.
+for the first 5 cycles after stage_en.
 
 | Figure | Limit | tt | Worst |
 |---|---|---|---|
 | Bias start-up after enable | <= 100 ns | 28 ns | 42 ns, ss_cold |
 | Bias start-up after a 10 us supply ramp | <= 100 ns | 0 ns | 0 ns |
-| pd falling to 10% settle, 50 uA, cnt = 0 and 15 | <= 200 ns | 63 and 162 ns | 185 ns, ss_cold, cnt = 15 |
-| The same at 5 uA (row of our own) | <= 200 ns | 77 and 190 ns | 202 ns, ss_cold, cnt = 15 (not met) |
+| pd falling to 10% settle, 50 uA, cnt = 0 and 15 | <= 200 ns | 57 and 162 ns | 179 ns, ss_cold, cnt = 15 |
+| The same at 5 uA (row of our own) | <= 200 ns | 61 and 192 ns | 197 ns, ss_hot, cnt = 15 |
 | Peak of `in` asleep, 50 uA of light | <= 100 mV | 17 mV | 25 mV, ss_hot |
 | Peak of `in` through the wake, 50 uA | <= 500 mV | 326 mV | 336 mV, ff_cold |
 
-The least count at which the output has settled when ready rises is 6 at every corner and at
-both 5 and 50 uA. At that count ready follows the settle by 2.1 ns at ss_cold and 5 uA, the
-closest case, and by 14.8 ns at tt. Counts 2 to 6 were swept once at all five corners with
-`signoff sim signoff/tia.toml wake --at cnt=2,3,4,5,6 --at iavg=5e-6,5e-5`: cnt = 5 leaves
-0.8 ns at ss_cold, 5 uA, and lower counts are too short there.
+The least count at which the output has settled when ready rises is 4, at every corner and at
+both 5 and 50 uA. At that count ready follows the settle by at least 8.4 ns (ss_hot, 5 uA), and
+a row of our own holds it in every sign-off run. Counts 1 to 4 were swept once at all five
+corners with `signoff sim signoff/tia.toml wake --at cnt=1,2,3,4 --at iavg=5e-6,5e-5`: count 3
+leaves only 3.0 ns at ss_cold and 5 uA, and at count 2 the output there settles 10 ns after ready.
 
 ## Power down
 

@@ -7,7 +7,7 @@
 | noise | nA | 572.8 (iavg=5e-06)<br>554.7 (iavg=5e-05) | 459.7 (iavg=5e-06)<br>442.8 (iavg=5e-05) | 582.5 (iavg=5e-06)<br>563.9 (iavg=5e-05) | 575.9 (iavg=5e-06)<br>559.1 (iavg=5e-05) | 708.8 (iavg=5e-06)<br>690.6 (iavg=5e-05) | schematic |
 | peaking | dB | 0.01161 (iavg=5e-06)<br>0.006877 (iavg=5e-05) | 0.005732 (iavg=5e-06)<br>0.0005309 (iavg=5e-05) | 0.008851 (iavg=5e-06)<br>0.001087 (iavg=5e-05) | 0.02446 (iavg=5e-06)<br>0.0203 (iavg=5e-05) | 0.02609 (iavg=5e-06)<br>0.01994 (iavg=5e-05) | schematic |
 | power | mW | 4.722 (iavg=5e-06)<br>4.455 (iavg=5e-05) |  |  |  |  | schematic |
-| settle | ns | 63.02 (cnt=0)<br>161.9 (cnt=15) | 102.6 (cnt=0)<br>185.5 (cnt=15) | 93.28 (cnt=0)<br>167.8 (cnt=15) | 45.09 (cnt=0)<br>156.3 (cnt=15) | 46.52 (cnt=0)<br>157.7 (cnt=15) | schematic |
+| settle | ns | 56.83 (cnt=0)<br>161.9 (cnt=15) | 102.3 (cnt=0)<br>178.9 (cnt=15) | 87.2 (cnt=0)<br>167.8 (cnt=15) | 45.09 (cnt=0)<br>156.3 (cnt=15) | 46.52 (cnt=0)<br>157.7 (cnt=15) | schematic |
 | sleep | uA | 0.01971 | 0.0001292 | 0.1117 | 0.006867 | 2.447 | schematic |
 | bw_stretch | MHz | 1510 (iavg=5e-06)<br>1317 (iavg=5e-05) | 1220 (iavg=5e-06)<br>936.3 (iavg=5e-05) | 1086 (iavg=5e-06)<br>986.5 (iavg=5e-05) | 1919 (iavg=5e-06)<br>1684 (iavg=5e-05) | 1819 (iavg=5e-06)<br>1695 (iavg=5e-05) | schematic |
 | noise_stretch | nA | 572.8 (iavg=5e-06)<br>554.7 (iavg=5e-05) | 459.7 (iavg=5e-06)<br>442.8 (iavg=5e-05) | 582.5 (iavg=5e-06)<br>563.9 (iavg=5e-05) | 575.9 (iavg=5e-06)<br>559.1 (iavg=5e-05) | 708.8 (iavg=5e-06)<br>690.6 (iavg=5e-05) | schematic |
@@ -18,6 +18,6 @@
 | headroom | mV | 100 | 100 | 50 | 100 | 100 | schematic |
 | polarity |  | 0.9903 (iavg=5e-06)<br>0.9882 (iavg=5e-05) | 0.9853 (iavg=5e-06)<br>0.9781 (iavg=5e-05) | 0.9844 (iavg=5e-06)<br>0.981 (iavg=5e-05) | 0.9936 (iavg=5e-06)<br>0.9924 (iavg=5e-05) | 0.9935 (iavg=5e-06)<br>0.9926 (iavg=5e-05) | schematic |
 | vin_sleep | mV | 16.74 (cnt=0 iavg=5e-05)<br>16.74 (cnt=15 iavg=5e-05) | 20.15 (cnt=0 iavg=5e-05)<br>20.15 (cnt=15 iavg=5e-05) | 24.64 (cnt=0 iavg=5e-05)<br>24.64 (cnt=15 iavg=5e-05) | 13.26 (cnt=0 iavg=5e-05)<br>13.26 (cnt=15 iavg=5e-05) | 17.6 (cnt=0 iavg=5e-05)<br>17.6 (cnt=15 iavg=5e-05) | schematic |
-| vin_wake | mV | 297.1 (cnt=0 iavg=5e-05)<br>326.2 (cnt=15 iavg=5e-05) | 334.7 (cnt=0 iavg=5e-05)<br>333.8 (cnt=15 iavg=5e-05) | 273.7 (cnt=0 iavg=5e-05)<br>300.6 (cnt=15 iavg=5e-05) | 308.3 (cnt=0 iavg=5e-05)<br>335.6 (cnt=15 iavg=5e-05) | 314.5 (cnt=0 iavg=5e-05)<br>319.1 (cnt=15 iavg=5e-05) | schematic |
-| settle_5ua | ns | 76.67 (cnt=0 iavg=5e-06)<br>190.3 (cnt=15 iavg=5e-06) | 121.5 (cnt=0 iavg=5e-06)<br>202.3 (cnt=15 iavg=5e-06) | 112.1 (cnt=0 iavg=5e-06)<br>197.8 (cnt=15 iavg=5e-06) | 67.62 (cnt=0 iavg=5e-06)<br>184.7 (cnt=15 iavg=5e-06) | 65.67 (cnt=0 iavg=5e-06)<br>186.1 (cnt=15 iavg=5e-06) | schematic |
-| ready_after_settle | ns | 14.77 (cnt=6 iavg=5e-06)<br>43.22 (cnt=6 iavg=5e-05) | 2.12 (cnt=6 iavg=5e-06)<br>19.07 (cnt=6 iavg=5e-05) | 7.52 (cnt=6 iavg=5e-06)<br>37.07 (cnt=6 iavg=5e-05) | 20.42 (cnt=6 iavg=5e-06)<br>48.77 (cnt=6 iavg=5e-05) | 19.02 (cnt=6 iavg=5e-06)<br>47.42 (cnt=6 iavg=5e-05) | schematic |
+| vin_wake | mV | 297.1 (cnt=0 iavg=5e-05)<br>326.2 (cnt=15 iavg=5e-05) | 333.7 (cnt=0 iavg=5e-05)<br>333.8 (cnt=15 iavg=5e-05) | 273.7 (cnt=0 iavg=5e-05)<br>300.6 (cnt=15 iavg=5e-05) | 308.3 (cnt=0 iavg=5e-05)<br>335.6 (cnt=15 iavg=5e-05) | 314.5 (cnt=0 iavg=5e-05)<br>319.1 (cnt=15 iavg=5e-05) | schematic |
+| settle_5ua | ns | 61.29 (cnt=0 iavg=5e-06)<br>192 (cnt=15 iavg=5e-06) | 121.2 (cnt=0 iavg=5e-06)<br>185.6 (cnt=15 iavg=5e-06) | 105.9 (cnt=0 iavg=5e-06)<br>197.5 (cnt=15 iavg=5e-06) | 71.47 (cnt=0 iavg=5e-06)<br>189.6 (cnt=15 iavg=5e-06) | 66.38 (cnt=0 iavg=5e-06)<br>190 (cnt=15 iavg=5e-06) | schematic |
+| ready_after_settle | ns | 13.07 (cnt=4 iavg=5e-06)<br>42.97 (cnt=4 iavg=5e-05) | 12.37 (cnt=4 iavg=5e-06)<br>24.17 (cnt=4 iavg=5e-05) | 8.42 (cnt=4 iavg=5e-06)<br>35.62 (cnt=4 iavg=5e-05) | 15.47 (cnt=4 iavg=5e-06)<br>48.77 (cnt=4 iavg=5e-05) | 15.12 (cnt=4 iavg=5e-06)<br>47.67 (cnt=4 iavg=5e-05) | schematic |

@@ -17,11 +17,13 @@ cnt = 15 (`signoff run signoff/tia.toml` at commit b26370e, schematic).
 ## Fix
 
 - The vbp diode carries 120 uA.
-- The filter switch is 4u NMOS and 4u PMOS, and the sequencer holds `fast` for the first four
-  cycles after stage_en only. The filter then settles through its resistor before ready.
+- The filter switch is 4u NMOS and 4u PMOS, and the sequencer holds `fast` for the first five
+  cycles after stage_en only. The filter then follows `o1r` closely while the replica settles,
+  and its resistor removes the rest before ready.
 
-The 50 uA row now holds at every corner. The 5 uA row still misses by a few ns at ss_cold,
-cnt = 15, and stays on signoff/pending.
+Both rows now hold at every corner: 179 ns at 50 uA and 197 ns at 5 uA, the worst at cnt = 15
+(`signoff run signoff/tia.toml` at commit 3420505, schematic). With `fast` held four cycles the
+5 uA row still read 202 ns at ss_cold, because the switch opened while `o1r` was moving.
 
 ## Tried and dropped
 
