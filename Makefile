@@ -51,6 +51,7 @@ demo: all
 
 unit-tests:
 	tclsh tests/eye.test
+	tclsh tests/stimulus.test
 
 seq-test: $(BUILD)/seq_tb.vvp
 	vvp -n $(BUILD)/seq_tb.vvp | tee $(BUILD)/seq_tb.log

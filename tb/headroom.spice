@@ -5,6 +5,65 @@ vlight light 0 dc {iavg*1e6} ac 1
 
 .control
 op
+* least VDS - VDSAT of the signal path at the corner's vdd, read from the schematic's devices
+let least = 10
+let margin = abs(@n.xdut.xfront.xm1a.nsg13_lv_nmos[vds]) - abs(@n.xdut.xfront.xm1a.nsg13_lv_nmos[vdss])
+let least = (least + margin - abs(least - margin)) / 2
+let margin = abs(@n.xdut.xfront.xm1b.nsg13_lv_nmos[vds]) - abs(@n.xdut.xfront.xm1b.nsg13_lv_nmos[vdss])
+let least = (least + margin - abs(least - margin)) / 2
+let margin = abs(@n.xdut.xfront.xm2a.nsg13_lv_nmos[vds]) - abs(@n.xdut.xfront.xm2a.nsg13_lv_nmos[vdss])
+let least = (least + margin - abs(least - margin)) / 2
+let margin = abs(@n.xdut.xfront.xm2b.nsg13_lv_nmos[vds]) - abs(@n.xdut.xfront.xm2b.nsg13_lv_nmos[vdss])
+let least = (least + margin - abs(least - margin)) / 2
+let margin = abs(@n.xdut.xfront.xm3a.nsg13_lv_nmos[vds]) - abs(@n.xdut.xfront.xm3a.nsg13_lv_nmos[vdss])
+let least = (least + margin - abs(least - margin)) / 2
+let margin = abs(@n.xdut.xfront.xm3b.nsg13_lv_nmos[vds]) - abs(@n.xdut.xfront.xm3b.nsg13_lv_nmos[vdss])
+let least = (least + margin - abs(least - margin)) / 2
+let margin = abs(@n.xdut.xfront.xm4a.nsg13_lv_nmos[vds]) - abs(@n.xdut.xfront.xm4a.nsg13_lv_nmos[vdss])
+let least = (least + margin - abs(least - margin)) / 2
+let margin = abs(@n.xdut.xfront.xm4b.nsg13_lv_nmos[vds]) - abs(@n.xdut.xfront.xm4b.nsg13_lv_nmos[vdss])
+let least = (least + margin - abs(least - margin)) / 2
+let margin = abs(@n.xdut.xfront.xm1r.nsg13_lv_nmos[vds]) - abs(@n.xdut.xfront.xm1r.nsg13_lv_nmos[vdss])
+let least = (least + margin - abs(least - margin)) / 2
+let margin = abs(@n.xdut.xfront.xm2r.nsg13_lv_nmos[vds]) - abs(@n.xdut.xfront.xm2r.nsg13_lv_nmos[vdss])
+let least = (least + margin - abs(least - margin)) / 2
+let margin = abs(@n.xdut.xfront.xm3r.nsg13_lv_nmos[vds]) - abs(@n.xdut.xfront.xm3r.nsg13_lv_nmos[vdss])
+let least = (least + margin - abs(least - margin)) / 2
+let margin = abs(@n.xdut.xfront.xm4r.nsg13_lv_nmos[vds]) - abs(@n.xdut.xfront.xm4r.nsg13_lv_nmos[vdss])
+let least = (least + margin - abs(least - margin)) / 2
+let margin = abs(@n.xdut.xfront.xm5a.nsg13_lv_pmos[vds]) - abs(@n.xdut.xfront.xm5a.nsg13_lv_pmos[vdss])
+let least = (least + margin - abs(least - margin)) / 2
+let margin = abs(@n.xdut.xfront.xm5b.nsg13_lv_pmos[vds]) - abs(@n.xdut.xfront.xm5b.nsg13_lv_pmos[vdss])
+let least = (least + margin - abs(least - margin)) / 2
+let margin = abs(@n.xdut.xfront.xm6a.nsg13_lv_pmos[vds]) - abs(@n.xdut.xfront.xm6a.nsg13_lv_pmos[vdss])
+let least = (least + margin - abs(least - margin)) / 2
+let margin = abs(@n.xdut.xfront.xm6b.nsg13_lv_pmos[vds]) - abs(@n.xdut.xfront.xm6b.nsg13_lv_pmos[vdss])
+let least = (least + margin - abs(least - margin)) / 2
+let margin = abs(@n.xdut.xfront.xm7a.nsg13_lv_pmos[vds]) - abs(@n.xdut.xfront.xm7a.nsg13_lv_pmos[vdss])
+let least = (least + margin - abs(least - margin)) / 2
+let margin = abs(@n.xdut.xfront.xm7b.nsg13_lv_pmos[vds]) - abs(@n.xdut.xfront.xm7b.nsg13_lv_pmos[vdss])
+let least = (least + margin - abs(least - margin)) / 2
+let margin = abs(@n.xdut.xfront.xm5r.nsg13_lv_pmos[vds]) - abs(@n.xdut.xfront.xm5r.nsg13_lv_pmos[vdss])
+let least = (least + margin - abs(least - margin)) / 2
+let margin = abs(@n.xdut.xfront.xm6r.nsg13_lv_pmos[vds]) - abs(@n.xdut.xfront.xm6r.nsg13_lv_pmos[vdss])
+let least = (least + margin - abs(least - margin)) / 2
+let margin = abs(@n.xdut.xfront.xm7r.nsg13_lv_pmos[vds]) - abs(@n.xdut.xfront.xm7r.nsg13_lv_pmos[vdss])
+let least = (least + margin - abs(least - margin)) / 2
+let margin = abs(@n.xdut.xgain.xm1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xgain.xm1.nsg13_lv_pmos[vdss])
+let least = (least + margin - abs(least - margin)) / 2
+let margin = abs(@n.xdut.xgain.xm2.nsg13_lv_pmos[vds]) - abs(@n.xdut.xgain.xm2.nsg13_lv_pmos[vdss])
+let least = (least + margin - abs(least - margin)) / 2
+let margin = abs(@n.xdut.xbuf.xm1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbuf.xm1.nsg13_lv_pmos[vdss])
+let least = (least + margin - abs(least - margin)) / 2
+let margin = abs(@n.xdut.xbuf.xm2.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbuf.xm2.nsg13_lv_pmos[vdss])
+let least = (least + margin - abs(least - margin)) / 2
+let margin = abs(@n.xdut.xbuf.xm3.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbuf.xm3.nsg13_lv_pmos[vdss])
+let least = (least + margin - abs(least - margin)) / 2
+let margin = abs(@n.xdut.xbuf.xm4.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbuf.xm4.nsg13_lv_pmos[vdss])
+let least = (least + margin - abs(least - margin)) / 2
+let vdsat_margin_mv = least * 1e3
+print vdsat_margin_mv
+
 let nominal = v(vdd)
 set nominal = "$&nominal"
 set margin = 0

@@ -1,0 +1,65 @@
+package require tcltest
+namespace import tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join [file dirname $here] tools prbs.tcl]
+set writer [file join [file dirname $here] tools stimulus.tcl]
+
+# PRBS7 SEQUENCE
+test period {127 bits repeat exactly} -body {
+    set bits [prbs::bits 254]
+    expr {[lrange $bits 0 126] eq [lrange $bits 127 end] && [lrange $bits 0 62] ne [lrange $bits 63 125]}
+} -result 1
+
+test balance {64 ones and 63 zeros a period} -body {
+    tcl::mathop::+ {*}[prbs::bits 127]
+} -result 64
+
+test longest-runs {seven ones and six zeros at most, each once} -body {
+    set text [join [concat [prbs::bits 127] [prbs::bits 127]] ""]
+    list [regexp -all {1111111} $text] [regexp -all {11111111} $text] [regexp -all {000000} $text] [regexp -all {0000000} $text]
+} -result {2 0 2 0}
+
+test recurrence {each bit is the XOR of the bits 6 and 7 places back} -body {
+    set bits [prbs::bits 254]
+    set wrong 0
+    for {set n 7} {$n < 254} {incr n} {
+        if {[lindex $bits $n] != ([lindex $bits [expr {$n - 6}]] ^ [lindex $bits [expr {$n - 7}]])} {incr wrong}
+    }
+    set wrong
+} -result 0
+
+# PWL EDGES
+test edge-timing {150 ps from 20 to 80% means a 250 ps ramp centred on the boundary} -body {
+    set points [prbs::pwl {0 1 1 0} 800e-12 150e-12]
+    lmap value [lrange $points 2 9] {format %.4g $value}
+} -result {6.75e-10 0 9.25e-10 1 2.275e-09 1 2.525e-09 0}
+
+test edge-20-80 {the 20 and 80% points of a rising edge are 150 ps apart} -body {
+    lassign [lrange [prbs::pwl {0 1} 800e-12 150e-12] 2 5] t0 v0 t1 v1
+    format %.4g [expr {0.6 * ($t1 - $t0)}]
+} -result 1.5e-10
+
+test no-edge {equal neighbours give no ramp} -body {
+    llength [prbs::pwl {1 1 1} 800e-12 150e-12]
+} -result 4
+
+# WRITTEN FILE
+test file-levels {the source starts at the average and spans 0 to 1} -body {
+    set path [makeFile {} prbs7.spice]
+    exec tclsh $writer $path
+    set file [open $path]
+    set text [read $file]
+    close $file
+    set values [regexp -all -inline {\} ([01](?:\.5)?)} $text]
+    set levels [lmap {all value} $values {set value}]
+    list [string match "*pwl(0 0.5 \{tdata-1.25e-10\} 0.5 *" $text] [lsort -unique $levels] [llength [lsearch -all $levels 0.5]]
+} -result {1 {0 0.5 1} 1}
+
+test file-usage {no output path is an error} -body {
+    catch {exec tclsh $writer} message
+} -result 1
+
+set failed $tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed != 0}]
