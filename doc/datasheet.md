@@ -52,6 +52,11 @@ range as vdd.
 | Transimpedance in 20 mismatch samples | >= 56 dBohm | 60.5 dBohm lowest | tt only |
 | Untrimmed output offset, 3 sigma, 30 samples | quoted | -43.6 mV and +46.8 mV about the mean | tt only |
 
+The headroom bench also reads the least VDS - VDSAT over the signal path (input stage, replica,
+pair and followers) at the corner's own supply: 52 mV at tt, 40 mV at ss_cold, 3 mV at ss_hot,
+78 mV at ff_cold and 22 mV at ff_hot (`signoff sim signoff/tia.toml headroom`, one corner at a
+time, at commit 93d3078). At ss_hot the followers' current sources are the closest to the edge.
+
 The noise is the one binding row that is not met. doc/notes/input-noise.md has its sources and
 the three attempts made so far. The offset is three times the planned 15 mV. Its share per
 device has not been analysed yet. The offset-cancellation loop that comes after this IP removes
