@@ -59,7 +59,7 @@ module tia_seq (
         count <= count - 4'd1;
       end
     end else if (!ready) begin
-      // the filter switch opens halfway, so its charge has settled out by ready
+      // the filter switch opens three cycles before ready, so its step has settled out by then
       if (count == FILTER)
         fast <= 1'b0;
       if (count == 4'd0)

@@ -102,18 +102,23 @@ module seq_tb;
     check_wake(wait_cycles, 1, wait_cycles + 14, $sformatf("%s, second wake", name));
   endtask
 
-  task automatic test_reset(input int wait_cycles);
-    string name = $sformatf("reset cnt %0d", wait_cycles);
-    cnt = wait_cycles[3:0];
-    pd = 1'b1;
-    @(posedge clk);
-    #3;
+  // rst_n low until just after the next edge; every output must clear at once
+  task automatic pulse_reset(input string name);
     rst_n = 1'b0;
     #1;
     expect_outputs(4'b0000, $sformatf("%s, during reset", name));
     @(posedge clk);
     #1;
     rst_n = 1'b1;
+  endtask
+
+  task automatic test_reset(input int wait_cycles);
+    string name = $sformatf("reset cnt %0d", wait_cycles);
+    cnt = wait_cycles[3:0];
+    pd = 1'b1;
+    @(posedge clk);
+    #3;
+    pulse_reset(name);
     check_asleep(40, $sformatf("%s, asleep after release", name));
   endtask
 
@@ -124,12 +129,7 @@ module seq_tb;
     fall_after_edge(1.0);
     check_wake(wait_cycles, 1, wait_cycles + 14, $sformatf("%s, first wake", name));
     #2;
-    rst_n = 1'b0;
-    #1;
-    expect_outputs(4'b0000, $sformatf("%s, during reset", name));
-    @(posedge clk);
-    #1;
-    rst_n = 1'b1;
+    pulse_reset(name);
     check_wake(wait_cycles, 1, wait_cycles + 14, $sformatf("%s, wake from release", name));
   endtask
 
