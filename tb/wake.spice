@@ -3,7 +3,8 @@
 .param treset=20n tpd=100n pd_final=0 tstop=500n
 .include $ROOT/tb/top_rig.spice
 vlight light 0 {iavg*1e6}
-.save v(outp) v(outn) v(in) v(ready) v(probe_vddd)
+vprobe_iavg probe_iavg 0 {iavg}
+.save v(outp) v(outn) v(in) v(ready) v(probe_vddd) v(probe_iavg)
 
 .control
 tran 20p 500n 0 50p
@@ -16,6 +17,14 @@ let band = 0.1 * abs(final)
 let outside = abs(difference - final) gt band
 let last_outside = vecmax(time * outside)
 let settle_ns = (last_outside - pd_edge) * 1e9
+
+* A stage that never woke sits still and would read as settled. The final value must be at
+* least half of what 56 dBohm gives for the photocurrent, or the case fails with the whole run.
+let awake = final gt 0.5 * 631 * v(probe_iavg)[0]
+if awake = 0
+  let settle_ns = (time[length(time) - 1] - pd_edge) * 1e9
+  echo "wake: the output never reached its awake value"
+end
 
 let half = v(probe_vddd)[0] / 2
 meas tran ready_rise when v(ready)=$&half rise=1

@@ -31,7 +31,9 @@ Releasing the bias lines with bias_en (`rel` tied to bias_en) let every line set
 count and brought the 5 uA row to 185 ns. It also let M6 and M7 overpower the small clamps on `x`
 and `y` during the count, so the input stage ran half-way with `o1` near 0.43 V and `y` near
 1.04 V. In one sign-off run at tt, cnt = 15, the stage stayed in that state after stage_en and the
-output never reached its proper value, while a rerun of the same deck woke normally. We went back
+output never reached its proper value, while a rerun of the same deck woke normally. The settle
+measure read that stuck output as settled (63 ns), so the wake bench now fails any case whose
+final output is below half of what 56 dBohm gives for its photocurrent. We went back
 to releasing the lines with stage_en, where the clamps hold every node until the stage is
 enabled.
 
