@@ -54,11 +54,11 @@ layout of tia_front and the planted faults. `signoff run` therefore ends in SIGN
 On a fresh machine of this kind, from the project's root:
 
 ```
-make demo     # the whole receiver at typical: woken by its sequencer, PRBS7 at 5 and 50 uA, with its eye
-make test     # unit tests, the sequencer's bench and the whole sign-off (signoff run signoff/tia.toml)
+apt-get install -y tcl8.6 make && make demo   # the whole receiver at typical: woken by its sequencer, PRBS7 at 5 and 50 uA, with its eye
+bash .ci/run                                  # installs what it needs, then the unit tests, the sequencer's bench and the whole sign-off
 ```
 
-`bash .ci/run` installs the Debian packages it needs and runs `make test`, as CI does.
+`make test` runs the same tests without the installation step.
 
 ## Tools
 
