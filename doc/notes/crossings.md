@@ -2,7 +2,7 @@
 
 The five corners pair fast transistors with fast passives and a high supply. The crossings
 below were run once, outside CI, with `signoff sim signoff/tia.toml BENCH --corner C --at ...`
-at commit 3b0d7d0 (schematic). None of them is a row yet, because the corners are not closed
+at commit 080e9dd (schematic). None of them is a row yet, because the corners are not closed
 while the noise row is open.
 
 ## Fast and hot at the low supply (ff_hot, vdd = vddd = 1.08 V)
