@@ -15,5 +15,8 @@ Both were found in the block's own bench before the receiver was assembled.
   input pole.
 - M7's gates take vbp through 10 kohm (R7, R7R), which breaks the loop through the line.
 
-The loop bench now reads at least 62 degrees at every corner (Middlebrook double injection at
-`y`/`g1`).
+The loop bench now reads at least 62.6 degrees, at ff_cold (`signoff run signoff/tia.toml` at
+commit 3420505, schematic). It opens the loop by Middlebrook's double injection between `y` and
+`g1`, which the cell joins with a short rsil link. The same formula was checked once on a scratch
+deck with a two-pole loop whose gain is known in closed form, with and without a 10 ohm link in
+parallel with the injection source; both agreed with the exact gain to 1e-9.
