@@ -52,6 +52,7 @@ demo: all
 unit-tests:
 	tclsh tests/eye.test
 	tclsh tests/stimulus.test
+	tclsh tests/measures.test
 
 seq-test: $(BUILD)/seq_tb.vvp
 	vvp -n $(BUILD)/seq_tb.vvp | tee $(BUILD)/seq_tb.log

@@ -11,21 +11,12 @@ tran 20p 500n 0 50p
 let pd_edge = 100.05e-9
 let difference = v(outp) - v(outn)
 
-* settled: the last time outside 10% of the final value
-let final = difference[length(difference) - 1]
-let band = 0.1 * abs(final)
-let outside = abs(difference - final) gt band
-let last_outside = vecmax(time * outside)
-let settle_ns = (last_outside - pd_edge) * 1e9
+* at least half of what 56 dBohm gives for the photocurrent
+let awake_floor = 0.5 * 631 * v(probe_iavg)[0]
+.endc
+.include $ROOT/tb/measure/settle.control
 
-* A stage that never woke sits still and would read as settled. The final value must be at
-* least half of what 56 dBohm gives for the photocurrent, or the case fails with the whole run.
-let awake = final gt 0.5 * 631 * v(probe_iavg)[0]
-if awake = 0
-  let settle_ns = (time[length(time) - 1] - pd_edge) * 1e9
-  echo "wake: the output never reached its awake value"
-end
-
+.control
 let half = v(probe_vddd)[0] / 2
 meas tran ready_rise when v(ready)=$&half rise=1
 let ready_ns = (ready_rise - pd_edge) * 1e9
