@@ -68,15 +68,15 @@ bash .ci/run                                  # installs what it needs, then the
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 - gnuplot, for `make plots` only.
 
-## Layout of the repository
+## Repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics (tia_front, tia_gain, tia_buf, tia_bias) and xschemrc |
 | spice/ | tia_analog.spice (the leaves wired), tia_top.spice (with the sequencer) |
 | rtl/ | tia_seq.sv and its d_cosim wrapper |
-| tb/ | benches, photodiode model, sequencer testbench |
+| tb/ | benches, their shared measurements (tb/measure), photodiode model, sequencer testbench |
 | tools/ | stimulus writer, eye measurement, datasheet and plot scripts |
-| tests/ | tests of the eye measurement, with their cases |
+| tests/ | tests of the eye, loop and settling measurements and of the stimulus, with their cases |
 | signoff/ | configuration, the specification's limits, open items |
 | doc/ | datasheet, results, design review, design notes, plots |

@@ -17,6 +17,6 @@ Both were found in the block's own bench before the receiver was assembled.
 
 The loop bench now reads at least 62.6 degrees, at ff_cold (`signoff run signoff/tia.toml` at
 commit 3420505, schematic). It opens the loop by Middlebrook's double injection between `y` and
-`g1`, which the cell joins with a short rsil link. The same formula was checked once on a scratch
-deck with a two-pole loop whose gain is known in closed form, with and without a 10 ohm link in
-parallel with the injection source; both agreed with the exact gain to 1e-9.
+`g1`, which the cell joins with a short rsil link. tests/measures.test runs the same measurement
+(tb/measure/loop.control) on a two-stage loop whose margin is known in closed form, at two gains,
+and with a 10 ohm link across the injection point.
