@@ -39,52 +39,62 @@ if healthy = 0
 end
 let i_conduct_ua = conduct * 1e6
 print i_conduct_ua
-
-foreach case 1 2 3
-
-* RUN
-  alterparam mode=$case
-  reset
-  if $case = 1
-    tran 50p 600n 0 0.1n
-  else
-    tran 1n 10.7u 0 1n
-  end
-
-* EVENTS
-  let tenable = -1
-  meas tran tenable when v(en)=0.3 rise=1
-  let tevent = -1
-  if $case = 1
-    meas tran tevent when v(en)=$&op1.halfway rise=1
-  else
-    meas tran tevent when v(vramp)=$&op1.topped rise=1
-  end
-  let found = (tenable ge 0) * (tevent ge 0)
-  if found = 0
-    echo "startup: case $case found no enable or no end of ramp"
-  end
-
-* BAND
-* The band is the conducting-state current plus or minus 10%. The time is the last exit from it after the event, interpolated.
-  let tend = time[length(time) - 1]
-  let error = abs(i(vsense) - op1.conduct) / op1.conduct - 0.1
-  let index = vector(length(time))
-  let last = vecmax(index * (error gt 0) * (time ge tevent))
-* A case that ends outside the band reports the time to the end of the run, so a dead bias never reads 0.
-  let answer = 0
-  if error[length(time) - 1] > 0 | op1.healthy = 0 | found = 0
-    let answer = (tend - tevent) * 1e9
-    echo "startup: case $case fails"
-  else
-    if last > 0
-      let k = last
-      let tcross = time[k] + (time[k + 1] - time[k]) * error[k] / (error[k] - error[k + 1])
-      let answer = (tcross - tevent) * 1e9
-    end
-  end
-  echo "t_start_ns = $&answer"
-end
-quit
 .endc
+
+* CASE 1: en steps up at full supply
+.control
+alterparam mode=1
+reset
+tran 50p 600n 0 0.1n
+let tenable = -1
+meas tran tenable when v(en)=0.3 rise=1
+let tevent = -1
+meas tran tevent when v(en)=$&op1.halfway rise=1
+let found = (tenable ge 0) * (tevent ge 0)
+if found = 0
+  echo "startup: case 1 found no enable or no end of ramp"
+end
+let current = i(vsense)
+let reference = op1.conduct
+let healthy = op1.healthy
+.endc
+.include $ROOT/tb/measure/band.control
+
+* CASE 2: en high through the supply ramp, timed from the end of the ramp
+.control
+alterparam mode=2
+reset
+tran 1n 10.7u 0 1n
+let tenable = -1
+meas tran tenable when v(en)=0.3 rise=1
+let tevent = -1
+meas tran tevent when v(vramp)=$&op1.topped rise=1
+let found = (tenable ge 0) * (tevent ge 0)
+if found = 0
+  echo "startup: case 2 found no enable or no end of ramp"
+end
+let current = i(vsense)
+let reference = op1.conduct
+let healthy = op1.healthy
+.endc
+.include $ROOT/tb/measure/band.control
+
+* CASE 3: en rises at 0.6 V, then the ramp goes on
+.control
+alterparam mode=3
+reset
+tran 1n 10.7u 0 1n
+let tenable = -1
+meas tran tenable when v(en)=0.3 rise=1
+let tevent = -1
+meas tran tevent when v(vramp)=$&op1.topped rise=1
+let found = (tenable ge 0) * (tevent ge 0)
+if found = 0
+  echo "startup: case 3 found no enable or no end of ramp"
+end
+let current = i(vsense)
+let reference = op1.conduct
+let healthy = op1.healthy
+.endc
+.include $ROOT/tb/measure/band.control
 .end

@@ -110,6 +110,54 @@ test settle-missing-vector {without the output vector the measurement fails} -bo
     list [expr {[lindex $result 1] > 0}] [expr {[dict exists $figures settle_ns] && [string is double -strict [dict get $figures settle_ns]]}]
 } -result {1 0}
 
+# START-UP BAND
+# Reference 100 uA, band 90 to 110 uA, event at 100 ns, run to 500 ns.
+
+set currents {
+    rising     {0 0 100n 0 150n 100u 500n 100u}
+    overshoot  {0 0 100n 0 150n 130u 200n 100u 500n 100u}
+    dead       {0 0 500n 0}
+    inside     {0 100u 500n 100u}
+}
+
+proc band {wave {reference 100u} {healthy 1} {found 1}} {
+    figure [run_case band_known.spice [list WAVEFORM [dict get $::currents $wave] REFERENCE $reference \
+        HEALTHY $healthy FOUND $found]] t_start_ns
+}
+
+test band-rising {enters the band at 90 uA, 45 ns after the event} -body {
+    near [band rising] 45.0 0.05
+} -result 1
+
+test band-overshoot {leaves the band from above at 110 uA, 83.3 ns after the event} -body {
+    near [band overshoot] 83.33 0.05
+} -result 1
+
+test band-inside {a current already in the band reads 0} -body {
+    band inside
+} -result 0
+
+test band-dead {a bias that never starts fails with the whole run} -body {
+    near [band dead] 400.0 0.05
+} -result 1
+
+test band-reference-doubled {a reference twice the final current fails} -body {
+    near [band rising 200u] 400.0 0.05
+} -result 1
+
+test band-unhealthy {an unverified reference fails the case} -body {
+    near [band rising 100u 0] 400.0 0.05
+} -result 1
+
+test band-no-event {a case whose event was not found fails} -body {
+    near [band rising 100u 1 0] 400.0 0.05
+} -result 1
+
+test band-missing-vector {without the current vector the measurement fails} -body {
+    set result [run_case band_known.spice {{let current = v(sense)} {} WAVEFORM {0 0 500n 0} REFERENCE 100u HEALTHY 1 FOUND 1}]
+    expr {[lindex $result 1] > 0}
+} -result 1
+
 set failed $tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed != 0}]

@@ -77,6 +77,6 @@ bash .ci/run                                  # installs what it needs, then the
 | rtl/ | tia_seq.sv and its d_cosim wrapper |
 | tb/ | benches, their shared measurements (tb/measure), photodiode model, sequencer testbench |
 | tools/ | stimulus writer, eye measurement, datasheet and plot scripts |
-| tests/ | tests of the eye, loop and settling measurements and of the stimulus, with their cases |
+| tests/ | tests of the eye, loop, settling and start-up measurements and of the stimulus, with their cases |
 | signoff/ | configuration, the specification's limits, open items |
 | doc/ | datasheet, results, design review, design notes, plots |
