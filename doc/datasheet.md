@@ -83,6 +83,14 @@ a row of our own holds it in every sign-off run. Counts 1 to 4 were swept once a
 corners with `signoff sim signoff/tia.toml wake --at cnt=1,2,3,4 --at iavg=5e-6,5e-5`: count 3
 leaves only 3.0 ns at ss_cold and 5 uA, and at count 2 the output there settles 10 ns after ready.
 
+## Bias
+
+The beta-multiplier core uses rppd in series with an rsil share, whose temperature coefficient
+offsets the mobility's, so the current holds up at ss_cold. The supply current of tia_bias alone
+in its conducting state, with its lines loaded as in the receiver, is 295 uA at tt, 187 uA at
+ss_cold, 264 uA at ss_hot, 339 uA at ff_cold and 448 uA at ff_hot (startup bench, operating point,
+`signoff sim signoff/tia.toml startup` at commit 459182d). The stages scale with it.
+
 ## Power down
 
 With pd high and the photodiode dark, the analog supply draws 0.02 uA at tt and 2.45 uA at
