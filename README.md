@@ -34,7 +34,7 @@ the datasheet is [doc/datasheet.md](doc/datasheet.md).
 | Figure | Limit | Typical | Worst corner | Status |
 |---|---|---|---|---|
 | Transimpedance at 100 MHz | >= 56 dBohm | 61.0 dBohm | 60.0 dBohm (ff_hot) | met |
-| -3 dB bandwidth | >= 800 MHz | 1317 MHz | 936 MHz (ss_cold, 50 uA) | met on the schematic |
+| -3 dB bandwidth | >= 800 MHz | 1510 MHz (5 uA), 1317 MHz (50 uA) | 936 MHz (ss_cold, 50 uA) | met on the schematic |
 | Peaking | <= 1 dB | 0.01 dB | 0.03 dB (ff_hot) | met |
 | Input noise, 10 kHz to 1 GHz (.noise estimate) | <= 400 nA | 573 nA | 709 nA (ff_hot) | missed, pending |
 | Active power | <= 7 mW | 4.7 mW | | met |
