@@ -15,6 +15,9 @@ module tia_seq (
 
   logic pd_meta, pd_sync;
   logic [3:0] count;
+  logic [3:0] waiting;  // cycles of bias wait still to go
+
+  assign waiting = bias_en ? count : cnt;
 
   // PD SYNCHRONISER
   always_ff @(posedge clk or negedge rst_n) begin
@@ -41,22 +44,15 @@ module tia_seq (
       fast     <= 1'b0;
       ready    <= 1'b0;
       count    <= 4'd0;
-    end else if (!bias_en) begin
-      bias_en <= 1'b1;
-      if (cnt == 4'd0) begin
-        stage_en <= 1'b1;
-        fast     <= 1'b1;
-        count    <= SETTLE;
-      end else begin
-        count <= cnt - 4'd1;
-      end
     end else if (!stage_en) begin
-      if (count == 4'd0) begin
+      // the bias wait starts from cnt on the edge that asserts bias_en
+      bias_en <= 1'b1;
+      if (waiting == 4'd0) begin
         stage_en <= 1'b1;
         fast     <= 1'b1;
         count    <= SETTLE;
       end else begin
-        count <= count - 4'd1;
+        count <= waiting - 4'd1;
       end
     end else if (!ready) begin
       // the filter switch opens three cycles before ready, so its step has settled out by then

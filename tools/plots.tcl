@@ -28,21 +28,25 @@ proc gnuplot {script} {
     close $pipe
 }
 
+# one PNG: size, file, axis labels and title, then the plot's own settings and plot line
+proc png {size path xlabel ylabel title body} {
+    gnuplot "set terminal pngcairo size $size noenhanced
+set output '$path'
+set xlabel '$xlabel'
+set ylabel '$ylabel'
+set title '$title'
+$body"
+}
+
 # TRANSIMPEDANCE OVER CORNERS
 set lines {}
 foreach corner $corners {
     set data [need [file join $spec ac ${corner}_iavg_5e-06 zt.txt]]
     lappend lines "'$data' using 1:2 with lines title '$corner'"
 }
-gnuplot "set terminal pngcairo size 720,440 noenhanced
-set output '[file join $output transimpedance.png]'
-set logscale x
-set xrange \[1e7:2e10\]
-set xlabel 'frequency (Hz)'
-set ylabel 'transimpedance (dBohm)'
-set title 'Differential transimpedance, 5 uA, schematic'
-set grid
-plot [join $lines {, }]"
+png 720,440 [file join $output transimpedance.png] {frequency (Hz)} {transimpedance (dBohm)} \
+    {Differential transimpedance, 5 uA, schematic} \
+    "set logscale x\nset xrange \[1e7:2e10\]\nset grid\nplot [join $lines {, }]"
 
 # EYES AT TYPICAL
 foreach iavg {5e-06 5e-05} {
@@ -66,14 +70,9 @@ foreach iavg {5e-06 5e-05} {
     }
     close $file
     set micro [expr {round($iavg * 1e6)}]
-    gnuplot "set terminal pngcairo size 560,420 noenhanced
-set output '[file join $output eye_tt_${micro}ua.png]'
-set xlabel 'time (ps)'
-set ylabel 'outp - outn (mV)'
-set title 'PRBS7 eye, 1.25 Gb/s, tt, $micro uA, schematic'
-set xrange \[0:1600\]
-unset key
-plot '$traces' using 1:2 with lines lc rgb '#1f5fa0'"
+    png 560,420 [file join $output eye_tt_${micro}ua.png] {time (ps)} {outp - outn (mV)} \
+        "PRBS7 eye, 1.25 Gb/s, tt, $micro uA, schematic" \
+        "set xrange \[0:1600\]\nunset key\nplot '$traces' using 1:2 with lines lc rgb '#1f5fa0'"
 }
 
 # WAKE
@@ -82,13 +81,8 @@ foreach corner {tt ss_cold ff_hot} {
     set data [need [file join $spec wake ${corner}_cnt_0 wake.txt]]
     lappend lines "'$data' using (\$1*1e9):(\$2*1e3) with lines title '$corner'"
 }
-gnuplot "set terminal pngcairo size 720,440 noenhanced
-set output '[file join $output wake.png]'
-set xlabel 'time (ns)'
-set ylabel 'outp - outn (mV)'
-set title 'Wake from pd falling at 100 ns, cnt = 0, 50 uA, schematic'
-set xrange \[80:300\]
-set grid
-plot [join $lines {, }]"
+png 720,440 [file join $output wake.png] {time (ns)} {outp - outn (mV)} \
+    {Wake from pd falling at 100 ns, cnt = 0, 50 uA, schematic} \
+    "set xrange \[80:300\]\nset grid\nplot [join $lines {, }]"
 
 file delete -force $work
