@@ -10,18 +10,32 @@ module tia_seq (
   output logic       ready
 );
 
-  localparam logic [3:0] SETTLE = 4'd7;  // stage_en to ready is SETTLE + 1 cycles
-  localparam logic [3:0] FILTER = 4'd3;  // fast falls 5 cycles after stage_en
+  localparam int BIAS_FLOOR  = 4;  // least bias wait, whatever cnt says
+  localparam int READY_WAIT  = 8;  // stage_en to ready
+  localparam int FAST_CYCLES = 5;  // fast high after stage_en
 
+  // count holds the bias wait (up to 15 or the floor) and the stage waits
+  localparam int STAGE_LONGEST = READY_WAIT > FAST_CYCLES ? READY_WAIT : FAST_CYCLES;
+  localparam int BIAS_LONGEST  = BIAS_FLOOR > 15 ? BIAS_FLOOR : 15;
+  localparam int COUNT_BITS =
+      $clog2((STAGE_LONGEST > BIAS_LONGEST ? STAGE_LONGEST : BIAS_LONGEST) + 1);
+
+  logic clear_n;
   logic pd_meta, pd_sync;
-  logic [3:0] count;
-  logic [3:0] waiting;  // cycles of bias wait still to go
+  logic [COUNT_BITS-1:0] count;
+  logic [COUNT_BITS-1:0] elapsed;    // bias wait cycles done after this edge
+  logic [COUNT_BITS-1:0] bias_wait;
 
-  assign waiting = bias_en ? count : cnt;
+  // A high pd clears the sequence and presets the synchroniser without a clock. Both flops
+  // stay preset until pd falls, so the outputs are held for two edges after its release.
+  assign clear_n = rst_n & ~pd;
+
+  assign bias_wait = cnt < BIAS_FLOOR ? COUNT_BITS'(BIAS_FLOOR) : COUNT_BITS'(cnt);
+  assign elapsed   = bias_en ? count + 1'b1 : '0;
 
   // PD SYNCHRONISER
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) begin
       pd_meta <= 1'b1;
       pd_sync <= 1'b1;
     end else begin
@@ -31,37 +45,35 @@ module tia_seq (
   end
 
   // WAKE SEQUENCE
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) begin
       bias_en  <= 1'b0;
       stage_en <= 1'b0;
       fast     <= 1'b0;
       ready    <= 1'b0;
-      count    <= 4'd0;
+      count    <= '0;
     end else if (pd_sync) begin
       bias_en  <= 1'b0;
       stage_en <= 1'b0;
       fast     <= 1'b0;
       ready    <= 1'b0;
-      count    <= 4'd0;
+      count    <= '0;
     end else if (!stage_en) begin
-      // the bias wait starts from cnt on the edge that asserts bias_en
       bias_en <= 1'b1;
-      if (waiting == 4'd0) begin
+      if (elapsed >= bias_wait) begin
         stage_en <= 1'b1;
-        fast     <= 1'b1;
-        count    <= SETTLE;
+        fast     <= FAST_CYCLES > 0;
+        ready    <= READY_WAIT == 0;
+        count    <= '0;
       end else begin
-        count <= waiting - 4'd1;
+        count <= elapsed;
       end
-    end else if (!ready) begin
-      // the filter switch opens three cycles before ready, so its step has settled out by then
-      if (count == FILTER)
+    end else if (!ready || fast) begin
+      if (count + 1 >= FAST_CYCLES)
         fast <= 1'b0;
-      if (count == 4'd0)
+      if (count + 1 >= READY_WAIT)
         ready <= 1'b1;
-      else
-        count <= count - 4'd1;
+      count <= count + 1'b1;
     end
   end
 
