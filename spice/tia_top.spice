@@ -1,5 +1,5 @@
 * tia_top: analog front end with its wake-up sequencer
-.subckt tia_top vdd vss in outp outn pd clk rst_n cnt3 cnt2 cnt1 cnt0 ready
+.subckt tia_top vdd vss vddd in outp outn pd clk rst_n cnt3 cnt2 cnt1 cnt0 ready
 
 xanalog vdd vss in outp outn bias_en stage_en fast tia_analog
 
@@ -7,11 +7,29 @@ xanalog vdd vss in outp outn bias_en stage_en fast tia_analog
 * Icarus takes a vector port most significant bit first, so clk lands on din[6] and ready on dout[0].
 aseqin [clk rst_n pd cnt3 cnt2 cnt1 cnt0] [dclk drst_n dpd dcnt3 dcnt2 dcnt1 dcnt0] seq_in
 aseq [dclk drst_n dpd dcnt3 dcnt2 dcnt1 dcnt0] [dbias_en dstage_en dfast dready] seq_logic
-aseqout [dbias_en dstage_en dfast dready] [bias_en stage_en fast ready] seq_out
+aseqout [dbias_en dstage_en dfast dready] [bias_en_bridge stage_en_bridge fast_bridge ready] seq_out
 
 * Every XSPICE delay is set here because bridges and d_cosim default to 1 ns.
 .model seq_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/tia_seq_cosim.vvp"] delay=10p
 .model seq_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=100p t_fall=100p
+
+* ENABLE BUFFERS
+* The kit's cells on vddd, so that their current stays out of the analog supply. Each drive keeps
+* its edge near the bridge's 100 ps in the slow Liberty corner (1.08 V, 125 C), with its gates
+* at about 1.6 fF/um and 10 fF of wire.
+* bias_en: 3.9 um of gate in tia_bias (start switches and the en_n inverter), about 16 fF
+xdrive_bias_en bias_en bias_en_bridge vddd vss sg13g2_buf_1
+* stage_en: 6.9 um on rel in tia_bias and 3.8 um on en in tia_front, about 27 fF
+xdrive_stage_en stage_en stage_en_bridge vddd vss sg13g2_buf_2
+* fast: 4 um switch and its 1.5 um inverter in tia_gain, about 19 fF. A sharp edge lets the
+* switch's two halves open together, so that their charge injection cancels.
+xdrive_fast fast fast_bridge vddd vss sg13g2_buf_2
+
+* ROUTING TO THE ENABLES
+* estimated wire loads, about 100 um at 0.1 fF/um
+xwire_bias_en bias_en vss cparasitic C=10f
+xwire_stage_en stage_en vss cparasitic C=10f
+xwire_fast fast vss cparasitic C=10f
 
 .ends tia_top
