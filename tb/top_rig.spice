@@ -3,19 +3,26 @@
 .include $ROOT/spice/tia_top.spice
 .include $ROOT/spice/tia_analog.spice
 .include $ROOT/tb/photodiode.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 vdd vdd 0 {vdd}
+vvddd vddd 0 {vddd}
 vcathode cathode 0 {vdd}
 xphoto in cathode light photodiode
-xdut vdd 0 in outp outn pd clk rst_n cnt3 cnt2 cnt1 cnt0 ready tia_top
+xdut vdd 0 vddd in outp outn pd clk rst_n cnt3 cnt2 cnt1 cnt0 ready tia_top
 
 * LOGIC DRIVERS
 * 125 MHz clock and every logic input through a series resistance, 100 ps edges
-vclock clock_source 0 pulse(0 {vddd} 1n 100p 100p 3.9n 8n)
+* The clock stops low after clock_pulses periods (0 never stops), and pd goes back to sleep
+* at tsleep. ngspice keeps the last .param of a name, so a deck sets these two after the
+* .include of this file (or by --at), never before it.
+.param clock_pulses=0 tsleep={tpd+1}
+vclock clock_source 0 pulse(0 {vddd} 1n 100p 100p 3.9n 8n {clock_pulses})
 rclock clock_source clk 100
 vreset reset_source 0 pwl(0 0 {treset} 0 {treset+100p} {vddd})
 rreset reset_source rst_n 1k
-vpd pd_source 0 pwl(0 {vddd} {tpd} {vddd} {tpd+100p} {pd_final*vddd})
+vpd pd_source 0 pwl(0 {vddd} {tpd} {vddd} {tpd+100p} {pd_final*vddd}
++ {tsleep} {pd_final*vddd} {tsleep+100p} {vddd})
 rpd pd_source pd 1k
 
 * static wait count
