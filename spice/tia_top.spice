@@ -15,15 +15,14 @@ aseqout [dbias_en dstage_en dfast dready] [bias_en_bridge stage_en_bridge fast_b
 .model seq_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=100p t_fall=100p
 
 * ENABLE BUFFERS
-* The kit's cells on vddd, so that their current stays out of the analog supply. Each drive keeps
-* its edge near the bridge's 100 ps in the slow Liberty corner (1.08 V, 125 C), with its gates
-* at about 1.6 fF/um and 10 fF of wire.
-* bias_en: 3.9 um of gate in tia_bias (start switches and the en_n inverter), about 16 fF
+* The kit's cells on vddd, so that their current stays out of the analog supply. Each is the
+* smallest that keeps its 10-90% edge within twice the bridge's 100 ps at ss_hot, into its gates
+* and 10 fF of wire (edges from the wake bench at ss_hot, 50 uA, cnt 0).
+* bias_en: 3.9 um of gate in tia_bias, 170 ps
 xdrive_bias_en bias_en bias_en_bridge vddd vss sg13g2_buf_1
-* stage_en: 6.9 um on rel in tia_bias and 3.8 um on en in tia_front, about 27 fF
+* stage_en: 6.9 um on rel in tia_bias and 3.8 um on en in tia_front, 137 ps (247 ps with buf_1)
 xdrive_stage_en stage_en stage_en_bridge vddd vss sg13g2_buf_2
-* fast: 4 um switch and its 1.5 um inverter in tia_gain, about 19 fF. A sharp edge lets the
-* switch's two halves open together, so that their charge injection cancels.
+* fast: the 4 um switch and its inverter in tia_gain, 104 ps (193 ps with buf_1, too close)
 xdrive_fast fast fast_bridge vddd vss sg13g2_buf_2
 
 * ROUTING TO THE ENABLES
