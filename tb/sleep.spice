@@ -8,13 +8,31 @@
 .param clock_pulses={clockstop ? 48 : 0} tsleep={clockstop ? 420n : tpd + 1}
 .csparam tstop={tstop}
 .csparam window={tstop - 100n}
+.csparam clockstop={clockstop}
+.csparam tsleep={tsleep}
+.csparam half={vddd/2}
 vlight light 0 0
-.save v(outp) v(outn) v(ready) i(vdd)
+.save v(outp) v(outn) v(ready) v(clk) i(vdd)
 
 .control
 tran 50p $&tstop 0 100p
 meas tran supply avg i(vdd) from=$&window to=$&tstop
-let ipd_ua = -supply * 1e6
-print ipd_ua
+
+* The clock-stop case prints no figure unless ready was high when pd rose and the clock had
+* stopped two periods before, so that a deck or rig that ran a different case fails its row.
+let valid = 1
+if clockstop > 0.5
+  meas tran ready_at_sleep find v(ready) at=$&tsleep
+  let clock_quiet = tsleep - 16e-9
+  meas tran clock_peak max v(clk) from=$&clock_quiet to=$&tstop
+  if ready_at_sleep < half | clock_peak > half
+    echo "clock-stop case did not run as planned: ready $&ready_at_sleep V at pd rising, clock peak $&clock_peak V"
+    let valid = 0
+  end
+end
+if valid
+  let ipd_ua = -supply * 1e6
+  print ipd_ua
+end
 .endc
 .end
