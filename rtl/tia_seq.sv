@@ -10,6 +10,7 @@ module tia_seq (
   output logic       ready
 );
 
+  // fast falls a few cycles before ready, so that the filter switch's step has settled out
   localparam int BIAS_FLOOR  = 4;  // least bias wait, whatever cnt says
   localparam int READY_WAIT  = 8;  // stage_en to ready
   localparam int FAST_CYCLES = 5;  // fast high after stage_en
