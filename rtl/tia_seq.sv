@@ -10,10 +10,11 @@ module tia_seq (
   output logic       ready
 );
 
-  // fast falls a few cycles before ready, so that the filter switch's step has settled out
-  localparam int BIAS_FLOOR  = 4;  // least bias wait, whatever cnt says
-  localparam int READY_WAIT  = 8;  // stage_en to ready
-  localparam int FAST_CYCLES = 5;  // fast high after stage_en
+  // fast runs the vbn boost and shorts the replica filter from bias_en on, and falls well
+  // before ready, so that the step of its switches has settled out
+  localparam int BIAS_FLOOR  = 8;  // least bias wait, whatever cnt says
+  localparam int READY_WAIT  = 9;  // stage_en to ready
+  localparam int FAST_CYCLES = 2;  // fast held after stage_en
 
   // count holds the bias wait (up to 15 or the floor) and the stage waits
   localparam int STAGE_LONGEST = READY_WAIT > FAST_CYCLES ? READY_WAIT : FAST_CYCLES;
@@ -61,6 +62,7 @@ module tia_seq (
       count    <= '0;
     end else if (!stage_en) begin
       bias_en <= 1'b1;
+      fast    <= 1'b1;
       if (elapsed >= bias_wait) begin
         stage_en <= 1'b1;
         fast     <= FAST_CYCLES > 0;

@@ -50,7 +50,7 @@ module seq_tb;
   // Outputs n edges after the first edge that samples pd low (or rst_n high).
   function automatic logic [3:0] schedule(input int n, input int count);
     int stage = 3 + bias_wait(count);
-    return {n >= 3, n >= stage, n >= stage && n < stage + dut.FAST_CYCLES,
+    return {n >= 3, n >= stage, n >= 3 && n < stage + dut.FAST_CYCLES,
             n >= stage + dut.READY_WAIT};
   endfunction
 

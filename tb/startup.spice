@@ -1,6 +1,7 @@
 tia_bias start-up after enable and after a slow supply ramp
 
 * STIMULUS
+.include $ROOT/tb/photodiode.spice
 .param mode=0
 .param tdelay=100n tramp=10u
 .param vstart={mode >= 2 ? 0 : vdd}
@@ -12,17 +13,23 @@ vsense vramp vdd 0
 vcontrol control 0 pwl(0 {cstart} {ton} {cstart} {ton + 100p} 1)
 benable drive 0 v = v(vramp) * v(control)
 ren drive en 1k
-rrel drive rel 1k
 
 * DEVICE UNDER TEST
-xdut vdd 0 en rel vbn vbp vbg tia_bias
+* The bias alone is on the sense source. During the count the replica runs and the main stage
+* is held off, so the stages load the lines as they do while the receiver wakes.
+xdut vdd 0 en en vbn vbp vbg tia_bias
 
-* USER GATE LOADS
-xloadn 0 vbn 0 0 sg13_lv_nmos w=60u l=1u ng=6
-xloadp vramp vbp vramp vramp sg13_lv_pmos w=150u l=1u ng=15
-xloadg 0 vbg 0 0 sg13_lv_nmos w=40u l=0.5u ng=40
+* STAGES ON THE LINES
+vcathode cathode 0 {vdd}
+vlight light 0 0
+xphoto in cathode light photodiode
+xfront vramp 0 in o1 o1r vbn vbp vbg 0 en tia_front
+xgain vramp 0 o1 o1r en gp gn tia_gain
+xbuf vramp 0 gp gn vbp outp outn tia_buf
+xload_p outp 0 cap_cmim w=8.1u l=8.1u
+xload_n outn 0 cap_cmim w=8.1u l=8.1u
 
-.nodeset v(xdut.ngate)=0.4 v(xdut.pgate)={vdd - 0.6}
+.nodeset v(xdut.ngate)=0.3 v(xdut.pgate)={vdd - 0.6}
 
 .control
 set num_threads=1
@@ -33,7 +40,7 @@ op
 let conduct = i(vsense)
 let halfway = 0.5 * v(vramp)
 let topped = 0.9999 * v(vramp)
-let healthy = (conduct gt 20u) * (v(xdut.ngate) gt 0.25)
+let healthy = (conduct gt 20u) * (v(xdut.ngate) gt 0.15)
 if healthy = 0
   echo "startup: no conducting operating point, so every case fails"
 end

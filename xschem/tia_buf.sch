@@ -17,7 +17,7 @@ C {lab_pin.sym} 20 -190 0 1 {name=p8 lab=vdd}
 C {lab_pin.sym} 20 -130 0 1 {name=p9 lab=outp}
 C {lab_pin.sym} -20 -160 0 0 {name=p10 lab=vbp}
 C {lab_pin.sym} 20 -160 0 1 {name=p11 lab=vdd}
-T {50x vbp unit (2.5u/1u) for 500 uA} -60 -110 0 0 0.2 0.2 {}
+T {50 x vbp unit (2.5u/1u) for 290 uA at tt} -60 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -160 0 0 {name=M4 l=1u w=125u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -190 0 1 {name=p12 lab=vdd}
 C {lab_pin.sym} 420 -130 0 1 {name=p13 lab=outn}
@@ -25,13 +25,13 @@ C {lab_pin.sym} 380 -160 0 0 {name=p14 lab=vbp}
 C {lab_pin.sym} 420 -160 0 1 {name=p15 lab=vdd}
 T {same as M3} 340 -110 0 0 0.2 0.2 {}
 T {FOLLOWERS} 0 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 60 0 0 {name=M1 l=0.13u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 60 0 0 {name=M1 l=0.13u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=p16 lab=outp}
 C {lab_pin.sym} 20 90 0 1 {name=p17 lab=vss}
 C {lab_pin.sym} -20 60 0 0 {name=p18 lab=gp}
 C {lab_pin.sym} 20 60 0 1 {name=p19 lab=outp}
-T {128u for gm, outp 0.84 V at tt} -60 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 60 0 0 {name=M2 l=0.13u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {96u for gm into 100 fF, outp 0.81 V at tt} -60 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 60 0 0 {name=M2 l=0.13u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=p20 lab=outn}
 C {lab_pin.sym} 420 90 0 1 {name=p21 lab=vss}
 C {lab_pin.sym} 380 60 0 0 {name=p22 lab=gn}

@@ -35,14 +35,14 @@ C {lab_pin.sym} 1700 -30 0 1 {name=p17 lab=vdd}
 C {lab_pin.sym} 1660 0 0 0 {name=p18 lab=g5}
 C {lab_pin.sym} 1700 30 0 1 {name=p19 lab=o1}
 C {lab_pin.sym} 1700 0 0 1 {name=p20 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=M6A l=1u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {x source, 2.5u/1u fingers as the vbp diode} 2040 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=M6A l=1u w=14u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {x source, 3.5u/1u fingers on the 60u vbp diode: 0.7 of the core, M2 current cut for its noise} 2040 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 -30 0 1 {name=p21 lab=vdd}
 C {lab_pin.sym} 2080 0 0 0 {name=p22 lab=vbp}
 C {lab_pin.sym} 2120 30 0 1 {name=p23 lab=x}
 C {lab_pin.sym} 2120 0 0 1 {name=p24 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2520 0 0 0 {name=M7A l=1u w=30u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {booster load, 2.5u/1u fingers, 240 uA} 2460 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 0 0 0 {name=M7A l=1u w=60u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {booster load, 2.5u/1u fingers as the vbp diode, 140 uA} 2460 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2540 -30 0 1 {name=p25 lab=vdd}
 C {lab_pin.sym} 2500 0 0 0 {name=p26 lab=vbp7}
 C {lab_pin.sym} 2540 30 0 1 {name=p27 lab=y}
@@ -77,13 +77,13 @@ C {lab_pin.sym} 1280 250 0 1 {name=p45 lab=vdd}
 C {lab_pin.sym} 1240 280 0 0 {name=p46 lab=g5}
 C {lab_pin.sym} 1280 310 0 1 {name=p47 lab=o1}
 C {lab_pin.sym} 1280 280 0 1 {name=p48 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 280 0 0 {name=M6B l=1u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 280 0 0 {name=M6B l=1u w=14u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {second unit of M6} 1620 330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1700 250 0 1 {name=p49 lab=vdd}
 C {lab_pin.sym} 1660 280 0 0 {name=p50 lab=vbp}
 C {lab_pin.sym} 1700 310 0 1 {name=p51 lab=x}
 C {lab_pin.sym} 1700 280 0 1 {name=p52 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 280 0 0 {name=M7B l=1u w=30u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 280 0 0 {name=M7B l=1u w=60u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {second unit of M7} 2040 330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 250 0 1 {name=p53 lab=vdd}
 C {lab_pin.sym} 2080 280 0 0 {name=p54 lab=vbp7}
@@ -136,13 +136,13 @@ C {lab_pin.sym} 1700 1090 0 1 {name=p81 lab=vdd}
 C {lab_pin.sym} 1660 1120 0 0 {name=p82 lab=g5r}
 C {lab_pin.sym} 1700 1150 0 1 {name=p83 lab=o1r}
 C {lab_pin.sym} 1700 1120 0 1 {name=p84 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1120 0 0 {name=M6R l=1u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1120 0 0 {name=M6R l=1u w=14u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {replica unit, half of M6} 2040 1170 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 1090 0 1 {name=p85 lab=vdd}
 C {lab_pin.sym} 2080 1120 0 0 {name=p86 lab=vbp}
 C {lab_pin.sym} 2120 1150 0 1 {name=p87 lab=xr}
 C {lab_pin.sym} 2120 1120 0 1 {name=p88 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2520 1120 0 0 {name=M7R l=1u w=30u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 1120 0 0 {name=M7R l=1u w=60u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {replica unit, half of M7} 2460 1170 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2540 1090 0 1 {name=p89 lab=vdd}
 C {lab_pin.sym} 2500 1120 0 0 {name=p90 lab=vbp7r}
@@ -196,14 +196,14 @@ C {lab_pin.sym} 440 2490 0 1 {name=p113 lab=enb}
 C {lab_pin.sym} 400 2520 0 0 {name=p114 lab=en}
 C {lab_pin.sym} 440 2550 0 1 {name=p115 lab=vss}
 C {lab_pin.sym} 440 2520 0 1 {name=p116 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 2520 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {x clamp, M3 off} 780 2570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 2520 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {x clamp: 2u holds x under M6 through the count} 780 2570 0 0 0.2 0.2 {}
 C {lab_pin.sym} 860 2490 0 1 {name=p117 lab=x}
 C {lab_pin.sym} 820 2520 0 0 {name=p118 lab=enb}
 C {lab_pin.sym} 860 2550 0 1 {name=p119 lab=vss}
 C {lab_pin.sym} 860 2520 0 1 {name=p120 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2520 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {y clamp, M1 off} 1200 2570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2520 0 0 {name=M12 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {y clamp: 4u holds y, and so M1, off under M7 through the count} 1200 2570 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1280 2490 0 1 {name=p121 lab=y}
 C {lab_pin.sym} 1240 2520 0 0 {name=p122 lab=enb}
 C {lab_pin.sym} 1280 2550 0 1 {name=p123 lab=vss}
@@ -217,19 +217,19 @@ C {lab_pin.sym} 1700 2520 0 1 {name=p128 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2520 0 0 {name=M11R l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {replica x clamp} 2040 2570 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 2490 0 1 {name=p129 lab=xr}
-C {lab_pin.sym} 2080 2520 0 0 {name=p130 lab=enb}
+C {lab_pin.sym} 2080 2520 0 0 {name=p130 lab=renb}
 C {lab_pin.sym} 2120 2550 0 1 {name=p131 lab=vss}
 C {lab_pin.sym} 2120 2520 0 1 {name=p132 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2520 2520 0 0 {name=M12R l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {replica y clamp} 2460 2570 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2540 2490 0 1 {name=p133 lab=yr}
-C {lab_pin.sym} 2500 2520 0 0 {name=p134 lab=enb}
+C {lab_pin.sym} 2500 2520 0 0 {name=p134 lab=renb}
 C {lab_pin.sym} 2540 2550 0 1 {name=p135 lab=vss}
 C {lab_pin.sym} 2540 2520 0 1 {name=p136 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2940 2520 0 0 {name=M13R l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {replica o1 clamp} 2880 2570 0 0 0.2 0.2 {}
+T {replica runs from bias_en, so o1r and o1f settle during the count} 2880 2570 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2960 2490 0 1 {name=p137 lab=vdd}
-C {lab_pin.sym} 2920 2520 0 0 {name=p138 lab=en}
+C {lab_pin.sym} 2920 2520 0 0 {name=p138 lab=ren}
 C {lab_pin.sym} 2960 2550 0 1 {name=p139 lab=o1r}
 C {lab_pin.sym} 2960 2520 0 1 {name=p140 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2800 0 0 {name=M14 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -239,9 +239,9 @@ C {lab_pin.sym} -20 2800 0 0 {name=p142 lab=hold}
 C {lab_pin.sym} 20 2830 0 1 {name=p143 lab=vss}
 C {lab_pin.sym} 20 2800 0 1 {name=p144 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 2800 0 0 {name=M14R l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {replica in clamp} 360 2850 0 0 0.2 0.2 {}
+T {matches M14; the replica has no light, so it clamps only while asleep} 360 2850 0 0 0.2 0.2 {}
 C {lab_pin.sym} 440 2770 0 1 {name=p145 lab=inr}
-C {lab_pin.sym} 400 2800 0 0 {name=p146 lab=hold}
+C {lab_pin.sym} 400 2800 0 0 {name=p146 lab=renb}
 C {lab_pin.sym} 440 2830 0 1 {name=p147 lab=vss}
 C {lab_pin.sym} 440 2800 0 1 {name=p148 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 2800 0 0 {name=M15 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -312,3 +312,22 @@ C {iopin.sym} -500 100 0 0 {name=p186 lab=vbn}
 C {iopin.sym} -500 120 0 0 {name=p187 lab=vbp}
 C {iopin.sym} -500 140 0 0 {name=p188 lab=vbg}
 C {iopin.sym} -500 160 0 0 {name=p189 lab=en}
+C {iopin.sym} -500 180 0 0 {name=pren lab=ren}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3930 0 0 {name=M9R w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3900 0 1 {name=laM9R0 lab=vdd}
+C {lab_pin.sym} -20 3930 0 0 {name=laM9R1 lab=ren}
+C {lab_pin.sym} 20 3960 0 1 {name=laM9R2 lab=renb}
+C {lab_pin.sym} 20 3930 0 1 {name=laM9R3 lab=vdd}
+T {replica enable inverter} -60 3980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3930 0 0 {name=M10R w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 3900 0 1 {name=laM10R0 lab=renb}
+C {lab_pin.sym} 280 3930 0 0 {name=laM10R1 lab=ren}
+C {lab_pin.sym} 320 3960 0 1 {name=laM10R2 lab=vss}
+C {lab_pin.sym} 320 3930 0 1 {name=laM10R3 lab=vss}
+T {replica enable inverter} 240 3980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 3930 0 0 {name=M18 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 3900 0 1 {name=laM180 lab=vdd}
+C {lab_pin.sym} 580 3930 0 0 {name=laM181 lab=en}
+C {lab_pin.sym} 620 3960 0 1 {name=laM182 lab=hold}
+C {lab_pin.sym} 620 3930 0 1 {name=laM183 lab=vdd}
+T {hold pulled up within a ns of en falling, before vbn and M4 let go of in} 540 3980 0 0 0.2 0.2 {}
