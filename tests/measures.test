@@ -34,6 +34,22 @@ proc figure {result name} {
 
 proc near {value expected tolerance} {expr {abs($value - $expected) <= $tolerance}}
 
+# every value printed under a name, in order, for decks that measure more than once
+proc figures {result name} {
+    set values {}
+    foreach {all value} [regexp -all -inline -line "^$name *= *(\\S+)\\s*\$" [lindex $result 2]] {
+        lappend values $value
+    }
+    return $values
+}
+
+proc number {value} {string is double -strict $value}
+
+# exactly one value, near the expected one
+proc one_near {values expected tolerance} {
+    expr {[llength $values] == 1 && [near [lindex $values 0] $expected $tolerance]}
+}
+
 # LOOP GAIN BY DOUBLE INJECTION
 # T = g1 R1 / (1 + jf/10 MHz) * g2 (R2 || Rd) / (1 + jf/300 MHz) with a gain of 100 at g1 = 1 mS:
 # 180 - atan(fc/10 MHz) - atan(fc/300 MHz) at |T| = 1 is 31.68 degrees, and 22.67 at g1 = 2 mS.
@@ -157,6 +173,202 @@ test band-missing-vector {without the current vector the measurement fails} -bod
     set result [run_case band_known.spice {{let current = v(sense)} {} WAVEFORM {0 0 500n 0} REFERENCE 100u HEALTHY 1 FOUND 1}]
     expr {[lindex $result 1] > 0}
 } -result 1
+
+# TRANSIMPEDANCE, BANDWIDTH, PEAKING AND POLARITY
+# The light drives 1 uA/V into a 1 kohm front resistor, so zt is 60 dBohm times the shape's own
+# response. The shape is one pole, two poles, tanks in series or a notch.
+
+set two_pi [expr {2 * acos(-1)}]
+
+set shapes {
+    one_pole {cfront front 0 {1/(two_pi*fp*rt)}
+ebuffer shaped 0 front 0 1}
+    two_pole {ebuffer drive 0 front 0 1
+rseries drive middle {sqrt(1/(two_pi*f0)**2/cshunt/cshunt)/q}
+lseries middle shaped {1/(two_pi*f0)**2/cshunt}
+cload shaped 0 {cshunt}}
+    tanks {.param r1=1k r2=500
+gchain 0 chain light 0 1e-6
+rchain chain first 1k
+rfirst first second {r1}
+lfirst first second {r1/(2*two_pi*300e6)}
+cfirst first second {2/(r1*two_pi*300e6)}
+rsecond second 0 {r2}
+lsecond second 0 {r2/(2*two_pi*3e9)}
+csecond second 0 {2/(r2*two_pi*3e9)}
+ebuffer shaped 0 chain 0 1}
+    low_tank {gchain 0 chain light 0 1e-6
+rchain chain first 1k
+rfirst first 0 3k
+lfirst first 0 {3k/(2*two_pi*50e6)}
+cfirst first 0 {2/(3k*two_pi*50e6)}
+ebuffer shaped 0 chain 0 1}
+    notch {gnotch 0 notch light 0 1e-6
+rnotch notch 0 1k
+cpole notch 0 {1/(two_pi*2e9*1k)}
+rtrap notch trap_middle 200
+ltrap trap_middle trap_bottom 200n
+ctrap trap_bottom 0 {1/((two_pi*400e6)**2*200n)}
+ebuffer shaped 0 notch 0 1}
+}
+
+proc response {shape {replacements {}}} {
+    set text [string map $replacements [dict get $::shapes $shape]]
+    run_case response_known.spice [list SHAPE $text {*}$replacements]
+}
+
+proc cabs {re im} {expr {hypot($re, $im)}}
+
+# impedance of a shape as {re im}
+proc impedance {shape f {r1 1000.0} {r2 500.0}} {
+    switch $shape {
+        tanks {
+            # 1 kohm + r1 / (1 + j2(f/300M - 300M/f)) + r2 / (1 + j2(f/3G - 3G/f))
+            set re 1000.0
+            set im 0.0
+            foreach r [list $r1 $r2] f0 {300e6 3e9} {
+                set x [expr {2.0 * ($f / $f0 - $f0 / $f)}]
+                set re [expr {$re + $r / (1 + $x * $x)}]
+                set im [expr {$im - $r * $x / (1 + $x * $x)}]
+            }
+            return [list $re $im]
+        }
+        low_tank {
+            # 1 kohm + 3 kohm / (1 + j2(f/50M - 50M/f))
+            set x [expr {2.0 * ($f / 50e6 - 50e6 / $f)}]
+            return [list [expr {1000.0 + 3000.0 / (1 + $x * $x)}] [expr {-3000.0 * $x / (1 + $x * $x)}]]
+        }
+        notch {
+            # 1 / (1/1k + jf/(2G 1k) + 1/(200 + j(2 pi f 200n - 1/(2 pi f Ct)))) with the trap at 400 MHz
+            set w [expr {$::two_pi * $f}]
+            set ct [expr {1.0 / (pow($::two_pi * 400e6, 2) * 200e-9)}]
+            set x [expr {$w * 200e-9 - 1.0 / ($w * $ct)}]
+            set gre [expr {1e-3 + 200.0 / (200.0 * 200.0 + $x * $x)}]
+            set gim [expr {$f / 2e9 * 1e-3 - $x / (200.0 * 200.0 + $x * $x)}]
+            set m [expr {$gre * $gre + $gim * $gim}]
+            return [list [expr {$gre / $m}] [expr {-$gim / $m}]]
+        }
+    }
+}
+
+# peaking and first -3 dB fall of a shape against 100 MHz, on 2000 points a decade
+proc known_response {shape args} {
+    set reference [cabs {*}[impedance $shape 100e6 {*}$args]]
+    set peak 0.0
+    set f3db {}
+    set previous 100e6
+    for {set k 1} {$k <= 4000} {incr k} {
+        set f [expr {100e6 * pow(10, $k / 2000.0)}]
+        set relative [expr {20 * log10([cabs {*}[impedance $shape $f {*}$args]] / $reference)}]
+        set peak [expr {max($peak, $relative)}]
+        if {$f3db eq {} && $relative < -3} {
+            set low $previous
+            set high $f
+            for {set i 0} {$i < 60} {incr i} {
+                set middle [expr {($low + $high) / 2}]
+                if {20 * log10([cabs {*}[impedance $shape $middle {*}$args]] / $reference) < -3} {
+                    set high $middle
+                } else {
+                    set low $middle
+                }
+            }
+            set f3db $low
+        }
+        set previous $f
+    }
+    return [list $peak $f3db]
+}
+
+# One pole at fp = 1 GHz: zt100 = 60 - 10 log(1 + 0.1^2) dBohm,
+# f3db = fp sqrt(10^0.3 (1 + 0.1^2) - 1), no peaking, polarity cos(atan 0.1).
+test ac-one-pole {one pole: zt at 100 MHz, -3 dB point, no peaking} -body {
+    set result [response one_pole]
+    list [near [figure $result zt100_dbohm] [expr {60 - 10 * log10(1.01)}] 0.01] \
+        [near [figure $result bw_mhz] [expr {1e3 * sqrt(pow(10, 0.3) * 1.01 - 1)}] 0.5] \
+        [near [figure $result peaking_db] 0 1e-6] \
+        [near [figure $result polarity] [expr {cos(atan(0.1))}] 1e-4]
+} -result {1 1 1 1}
+
+test ac-one-pole-later {a pole at 2 GHz moves the -3 dB point with it} -body {
+    near [figure [response one_pole {{fp=1e9} {fp=2e9}}] bw_mhz] [expr {2e3 * sqrt(pow(10, 0.3) * 1.0025 - 1)}] 1.0
+} -result 1
+
+test ac-scaling {a 2 kohm front resistor reads 6.02 dB more} -body {
+    set result [response one_pole {{rt=1k} {rt=2k}}]
+    near [figure $result zt100_dbohm] [expr {20 * log10(2000) - 10 * log10(1.01)}] 0.01
+} -result 1
+
+# Two poles, f0 = 1 GHz and Q = 1, x = f/f0: |H|^2 = 1 / ((1 - x^2)^2 + x^2 / Q^2).
+# Peak at x^2 = 1 - 1/(2Q^2), so peaking = 10 log(|H|max^2 / |H(0.1)|^2). The -3 dB point is the
+# root u = x^2 of (1 - u)^2 + u / Q^2 = 10^0.3 / |H(0.1)|^2.
+test ac-two-pole {two poles with Q 1: peaking and -3 dB point} -body {
+    set h100 [expr {1.0 / (pow(1 - 0.01, 2) + 0.01)}]
+    set u 0.5
+    set hmax [expr {1.0 / (pow(1 - $u, 2) + $u)}]
+    set c [expr {pow(10, 0.3) / $h100}]
+    set solution [expr {(1 + sqrt(1 - 4 * (1 - $c))) / 2}]
+    set result [response two_pole]
+    list [near [figure $result zt100_dbohm] [expr {60 + 10 * log10($h100)}] 0.01] \
+        [near [figure $result peaking_db] [expr {10 * log10($hmax / $h100)}] 0.01] \
+        [near [figure $result bw_mhz] [expr {1e3 * sqrt($solution)}] 1.0]
+} -result {1 1 1}
+
+test ac-inverted {outp and outn swapped: polarity near -1, the same magnitude figures} -body {
+    set result [response one_pole {{sign=1} {sign=-1}}]
+    list [near [figure $result polarity] [expr {-cos(atan(0.1))}] 1e-4] \
+        [near [figure $result zt100_dbohm] [expr {60 - 10 * log10(1.01)}] 0.01] \
+        [near [figure $result bw_mhz] [expr {1e3 * sqrt(pow(10, 0.3) * 1.01 - 1)}] 0.5]
+} -result {1 1 1}
+
+# 1 kohm in series with two tanks, Q 2, at 300 MHz (r1) and 3 GHz (r2). The closed forms of this
+# and the next shapes are in the impedance procedure.
+test ac-peak-early {the higher peak comes first} -body {
+    lassign [known_response tanks 1000.0 500.0] peak
+    set result [response tanks]
+    list [near [figure $result peaking_db] $peak 0.02] [expr {$peak > 3.0}]
+} -result {1 1}
+
+test ac-peak-late {the higher peak comes last} -body {
+    lassign [known_response tanks 500.0 1000.0] peak
+    set result [response tanks {{r1=1k r2=500} {r1=500 r2=1k}}]
+    list [near [figure $result peaking_db] $peak 0.02] [expr {$peak > 3.0}]
+} -result {1 1}
+
+test ac-peak-below-window {a resonance at 50 MHz is below the window and reads no peaking} -body {
+    lassign [known_response low_tank] peak f3db
+    set result [response low_tank]
+    list [near [figure $result peaking_db] 0 1e-6] [near [figure $result bw_mhz] [expr {$f3db / 1e6}] 1.0]
+} -result {1 1}
+
+# 1 kohm with a pole at 2 GHz, shunted by a series trap (200 ohm, 200 nH) tuned to 400 MHz
+test ac-first-fall {a notch at 400 MHz gives the first -3 dB point, not the pole at 2 GHz} -body {
+    lassign [known_response notch] peak f3db
+    set result [response notch]
+    list [near [figure $result bw_mhz] [expr {$f3db / 1e6}] 1.0] [expr {$f3db < 400e6}]
+} -result {1 1}
+
+test ac-no-crossing {a pole at 100 GHz leaves no -3 dB point in the sweep, so bw_mhz is missing} -body {
+    set result [response one_pole {{fp=1e9} {fp=100e9}}]
+    list [figures $result bw_mhz] [number [figure $result zt100_dbohm]] \
+        [string match "*no -3 dB point*" [lindex $result 2]]
+} -result {{} 1 1}
+
+test ac-stale {the second of two runs has no crossing and must not print the first one's} -body {
+    set result [run_case response_stale.spice]
+    set values [figures $result bw_mhz]
+    list [llength $values] [near [lindex $values 0] [expr {1e3 * sqrt(pow(10, 0.3) * 1.01 - 1)}] 0.5] \
+        [llength [figures $result zt100_dbohm]]
+} -result {1 1 2}
+
+test ac-narrow-sweep {a sweep that starts above 100 MHz prints no figure} -body {
+    set result [response one_pole {{ac dec 100 10e6 20e9} {ac dec 100 200e6 20e9}}]
+    list [figures $result zt100_dbohm] [figures $result bw_mhz] [figures $result polarity]
+} -result {{} {} {}}
+
+test ac-no-output {without outp and outn the measurement fails} -body {
+    set result [run_case response_no_output.spice]
+    list [expr {[lindex $result 1] > 0}] [figures $result zt100_dbohm] [figures $result bw_mhz]
+} -result {1 {} {}}
 
 set failed $tcltest::numTests(Failed)
 cleanupTests
