@@ -370,6 +370,109 @@ test ac-no-output {without outp and outn the measurement fails} -body {
     list [expr {[lindex $result 1] > 0}] [figures $result zt100_dbohm] [figures $result bw_mhz]
 } -result {1 {} {}}
 
+# HEADROOM STEPS
+# Two poles, 1 kohm, f0 = 1 GHz, Q 0.6 (-3 dB at 830 MHz), changed while vdd lies in a window.
+# Steps at 1.2, 1.175, 1.15, 1.125 and 1.1 V. A step holds within 1 dB of zt, 10% of the -3 dB
+# point and 0.5 dB of peaking, and only while every smaller drop held.
+
+proc headroom {{below 0} {above 0} {gain 1} {pole 1} {bump 0}} {
+    run_case headroom_known.spice [list {changed_below=0 changed_above=0 gain=1 pole=1 bump=0} \
+        "changed_below=$below changed_above=$above gain=$gain pole=$pole bump=$bump"]
+}
+
+proc margin {args} {figures [headroom {*}$args] margin_mv}
+
+test headroom-unchanged {a response that never changes holds to 100 mV} -body {
+    one_near [margin] 100 0
+} -result 1
+
+test headroom-zt-step {zt 1.5 dB lower below 1.14 V: held to 50 mV} -body {
+    one_near [margin 0 1.14 [expr {pow(10, -1.5 / 20)}]] 50 0
+} -result 1
+
+test headroom-zt-small {zt 0.5 dB lower below 1.14 V is within the band} -body {
+    one_near [margin 0 1.14 [expr {pow(10, -0.5 / 20)}]] 100 0
+} -result 1
+
+test headroom-bw-step {the pole 15% lower below 1.16 V: held to 25 mV} -body {
+    one_near [margin 0 1.16 1 0.85] 25 0
+} -result 1
+
+test headroom-bw-small {the pole 5% lower is within the band} -body {
+    one_near [margin 0 1.16 1 0.95] 100 0
+} -result 1
+
+# A bump of 0.15 at 300 MHz peaks 0.89 dB and moves the -3 dB point 2.4%; 0.05 peaks 0.11 dB.
+test headroom-peaking-step {a bump of 0.15 below 1.13 V: held to 50 mV} -body {
+    one_near [margin 0 1.13 1 1 0.15] 50 0
+} -result 1
+
+test headroom-peaking-small {a bump of 0.05 is within the band} -body {
+    one_near [margin 0 1.13 1 1 0.05] 100 0
+} -result 1
+
+test headroom-recovery {a change at 50 mV only still ends the margin at 25 mV} -body {
+    one_near [margin 1.14 1.16 [expr {pow(10, -1.5 / 20)}]] 25 0
+} -result 1
+
+test headroom-late-change {a change at 100 mV only gives 75 mV} -body {
+    one_near [margin 1.09 1.11 [expr {pow(10, -1.5 / 20)}]] 75 0
+} -result 1
+
+test headroom-step-unmeasured {no -3 dB point at 75 mV only: that step is not held, 50 mV} -body {
+    one_near [margin 1.11 1.13 1 100] 50 0
+} -result 1
+
+test headroom-reference-unmeasured {no -3 dB point at the reference: no margin_mv} -body {
+    set result [headroom 1.19 1.3 1 100]
+    list [figures $result margin_mv] [string match "*reference step has no measured response*" [lindex $result 2]]
+} -result {{} 1}
+
+test headroom-no-reference {steps without the reference step print no margin_mv} -body {
+    set result [run_case headroom_known.spice {{set drop_mv = 0} {set drop_mv = 10}}]
+    figures $result margin_mv
+} -result {}
+
+# LEAST VDS - VDSAT
+# Level 1, VT 0.4 V: VDSAT = |VGS| - 0.4, so the margins are |VDS| - VDSAT.
+
+set device_lists {
+    forward {set vdsat_devices = ( mfirst )
+set vdsat_devices = ( $vdsat_devices msecond )
+set vdsat_devices = ( $vdsat_devices mthird )}
+    backward {set vdsat_devices = ( mthird )
+set vdsat_devices = ( $vdsat_devices msecond )
+set vdsat_devices = ( $vdsat_devices mfirst )}
+    misspelt {set vdsat_devices = ( mfirst )
+set vdsat_devices = ( $vdsat_devices msecond )
+set vdsat_devices = ( $vdsat_devices mthrid )}
+}
+
+proc vdsat {list {replacements {}}} {
+    figures [run_case vdsat_known.spice [list DEVICES [dict get $::device_lists $list] {*}$replacements]] vdsat_margin_mv
+}
+
+test vdsat-first-least {0.35 - 0.3 V: 50 mV from the first device} -body {
+    one_near [vdsat forward] 50.0 0.01
+} -result 1
+
+test vdsat-first-least-backward {the same list in the other order} -body {
+    one_near [vdsat backward] 50.0 0.01
+} -result 1
+
+test vdsat-pmos-least {the PMOS at |VDS| 0.43 V against 0.4 V: 30 mV, from a magnitude} -body {
+    list [one_near [vdsat forward {vd_third=0.6 vd_third=0.77}] 30.0 0.01] \
+        [one_near [vdsat backward {vd_third=0.6 vd_third=0.77}] 30.0 0.01]
+} -result {1 1}
+
+test vdsat-triode {a device in triode reads negative: 0.25 - 0.3 V} -body {
+    one_near [vdsat forward {vd_first=0.35 vd_first=0.25}] -50.0 0.01
+} -result 1
+
+test vdsat-misspelt {a device that does not exist fails the figure} -body {
+    vdsat misspelt
+} -result {}
+
 set failed $tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed != 0}]
