@@ -17,17 +17,18 @@ let awake_floor = 0.5 * 631 * v(probe_iavg)[0]
 .include $ROOT/tb/measure/settle.control
 
 .control
-let half = v(probe_vddd)[0] / 2
-meas tran ready_rise when v(ready)=$&half rise=1
-let ready_ns = (ready_rise - pd_edge) * 1e9
-let ready_margin_ns = ready_ns - settle_ns
+let ready_voltage = v(ready)
+let ready_level = v(probe_vddd)[0] / 2
+.endc
+.include $ROOT/tb/measure/ready.control
 
+.control
 * input node asleep and through the wake
 meas tran in_sleep max v(in) from=1n to=100e-9
 meas tran in_wake max v(in) from=100e-9 to=500e-9
 let vin_sleep_mv = in_sleep * 1e3
 let vin_wake_mv = in_wake * 1e3
-print settle_ns ready_ns ready_margin_ns vin_sleep_mv vin_wake_mv final
+print settle_ns vin_sleep_mv vin_wake_mv final
 wrdata wake.txt difference v(in) v(ready)
 .endc
 .end

@@ -473,6 +473,43 @@ test vdsat-misspelt {a device that does not exist fails the figure} -body {
     vdsat misspelt
 } -result {}
 
+# READY AFTER SETTLING
+# pd falls at 100 ns; ready crosses 0.6 V halfway up a 1 ns edge. The output settles 76 ns after pd.
+
+set settled {0 0 150n 0 160n 70m 200n 60m 500n 60m}
+
+proc ready {wave} {
+    run_case ready_known.spice [list DIFFERENCE $::settled READY $wave]
+}
+
+test ready-late {ready at 200.5 ns: 100.5 ns, 24.5 ns after the settle} -body {
+    set result [ready {0 0 200n 0 201n 1.2}]
+    list [near [figure $result ready_ns] 100.5 0.05] [near [figure $result ready_margin_ns] 24.5 0.25]
+} -result {1 1}
+
+test ready-early {ready at 150.5 ns: 50.5 ns, 25.5 ns before the settle} -body {
+    set result [ready {0 0 150n 0 151n 1.2}]
+    list [near [figure $result ready_ns] 50.5 0.05] [near [figure $result ready_margin_ns] -25.5 0.25]
+} -result {1 1}
+
+test ready-fall-first {high from the start, low at 150 ns, up at 200 ns: the rise counts} -body {
+    near [figure [ready {0 1.2 150n 1.2 151n 0 200n 0 201n 1.2}] ready_ns] 100.5 0.05
+} -result 1
+
+test ready-glitch {a glitch at 120 ns is the first rise} -body {
+    near [figure [ready {0 0 120n 0 121n 1.2 122n 1.2 123n 0 200n 0 201n 1.2}] ready_ns] 20.5 0.05
+} -result 1
+
+test ready-never {a ready that never rises prints neither figure} -body {
+    set result [ready {0 0 500n 0}]
+    list [figures $result ready_ns] [figures $result ready_margin_ns] [string match "*ready never rose*" [lindex $result 2]]
+} -result {{} {} 1}
+
+test ready-missing-vector {without the ready vector the measurement fails} -body {
+    set result [run_case ready_no_vector.spice]
+    list [expr {[lindex $result 1] > 0}] [figures $result ready_ns] [figures $result ready_margin_ns]
+} -result {1 {} {}}
+
 set failed $tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed != 0}]
