@@ -21,9 +21,8 @@ echo "tdata $&tdata_value" >> eye.par
 echo "ui 800e-12" >> eye.par
 
 * analog supply while receiving
-let supply_power = -i(vdd) * v(vdd)
-meas tran power avg supply_power from=250e-9 to=470e-9
-let power_mw = power * 1e3
-print power_mw
+let window_start = 250e-9
+let window_stop = 470e-9
 .endc
+.include $ROOT/tb/measure/supply_power.control
 .end

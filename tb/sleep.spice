@@ -7,8 +7,8 @@ vlight light 0 0
 
 .control
 tran 50p 300n 0 100p
-meas tran supply avg i(vdd) from=200e-9 to=300e-9
-let ipd_ua = -supply * 1e6
-print ipd_ua
+let window_start = 200e-9
+let window_stop = 300e-9
 .endc
+.include $ROOT/tb/measure/supply_current.control
 .end

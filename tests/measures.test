@@ -510,6 +510,59 @@ test ready-missing-vector {without the ready vector the measurement fails} -body
     list [expr {[lindex $result 1] > 0}] [figures $result ready_ns] [figures $result ready_margin_ns]
 } -result {1 {} {}}
 
+# SUPPLY CURRENT AND POWER
+# Averages from 200 to 300 ns.
+
+proc supply {supply load {replacements {}}} {
+    run_case supply_known.spice [list SUPPLY $supply LOAD $load {*}$replacements]
+}
+
+# 1.2 V / 400 kohm = 3 uA drawn, 3.6 uW.
+test supply-drawn {a resistor draws 3 uA: ipd_ua is +3} -body {
+    set result [supply 1.2 {rload vdd 0 400k}]
+    list [near [figure $result ipd_ua] 3.0 0.001] [near [figure $result power_mw] 3.6e-3 1e-6]
+} -result {1 1}
+
+# 5 uA pushed into vdd against the 3 uA drawn: -2 uA and -2.4 uW.
+test supply-reversed {a source pushing 5 uA into vdd reads -2 uA} -body {
+    set result [supply 1.2 "rload vdd 0 400k\nireverse 0 vdd 5u"]
+    list [near [figure $result ipd_ua] -2.0 0.001] [near [figure $result power_mw] -2.4e-3 1e-6]
+} -result {1 1}
+
+# A 1 mA burst from 100 to 150 ns lies before the window.
+test supply-burst-before {a burst before the window does not count} -body {
+    set result [supply 1.2 "rload vdd 0 400k\niburst vdd 0 pulse(0 1m 100n 1n 1n 50n 1)"]
+    list [near [figure $result ipd_ua] 3.0 0.001] [near [figure $result power_mw] 3.6e-3 1e-6]
+} -result {1 1}
+
+# 10 uA from 250 ns on, 1 ns edge centred on 250 ns: 5 uA over the window, 8 uA in all.
+test supply-burst-inside {a burst in the second half of the window counts half} -body {
+    near [figure [supply 1.2 "rload vdd 0 400k\niburst vdd 0 pulse(0 10u 249.5n 1n 1n 1)"] ipd_ua] 8.0 0.005
+} -result 1
+
+# Pulsed load, 2 mA for 4 ns of every 10 ns with 1 ns edges: 1 mA on average, 1.2 mW at 1.2 V.
+test supply-pulsed-load {a pulsed load averages to 1 mA and 1.2 mW} -body {
+    set result [supply 1.2 {iload vdd 0 pulse(0 2m 0 1n 1n 4n 10n)}]
+    list [near [figure $result power_mw] 1.2 0.002] [near [figure $result ipd_ua] 1000.0 2.0]
+} -result {1 1}
+
+# 1 kohm on a supply pulsed between 1.0 and 1.4 V (1 ns edges, 4 ns flat, 10 ns period): the mean of
+# v^2 is (2 (1 + 1.4 + 1.96) / 3 + 4 1.96 + 4 1) / 10 = 1.474667 V^2, so 1.474667 mW, where the
+# product of the mean voltage and the mean current would give 1.44 mW.
+test supply-pulsed-supply {the power is the mean of v i, not the product of the means} -body {
+    near [figure [supply {pulse(1.0 1.4 0 1n 1n 4n 10n)} {rload vdd 0 1k}] power_mw] 1.474667 0.002
+} -result 1
+
+test supply-window-outside {a window past the end of the run prints neither figure} -body {
+    set result [supply 1.2 {rload vdd 0 400k} {{let window_stop = 300e-9} {let window_stop = 400e-9}}]
+    list [figures $result ipd_ua] [figures $result power_mw]
+} -result {{} {}}
+
+test supply-no-source {without the source vdd both measurements fail} -body {
+    set result [run_case supply_no_source.spice]
+    list [expr {[lindex $result 1] > 0}] [figures $result ipd_ua] [figures $result power_mw]
+} -result {1 {} {}}
+
 set failed $tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed != 0}]
