@@ -563,6 +563,31 @@ test supply-no-source {without the source vdd both measurements fail} -body {
     list [expr {[lindex $result 1] > 0}] [figures $result ipd_ua] [figures $result power_mw]
 } -result {1 {} {}}
 
+# NOISE REFERRED TO THE LIGHT
+# Thermal noise of rnoise at the input, flat transimpedance: in = sqrt(4 k T / R (1 GHz - 10 kHz))
+# at 300.15 K, 40.71 nA for 10 kohm and twice that for 2.5 kohm.
+
+proc thermal_na {resistance} {
+    expr {1e9 * sqrt(4 * 1.380649e-23 * 300.15 / $resistance * (1e9 - 1e4))}
+}
+
+test noise-known {10 kohm: 40.71 nA} -body {
+    one_near [figures [run_case noise_known.spice] in_rms_na] [thermal_na 10e3] 0.05
+} -result 1
+
+test noise-quarter {2.5 kohm: 81.43 nA} -body {
+    one_near [figures [run_case noise_known.spice {{rnoise=10k} {rnoise=2.5k}}] in_rms_na] [thermal_na 2.5e3] 0.1
+} -result 1
+
+test noise-no-source {without the source vlight the measurement fails} -body {
+    figures [run_case noise_no_source.spice] in_rms_na
+} -result {}
+
+test noise-no-gain {an output that does not depend on the light fails} -body {
+    set result [run_case noise_no_gain.spice]
+    list [figures $result in_rms_na] [string match "*does not depend on vlight*" [lindex $result 2]]
+} -result {{} 1}
+
 set failed $tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed != 0}]
