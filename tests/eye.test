@@ -48,6 +48,33 @@ proc nrz {args} {
     return $points
 }
 
+# A waveform's points resampled every 20 ps with a tone {amplitude frequency} and a settling tail
+# {amplitude tau}, which starts at tdata, added to them.
+proc disturb {points args} {
+    set options [dict merge {tone {0 1} settling {0 1} tdata 50e-9} $args]
+    dict with options {}
+    lassign $tone tone_amplitude tone_frequency
+    lassign $settling settling_amplitude tau
+    set end [lindex $points end-1]
+    set times {}
+    for {set k 0} {$k * 20e-12 < $end} {incr k} {
+        lappend times [expr {$k * 20e-12}]
+    }
+    foreach {time value} $points {lappend times $time}
+    set pi [expr {acos(-1)}]
+    set out {}
+    set previous -1
+    foreach time [lsort -real -unique $times] {
+        set value [lindex [eye::sample [dict keys $points] [dict values $points] $time] 0]
+        set value [expr {$value + $tone_amplitude * sin(2 * $pi * $tone_frequency * $time)}]
+        if {$time >= $tdata} {
+            set value [expr {$value + $settling_amplitude * exp(-($time - $tdata) / $tau)}]
+        }
+        lappend out $time $value
+    }
+    return $out
+}
+
 proc write_case {points {iavg 50e-6} {tdata 50e-9} {ui 800e-12}} {
     set folder [makeDirectory case[incr ::case_count]]
     set file [open [file join $folder eye.txt] w]
@@ -156,6 +183,100 @@ test command-prints {the command prints the three figures} -body {
     set output [exec tclsh $tool [write_case [nrz amplitude [expr {0.8 * $swing}]]]]
     regexp -all {(?m)^eye_(pct|ui|mv) = \S+$} $output
 } -result 3
+
+# OPENING AGAINST THE OWN SWING
+# At the best phase: own swing = mean of the judged ones - mean of the judged zeros. The judged
+# period holds 64 ones, 63 zeros and 32 runs of ones. 62.8 dBohm gives 10^(6.8/20) = 2.188 times
+# the swing at 56 dBohm.
+
+set excess [expr {pow(10, 6.8 / 20) * $swing}]
+
+proc own {folder} {dict get [eye::measure $folder] eye_own_pct}
+
+test own-clean {clean NRZ: the opening is the whole own swing} -body {
+    near [own [write_case [nrz amplitude [expr {0.8 * $swing}]]]] 100.0 0.01
+} -result 1
+
+test own-excess-clean {clean NRZ at 62.8 dBohm: eye_pct 218.8, eye_own_pct 100} -body {
+    set result [eye::measure [write_case [nrz amplitude $excess]]]
+    list [near [dict get $result eye_pct] 218.78 0.05] [near [dict get $result eye_own_pct] 100.0 0.01]
+} -result {1 1}
+
+# Every first one 0.2 swing low: opening 0.6, own swing 0.8 - 0.2 * 32 / 64 = 0.7, so 85.71%.
+test own-first-one-drop {ISI on the first ones: known closure against the own swing} -body {
+    set drop [expr {0.2 * $swing}]
+    near [own [write_case [nrz amplitude [expr {0.8 * $swing}] first_one_drop $drop]]] 85.714 0.05
+} -result 1
+
+# One one 0.3 swing low: opening 0.5, own swing 0.8 - 0.3 / 64, so 62.87%.
+test own-worst-one-early {a low one at the start of the window} -body {
+    near [own [write_case [nrz amplitude [expr {0.8 * $swing}] low [list 133 [expr {0.3 * $swing}]]]]] 62.868 0.05
+} -result 1
+
+test own-worst-one-late {a low one at the end of the window} -body {
+    near [own [write_case [nrz amplitude [expr {0.8 * $swing}] low [list 251 [expr {0.3 * $swing}]]]]] 62.868 0.05
+} -result 1
+
+# One zero 0.25 swing high: opening 0.55, own swing 0.8 - 0.25 / 63, so 69.09%.
+test own-worst-zero-early {a high zero at the start of the window} -body {
+    near [own [write_case [nrz amplitude [expr {0.8 * $swing}] high [list 127 [expr {0.25 * $swing}]]]]] 69.093 0.05
+} -result 1
+
+test own-worst-zero-late {a high zero at the end of the window} -body {
+    near [own [write_case [nrz amplitude [expr {0.8 * $swing}] high [list 246 [expr {0.25 * $swing}]]]]] 69.093 0.05
+} -result 1
+
+# A tone of 0.3 A at 0.382 of the bit rate (the golden ratio, so the judged bits sample every part
+# of it) takes about 0.3 A off the worst one and adds it to the worst zero: opening near 0.4 A,
+# 87.5% of the 56 dBohm swing and 40% of the own swing.
+test own-excess-interference {excess gain hides interference from eye_pct but not from eye_own_pct} -body {
+    set points [disturb [nrz amplitude $excess] tone [list [expr {0.3 * $excess}] [expr {1.25e9 * (3 - sqrt(5)) / 2}]]]
+    set result [eye::measure [write_case $points]]
+    set pct [dict get $result eye_pct]
+    set own [dict get $result eye_own_pct]
+    list [expr {$pct > 70}] [expr {$own < 70}] [near $pct 87.5 3.0] [near $own 40.0 1.5]
+} -result {1 1 1 1}
+
+# A tail of the whole amplitude from tdata with tau 5 ns is exp(-101.6 / 5) = 1.5e-9 of it at the
+# first judged bit.
+test own-settling-up {a settling tail above the data in the first period is not judged} -body {
+    set points [disturb [nrz amplitude [expr {0.8 * $swing}]] settling [list [expr {0.8 * $swing}] 5e-9]]
+    set result [eye::measure [write_case $points]]
+    list [near [dict get $result eye_pct] 80.0 0.01] [near [dict get $result eye_own_pct] 100.0 0.01]
+} -result {1 1}
+
+test own-settling-down {a settling tail below the data in the first period is not judged} -body {
+    set points [disturb [nrz amplitude [expr {0.8 * $swing}]] settling [list [expr {-0.8 * $swing}] 5e-9]]
+    set result [eye::measure [write_case $points]]
+    list [near [dict get $result eye_pct] 80.0 0.01] [near [dict get $result eye_own_pct] 100.0 0.01]
+} -result {1 1}
+
+test own-settling-long {a tail that lasts into the judged period closes the eye} -body {
+    set points [disturb [nrz amplitude [expr {0.8 * $swing}]] settling [list [expr {0.8 * $swing}] 50e-9]]
+    set result [eye::measure [write_case $points]]
+    list [expr {[dict get $result eye_pct] < 75}] [expr {[dict get $result eye_own_pct] < 95}]
+} -result {1 1}
+
+# Bit 126 is the last one and bit 119 the last zero of the first period.
+test own-first-period-bits {a low last one and a high last zero of the first period are not judged} -body {
+    set points [nrz amplitude [expr {0.8 * $swing}] low [list 126 $swing] high [list 119 $swing]]
+    set result [eye::measure [write_case $points]]
+    list [near [dict get $result eye_pct] 80.0 0.01] [near [dict get $result eye_own_pct] 100.0 0.01]
+} -result {1 1}
+
+# Inverted data opens no phase, so the best phase and its own swing are arbitrary; the sign holds.
+test own-inverted {inverted data gives a negative opening against the own swing} -body {
+    expr {[own [write_case [nrz amplitude [expr {0.8 * $swing}] invert 1]]] < -50}
+} -result 1
+
+test own-flat {an output with no swing fails} -body {
+    eye::measure [write_case {0.0 0.0 1e-6 0.0}]
+} -returnCodes error -match glob -result {*same mean level*}
+
+test command-prints-own {the command prints eye_own_pct with the other three} -body {
+    set output [exec tclsh $tool [write_case [nrz amplitude [expr {0.8 * $swing}]]]]
+    list [regexp -all {(?m)^eye_(pct|ui|mv|own_pct) = \S+$} $output] [regexp {(?m)^eye_own_pct = 100(\.0+)?$} $output]
+} -result {4 1}
 
 set failed $tcltest::numTests(Failed)
 cleanupTests

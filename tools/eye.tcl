@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
-# Eye of the prbs bench: vertical opening at the best phase against the swing at 56 dBohm,
-# and horizontal opening at the decision threshold.
+# Eye of the prbs bench: vertical opening at the best phase against the swing at 56 dBohm and
+# against the judged bits' own swing, and horizontal opening at the decision threshold.
 # Usage: tclsh tools/eye.tcl RUNDIR   (reads RUNDIR/eye.txt and RUNDIR/eye.par)
 
 source [file join [file dirname [info script]] prbs.tcl]
@@ -159,7 +159,7 @@ proc eye::horizontal {times values threshold start stop tdata ui} {
 
 # WHOLE MEASUREMENT
 
-# dict of eye_pct, eye_ui and eye_mv for the second PRBS7 period of a run folder
+# dict of eye_pct, eye_ui, eye_mv and eye_own_pct for the second PRBS7 period of a run folder
 proc eye::measure {folder} {
     variable zt56
     foreach name {eye.txt eye.par} {
@@ -181,14 +181,24 @@ proc eye::measure {folder} {
     set last 253
     lassign [vertical $times $values $bits $first $last $tdata $ui] opening phase ones zeros
 
-    set threshold [expr {([tcl::mathop::+ {*}$ones] / [llength $ones] + [tcl::mathop::+ {*}$zeros] / [llength $zeros]) / 2.0}]
+    set one_level [expr {[tcl::mathop::+ {*}$ones] / [llength $ones]}]
+    set zero_level [expr {[tcl::mathop::+ {*}$zeros] / [llength $zeros]}]
+    set threshold [expr {($one_level + $zero_level) / 2.0}]
+    set own_swing [expr {$one_level - $zero_level}]
+    if {$own_swing == 0} {
+        error "the judged ones and zeros have the same mean level"
+    }
     set start [expr {$tdata + $first * $ui + $phase - 0.5 * $ui}]
     set stop [expr {$tdata + ($last + 1) * $ui + $phase - 0.5 * $ui}]
     set width [horizontal $times $values $threshold $start $stop $tdata $ui]
 
     # one and zero levels are 20/11 and 2/11 of the average at 10 dB extinction
     set swing [expr {$zt56 * $iavg * 18.0 / 11.0}]
-    return [dict create eye_pct [expr {100.0 * $opening / $swing}] eye_ui $width eye_mv [expr {1e3 * $opening}]]
+
+    # Excess gain can hide a closed eye from the 56 dBohm swing, so the opening is also taken
+    # against the judged bits' own swing. Its magnitude keeps inverted data negative.
+    return [dict create eye_pct [expr {100.0 * $opening / $swing}] eye_ui $width eye_mv [expr {1e3 * $opening}] \
+        eye_own_pct [expr {100.0 * $opening / abs($own_swing)}]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
