@@ -34,6 +34,22 @@ proc figure {result name} {
 
 proc near {value expected tolerance} {expr {abs($value - $expected) <= $tolerance}}
 
+# every value printed under a name, in order, for decks that measure more than once
+proc figures {result name} {
+    set values {}
+    foreach {all value} [regexp -all -inline -line "^$name *= *(\\S+)\\s*\$" [lindex $result 2]] {
+        lappend values $value
+    }
+    return $values
+}
+
+proc number {value} {string is double -strict $value}
+
+# exactly one value, near the expected one
+proc one_near {values expected tolerance} {
+    expr {[llength $values] == 1 && [near [lindex $values 0] $expected $tolerance]}
+}
+
 # LOOP GAIN BY DOUBLE INJECTION
 # T = g1 R1 / (1 + jf/10 MHz) * g2 (R2 || Rd) / (1 + jf/300 MHz) with a gain of 100 at g1 = 1 mS:
 # 180 - atan(fc/10 MHz) - atan(fc/300 MHz) at |T| = 1 is 31.68 degrees, and 22.67 at g1 = 2 mS.
@@ -157,6 +173,420 @@ test band-missing-vector {without the current vector the measurement fails} -bod
     set result [run_case band_known.spice {{let current = v(sense)} {} WAVEFORM {0 0 500n 0} REFERENCE 100u HEALTHY 1 FOUND 1}]
     expr {[lindex $result 1] > 0}
 } -result 1
+
+# TRANSIMPEDANCE, BANDWIDTH, PEAKING AND POLARITY
+# The light drives 1 uA/V into a 1 kohm front resistor, so zt is 60 dBohm times the shape's own
+# response. The shape is one pole, two poles, tanks in series or a notch.
+
+set two_pi [expr {2 * acos(-1)}]
+
+set shapes {
+    one_pole {cfront front 0 {1/(two_pi*fp*rt)}
+ebuffer shaped 0 front 0 1}
+    two_pole {ebuffer drive 0 front 0 1
+rseries drive middle {sqrt(1/(two_pi*f0)**2/cshunt/cshunt)/q}
+lseries middle shaped {1/(two_pi*f0)**2/cshunt}
+cload shaped 0 {cshunt}}
+    tanks {.param r1=1k r2=500
+gchain 0 chain light 0 1e-6
+rchain chain first 1k
+rfirst first second {r1}
+lfirst first second {r1/(2*two_pi*300e6)}
+cfirst first second {2/(r1*two_pi*300e6)}
+rsecond second 0 {r2}
+lsecond second 0 {r2/(2*two_pi*3e9)}
+csecond second 0 {2/(r2*two_pi*3e9)}
+ebuffer shaped 0 chain 0 1}
+    low_tank {gchain 0 chain light 0 1e-6
+rchain chain first 1k
+rfirst first 0 3k
+lfirst first 0 {3k/(2*two_pi*50e6)}
+cfirst first 0 {2/(3k*two_pi*50e6)}
+ebuffer shaped 0 chain 0 1}
+    notch {gnotch 0 notch light 0 1e-6
+rnotch notch 0 1k
+cpole notch 0 {1/(two_pi*2e9*1k)}
+rtrap notch trap_middle 200
+ltrap trap_middle trap_bottom 200n
+ctrap trap_bottom 0 {1/((two_pi*400e6)**2*200n)}
+ebuffer shaped 0 notch 0 1}
+}
+
+proc response {shape {replacements {}}} {
+    set text [string map $replacements [dict get $::shapes $shape]]
+    run_case response_known.spice [list SHAPE $text {*}$replacements]
+}
+
+proc cabs {re im} {expr {hypot($re, $im)}}
+
+# impedance of a shape as {re im}
+proc impedance {shape f {r1 1000.0} {r2 500.0}} {
+    switch $shape {
+        tanks {
+            # 1 kohm + r1 / (1 + j2(f/300M - 300M/f)) + r2 / (1 + j2(f/3G - 3G/f))
+            set re 1000.0
+            set im 0.0
+            foreach r [list $r1 $r2] f0 {300e6 3e9} {
+                set x [expr {2.0 * ($f / $f0 - $f0 / $f)}]
+                set re [expr {$re + $r / (1 + $x * $x)}]
+                set im [expr {$im - $r * $x / (1 + $x * $x)}]
+            }
+            return [list $re $im]
+        }
+        low_tank {
+            # 1 kohm + 3 kohm / (1 + j2(f/50M - 50M/f))
+            set x [expr {2.0 * ($f / 50e6 - 50e6 / $f)}]
+            return [list [expr {1000.0 + 3000.0 / (1 + $x * $x)}] [expr {-3000.0 * $x / (1 + $x * $x)}]]
+        }
+        notch {
+            # 1 / (1/1k + jf/(2G 1k) + 1/(200 + j(2 pi f 200n - 1/(2 pi f Ct)))) with the trap at 400 MHz
+            set w [expr {$::two_pi * $f}]
+            set ct [expr {1.0 / (pow($::two_pi * 400e6, 2) * 200e-9)}]
+            set x [expr {$w * 200e-9 - 1.0 / ($w * $ct)}]
+            set gre [expr {1e-3 + 200.0 / (200.0 * 200.0 + $x * $x)}]
+            set gim [expr {$f / 2e9 * 1e-3 - $x / (200.0 * 200.0 + $x * $x)}]
+            set m [expr {$gre * $gre + $gim * $gim}]
+            return [list [expr {$gre / $m}] [expr {-$gim / $m}]]
+        }
+    }
+}
+
+# peaking and first -3 dB fall of a shape against 100 MHz, on 2000 points a decade
+proc known_response {shape args} {
+    set reference [cabs {*}[impedance $shape 100e6 {*}$args]]
+    set peak 0.0
+    set f3db {}
+    set previous 100e6
+    for {set k 1} {$k <= 4000} {incr k} {
+        set f [expr {100e6 * pow(10, $k / 2000.0)}]
+        set relative [expr {20 * log10([cabs {*}[impedance $shape $f {*}$args]] / $reference)}]
+        set peak [expr {max($peak, $relative)}]
+        if {$f3db eq {} && $relative < -3} {
+            set low $previous
+            set high $f
+            for {set i 0} {$i < 60} {incr i} {
+                set middle [expr {($low + $high) / 2}]
+                if {20 * log10([cabs {*}[impedance $shape $middle {*}$args]] / $reference) < -3} {
+                    set high $middle
+                } else {
+                    set low $middle
+                }
+            }
+            set f3db $low
+        }
+        set previous $f
+    }
+    return [list $peak $f3db]
+}
+
+# One pole at fp = 1 GHz: zt100 = 60 - 10 log(1 + 0.1^2) dBohm,
+# f3db = fp sqrt(10^0.3 (1 + 0.1^2) - 1), no peaking, polarity cos(atan 0.1).
+test ac-one-pole {one pole: zt at 100 MHz, -3 dB point, no peaking} -body {
+    set result [response one_pole]
+    list [near [figure $result zt100_dbohm] [expr {60 - 10 * log10(1.01)}] 0.01] \
+        [near [figure $result bw_mhz] [expr {1e3 * sqrt(pow(10, 0.3) * 1.01 - 1)}] 0.5] \
+        [near [figure $result peaking_db] 0 1e-6] \
+        [near [figure $result polarity] [expr {cos(atan(0.1))}] 1e-4]
+} -result {1 1 1 1}
+
+test ac-one-pole-later {a pole at 2 GHz moves the -3 dB point with it} -body {
+    near [figure [response one_pole {{fp=1e9} {fp=2e9}}] bw_mhz] [expr {2e3 * sqrt(pow(10, 0.3) * 1.0025 - 1)}] 1.0
+} -result 1
+
+test ac-scaling {a 2 kohm front resistor reads 6.02 dB more} -body {
+    set result [response one_pole {{rt=1k} {rt=2k}}]
+    near [figure $result zt100_dbohm] [expr {20 * log10(2000) - 10 * log10(1.01)}] 0.01
+} -result 1
+
+# Two poles, f0 = 1 GHz and Q = 1, x = f/f0: |H|^2 = 1 / ((1 - x^2)^2 + x^2 / Q^2).
+# Peak at x^2 = 1 - 1/(2Q^2), so peaking = 10 log(|H|max^2 / |H(0.1)|^2). The -3 dB point is the
+# root u = x^2 of (1 - u)^2 + u / Q^2 = 10^0.3 / |H(0.1)|^2.
+test ac-two-pole {two poles with Q 1: peaking and -3 dB point} -body {
+    set h100 [expr {1.0 / (pow(1 - 0.01, 2) + 0.01)}]
+    set u 0.5
+    set hmax [expr {1.0 / (pow(1 - $u, 2) + $u)}]
+    set c [expr {pow(10, 0.3) / $h100}]
+    set solution [expr {(1 + sqrt(1 - 4 * (1 - $c))) / 2}]
+    set result [response two_pole]
+    list [near [figure $result zt100_dbohm] [expr {60 + 10 * log10($h100)}] 0.01] \
+        [near [figure $result peaking_db] [expr {10 * log10($hmax / $h100)}] 0.01] \
+        [near [figure $result bw_mhz] [expr {1e3 * sqrt($solution)}] 1.0]
+} -result {1 1 1}
+
+test ac-inverted {outp and outn swapped: polarity near -1, the same magnitude figures} -body {
+    set result [response one_pole {{sign=1} {sign=-1}}]
+    list [near [figure $result polarity] [expr {-cos(atan(0.1))}] 1e-4] \
+        [near [figure $result zt100_dbohm] [expr {60 - 10 * log10(1.01)}] 0.01] \
+        [near [figure $result bw_mhz] [expr {1e3 * sqrt(pow(10, 0.3) * 1.01 - 1)}] 0.5]
+} -result {1 1 1}
+
+# 1 kohm in series with two tanks, Q 2, at 300 MHz (r1) and 3 GHz (r2). The closed forms of this
+# and the next shapes are in the impedance procedure.
+test ac-peak-early {the higher peak comes first} -body {
+    lassign [known_response tanks 1000.0 500.0] peak
+    set result [response tanks]
+    list [near [figure $result peaking_db] $peak 0.02] [expr {$peak > 3.0}]
+} -result {1 1}
+
+test ac-peak-late {the higher peak comes last} -body {
+    lassign [known_response tanks 500.0 1000.0] peak
+    set result [response tanks {{r1=1k r2=500} {r1=500 r2=1k}}]
+    list [near [figure $result peaking_db] $peak 0.02] [expr {$peak > 3.0}]
+} -result {1 1}
+
+test ac-peak-below-window {a resonance at 50 MHz is below the window and reads no peaking} -body {
+    lassign [known_response low_tank] peak f3db
+    set result [response low_tank]
+    list [near [figure $result peaking_db] 0 1e-6] [near [figure $result bw_mhz] [expr {$f3db / 1e6}] 1.0]
+} -result {1 1}
+
+# 1 kohm with a pole at 2 GHz, shunted by a series trap (200 ohm, 200 nH) tuned to 400 MHz
+test ac-first-fall {a notch at 400 MHz gives the first -3 dB point, not the pole at 2 GHz} -body {
+    lassign [known_response notch] peak f3db
+    set result [response notch]
+    list [near [figure $result bw_mhz] [expr {$f3db / 1e6}] 1.0] [expr {$f3db < 400e6}]
+} -result {1 1}
+
+test ac-no-crossing {a pole at 100 GHz leaves no -3 dB point in the sweep, so bw_mhz is missing} -body {
+    set result [response one_pole {{fp=1e9} {fp=100e9}}]
+    list [figures $result bw_mhz] [number [figure $result zt100_dbohm]] \
+        [string match "*no -3 dB point*" [lindex $result 2]]
+} -result {{} 1 1}
+
+test ac-stale {the second of two runs has no crossing and must not print the first one's} -body {
+    set result [run_case response_stale.spice]
+    set values [figures $result bw_mhz]
+    list [llength $values] [near [lindex $values 0] [expr {1e3 * sqrt(pow(10, 0.3) * 1.01 - 1)}] 0.5] \
+        [llength [figures $result zt100_dbohm]]
+} -result {1 1 2}
+
+test ac-narrow-sweep {a sweep that starts above 100 MHz prints no figure} -body {
+    set result [response one_pole {{ac dec 100 10e6 20e9} {ac dec 100 200e6 20e9}}]
+    list [figures $result zt100_dbohm] [figures $result bw_mhz] [figures $result polarity]
+} -result {{} {} {}}
+
+test ac-no-output {without outp and outn the measurement fails} -body {
+    set result [run_case response_no_output.spice]
+    list [expr {[lindex $result 1] > 0}] [figures $result zt100_dbohm] [figures $result bw_mhz]
+} -result {1 {} {}}
+
+# HEADROOM STEPS
+# Two poles, 1 kohm, f0 = 1 GHz, Q 0.6 (-3 dB at 830 MHz), changed while vdd lies in a window.
+# Steps at 1.2, 1.175, 1.15, 1.125 and 1.1 V. A step holds within 1 dB of zt, 10% of the -3 dB
+# point and 0.5 dB of peaking, and only while every smaller drop held.
+
+proc headroom {{below 0} {above 0} {gain 1} {pole 1} {bump 0}} {
+    run_case headroom_known.spice [list {changed_below=0 changed_above=0 gain=1 pole=1 bump=0} \
+        "changed_below=$below changed_above=$above gain=$gain pole=$pole bump=$bump"]
+}
+
+proc margin {args} {figures [headroom {*}$args] margin_mv}
+
+test headroom-unchanged {a response that never changes holds to 100 mV} -body {
+    one_near [margin] 100 0
+} -result 1
+
+test headroom-zt-step {zt 1.5 dB lower below 1.14 V: held to 50 mV} -body {
+    one_near [margin 0 1.14 [expr {pow(10, -1.5 / 20)}]] 50 0
+} -result 1
+
+test headroom-zt-small {zt 0.5 dB lower below 1.14 V is within the band} -body {
+    one_near [margin 0 1.14 [expr {pow(10, -0.5 / 20)}]] 100 0
+} -result 1
+
+test headroom-bw-step {the pole 15% lower below 1.16 V: held to 25 mV} -body {
+    one_near [margin 0 1.16 1 0.85] 25 0
+} -result 1
+
+test headroom-bw-small {the pole 5% lower is within the band} -body {
+    one_near [margin 0 1.16 1 0.95] 100 0
+} -result 1
+
+# A bump of 0.15 at 300 MHz peaks 0.89 dB and moves the -3 dB point 2.4%; 0.05 peaks 0.11 dB.
+test headroom-peaking-step {a bump of 0.15 below 1.13 V: held to 50 mV} -body {
+    one_near [margin 0 1.13 1 1 0.15] 50 0
+} -result 1
+
+test headroom-peaking-small {a bump of 0.05 is within the band} -body {
+    one_near [margin 0 1.13 1 1 0.05] 100 0
+} -result 1
+
+test headroom-recovery {a change at 50 mV only still ends the margin at 25 mV} -body {
+    one_near [margin 1.14 1.16 [expr {pow(10, -1.5 / 20)}]] 25 0
+} -result 1
+
+test headroom-late-change {a change at 100 mV only gives 75 mV} -body {
+    one_near [margin 1.09 1.11 [expr {pow(10, -1.5 / 20)}]] 75 0
+} -result 1
+
+test headroom-step-unmeasured {no -3 dB point at 75 mV only: that step is not held, 50 mV} -body {
+    one_near [margin 1.11 1.13 1 100] 50 0
+} -result 1
+
+test headroom-reference-unmeasured {no -3 dB point at the reference: no margin_mv} -body {
+    set result [headroom 1.19 1.3 1 100]
+    list [figures $result margin_mv] [string match "*reference step has no measured response*" [lindex $result 2]]
+} -result {{} 1}
+
+test headroom-no-reference {steps without the reference step print no margin_mv} -body {
+    set result [run_case headroom_known.spice {{set drop_mv = 0} {set drop_mv = 10}}]
+    figures $result margin_mv
+} -result {}
+
+# LEAST VDS - VDSAT
+# Level 1, VT 0.4 V: VDSAT = |VGS| - 0.4, so the margins are |VDS| - VDSAT.
+
+set device_lists {
+    forward {set vdsat_devices = ( mfirst )
+set vdsat_devices = ( $vdsat_devices msecond )
+set vdsat_devices = ( $vdsat_devices mthird )}
+    backward {set vdsat_devices = ( mthird )
+set vdsat_devices = ( $vdsat_devices msecond )
+set vdsat_devices = ( $vdsat_devices mfirst )}
+    misspelt {set vdsat_devices = ( mfirst )
+set vdsat_devices = ( $vdsat_devices msecond )
+set vdsat_devices = ( $vdsat_devices mthrid )}
+}
+
+proc vdsat {list {replacements {}}} {
+    figures [run_case vdsat_known.spice [list DEVICES [dict get $::device_lists $list] {*}$replacements]] vdsat_margin_mv
+}
+
+test vdsat-first-least {0.35 - 0.3 V: 50 mV from the first device} -body {
+    one_near [vdsat forward] 50.0 0.01
+} -result 1
+
+test vdsat-first-least-backward {the same list in the other order} -body {
+    one_near [vdsat backward] 50.0 0.01
+} -result 1
+
+test vdsat-pmos-least {the PMOS at |VDS| 0.43 V against 0.4 V: 30 mV, from a magnitude} -body {
+    list [one_near [vdsat forward {vd_third=0.6 vd_third=0.77}] 30.0 0.01] \
+        [one_near [vdsat backward {vd_third=0.6 vd_third=0.77}] 30.0 0.01]
+} -result {1 1}
+
+test vdsat-triode {a device in triode reads negative: 0.25 - 0.3 V} -body {
+    one_near [vdsat forward {vd_first=0.35 vd_first=0.25}] -50.0 0.01
+} -result 1
+
+test vdsat-misspelt {a device that does not exist fails the figure} -body {
+    vdsat misspelt
+} -result {}
+
+# READY AFTER SETTLING
+# pd falls at 100 ns; ready crosses 0.6 V halfway up a 1 ns edge. The output settles 76 ns after pd.
+
+set settled {0 0 150n 0 160n 70m 200n 60m 500n 60m}
+
+proc ready {wave} {
+    run_case ready_known.spice [list DIFFERENCE $::settled READY $wave]
+}
+
+test ready-late {ready at 200.5 ns: 100.5 ns, 24.5 ns after the settle} -body {
+    set result [ready {0 0 200n 0 201n 1.2}]
+    list [near [figure $result ready_ns] 100.5 0.05] [near [figure $result ready_margin_ns] 24.5 0.25]
+} -result {1 1}
+
+test ready-early {ready at 150.5 ns: 50.5 ns, 25.5 ns before the settle} -body {
+    set result [ready {0 0 150n 0 151n 1.2}]
+    list [near [figure $result ready_ns] 50.5 0.05] [near [figure $result ready_margin_ns] -25.5 0.25]
+} -result {1 1}
+
+test ready-fall-first {high from the start, low at 150 ns, up at 200 ns: the rise counts} -body {
+    near [figure [ready {0 1.2 150n 1.2 151n 0 200n 0 201n 1.2}] ready_ns] 100.5 0.05
+} -result 1
+
+test ready-glitch {a glitch at 120 ns is the first rise} -body {
+    near [figure [ready {0 0 120n 0 121n 1.2 122n 1.2 123n 0 200n 0 201n 1.2}] ready_ns] 20.5 0.05
+} -result 1
+
+test ready-never {a ready that never rises prints neither figure} -body {
+    set result [ready {0 0 500n 0}]
+    list [figures $result ready_ns] [figures $result ready_margin_ns] [string match "*ready never rose*" [lindex $result 2]]
+} -result {{} {} 1}
+
+test ready-missing-vector {without the ready vector the measurement fails} -body {
+    set result [run_case ready_no_vector.spice]
+    list [expr {[lindex $result 1] > 0}] [figures $result ready_ns] [figures $result ready_margin_ns]
+} -result {1 {} {}}
+
+# SUPPLY CURRENT AND POWER
+# Averages from 200 to 300 ns.
+
+proc supply {supply load {replacements {}}} {
+    run_case supply_known.spice [list SUPPLY $supply LOAD $load {*}$replacements]
+}
+
+# 1.2 V / 400 kohm = 3 uA drawn, 3.6 uW.
+test supply-drawn {a resistor draws 3 uA: ipd_ua is +3} -body {
+    set result [supply 1.2 {rload vdd 0 400k}]
+    list [near [figure $result ipd_ua] 3.0 0.001] [near [figure $result power_mw] 3.6e-3 1e-6]
+} -result {1 1}
+
+# 5 uA pushed into vdd against the 3 uA drawn: -2 uA and -2.4 uW.
+test supply-reversed {a source pushing 5 uA into vdd reads -2 uA} -body {
+    set result [supply 1.2 "rload vdd 0 400k\nireverse 0 vdd 5u"]
+    list [near [figure $result ipd_ua] -2.0 0.001] [near [figure $result power_mw] -2.4e-3 1e-6]
+} -result {1 1}
+
+# A 1 mA burst from 100 to 150 ns lies before the window.
+test supply-burst-before {a burst before the window does not count} -body {
+    set result [supply 1.2 "rload vdd 0 400k\niburst vdd 0 pulse(0 1m 100n 1n 1n 50n 1)"]
+    list [near [figure $result ipd_ua] 3.0 0.001] [near [figure $result power_mw] 3.6e-3 1e-6]
+} -result {1 1}
+
+# 10 uA from 250 ns on, 1 ns edge centred on 250 ns: 5 uA over the window, 8 uA in all.
+test supply-burst-inside {a burst in the second half of the window counts half} -body {
+    near [figure [supply 1.2 "rload vdd 0 400k\niburst vdd 0 pulse(0 10u 249.5n 1n 1n 1)"] ipd_ua] 8.0 0.005
+} -result 1
+
+# Pulsed load, 2 mA for 4 ns of every 10 ns with 1 ns edges: 1 mA on average, 1.2 mW at 1.2 V.
+test supply-pulsed-load {a pulsed load averages to 1 mA and 1.2 mW} -body {
+    set result [supply 1.2 {iload vdd 0 pulse(0 2m 0 1n 1n 4n 10n)}]
+    list [near [figure $result power_mw] 1.2 0.002] [near [figure $result ipd_ua] 1000.0 2.0]
+} -result {1 1}
+
+# 1 kohm on a supply pulsed between 1.0 and 1.4 V (1 ns edges, 4 ns flat, 10 ns period): the mean of
+# v^2 is (2 (1 + 1.4 + 1.96) / 3 + 4 1.96 + 4 1) / 10 = 1.474667 V^2, so 1.474667 mW, where the
+# product of the mean voltage and the mean current would give 1.44 mW.
+test supply-pulsed-supply {the power is the mean of v i, not the product of the means} -body {
+    near [figure [supply {pulse(1.0 1.4 0 1n 1n 4n 10n)} {rload vdd 0 1k}] power_mw] 1.474667 0.002
+} -result 1
+
+test supply-window-outside {a window past the end of the run prints neither figure} -body {
+    set result [supply 1.2 {rload vdd 0 400k} {{let window_stop = 300e-9} {let window_stop = 400e-9}}]
+    list [figures $result ipd_ua] [figures $result power_mw]
+} -result {{} {}}
+
+test supply-no-source {without the source vdd both measurements fail} -body {
+    set result [run_case supply_no_source.spice]
+    list [expr {[lindex $result 1] > 0}] [figures $result ipd_ua] [figures $result power_mw]
+} -result {1 {} {}}
+
+# NOISE REFERRED TO THE LIGHT
+# Thermal noise of rnoise at the input, flat transimpedance: in = sqrt(4 k T / R (1 GHz - 10 kHz))
+# at 300.15 K, 40.71 nA for 10 kohm and twice that for 2.5 kohm.
+
+proc thermal_na {resistance} {
+    expr {1e9 * sqrt(4 * 1.380649e-23 * 300.15 / $resistance * (1e9 - 1e4))}
+}
+
+test noise-known {10 kohm: 40.71 nA} -body {
+    one_near [figures [run_case noise_known.spice] in_rms_na] [thermal_na 10e3] 0.05
+} -result 1
+
+test noise-quarter {2.5 kohm: 81.43 nA} -body {
+    one_near [figures [run_case noise_known.spice {{rnoise=10k} {rnoise=2.5k}}] in_rms_na] [thermal_na 2.5e3] 0.1
+} -result 1
+
+test noise-no-source {without the source vlight the measurement fails} -body {
+    figures [run_case noise_no_source.spice] in_rms_na
+} -result {}
+
+test noise-no-gain {an output that does not depend on the light fails} -body {
+    set result [run_case noise_no_gain.spice]
+    list [figures $result in_rms_na] [string match "*does not depend on vlight*" [lindex $result 2]]
+} -result {{} 1}
 
 set failed $tcltest::numTests(Failed)
 cleanupTests
