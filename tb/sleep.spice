@@ -17,7 +17,7 @@ vlight light 0 0
 .control
 tran 50p $&tstop 0 100p
 let window_start = window
-let window_stop = tstop
+let window_stop = tstop - 1n
 
 * The clock-stop case gives no figure unless ready was high when pd rose and the clock had
 * stopped two periods before, so that a deck or rig that ran a different case fails its row.
