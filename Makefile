@@ -10,7 +10,7 @@ XSCHEM_HOME := $(BUILD)/home
 STIMULUS := $(BUILD)/stim/prbs7.spice
 CONFIG := signoff/tia.toml
 
-.PHONY: all netlists vvp stimulus demo test unit-tests seq-test signoff datasheet plots clean
+.PHONY: all netlists vvp stimulus demo test unit-tests seq-test signoff noise-shares datasheet plots clean
 all: netlists vvp stimulus
 
 # LEAF NETLISTS
@@ -53,6 +53,7 @@ unit-tests:
 	tclsh tests/eye.test
 	tclsh tests/stimulus.test
 	tclsh tests/measures.test
+	tclsh tests/noise_shares.test
 
 seq-test: $(BUILD)/seq_tb.vvp
 	vvp -n $(BUILD)/seq_tb.vvp | tee $(BUILD)/seq_tb.log
@@ -72,6 +73,13 @@ test: all
 	done; \
 	echo "test: $$passed passed, $$failed failed"; \
 	test $$failed -eq 0
+
+# NOISE SHARES
+# input-referred share of every device and group at one corner and 5 uA, from the noise bench's summary
+CORNER ?= tt
+noise-shares: all
+	signoff sim $(CONFIG) noise --corner $(CORNER) --at iavg=5e-6 --samples 0
+	tclsh tools/noise_shares.tcl $(BUILD)/signoff/tia.sim.noise/spec/noise/$(CORNER)_iavg_5e-06/noise_shares.txt 30
 
 # DATASHEET
 # both read the last sign-off run; plots need gnuplot

@@ -5,4 +5,8 @@
 vlight light 0 dc {iavg*1e6} ac 1
 
 .include $ROOT/tb/measure/noise.control
+
+.control
+print all > noise_shares.txt
+.endc
 .end

@@ -67,22 +67,34 @@ proc shares::group_of {device} {
     return other
 }
 
-proc shares::report {path count} {
-    variable groups
-    lassign [read $path] total devices
+# root-sum-square of the device shares in each group, in nA
+proc shares::grouped {devices} {
     set squares [dict create]
-    set sum 0.0
     dict for {device value} $devices {
         set group [group_of $device]
         set before [expr {[dict exists $squares $group] ? [dict get $squares $group] : 0.0}]
         dict set squares $group [expr {$before + $value * $value}]
+    }
+    set groups [dict create]
+    dict for {group square} $squares {
+        dict set groups $group [expr {sqrt($square)}]
+    }
+    return $groups
+}
+
+proc shares::report {path count} {
+    variable groups
+    lassign [read $path] total devices
+    set sum 0.0
+    dict for {device value} $devices {
         set sum [expr {$sum + $value * $value}]
     }
     puts [format "total %.1f nA, devices in squares %.1f nA" $total [expr {sqrt($sum)}]]
+    set found [grouped $devices]
     puts "\ngroup, nA"
     foreach {group patterns} [concat $groups {other {}}] {
-        if {[dict exists $squares $group]} {
-            puts [format "  %-14s %7.1f" $group [expr {sqrt([dict get $squares $group])}]]
+        if {[dict exists $found $group]} {
+            puts [format "  %-14s %7.1f" $group [dict get $found $group]]
         }
     }
     puts "\nlargest devices, nA"
