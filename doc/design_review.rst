@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases through it by hand and reported only faults that they could show. A second
-reading of the plan added cases 10 to 13. Each finding below is fixed in the design, and the
+reading of the plan added cases 10 to 13. The review of the first cut added 14 to 25, and the
+review of the plan's second pass 26 to 30. Each finding below is fixed in the design, and the
 last column names the row, bench or part that covers it. Rows are those of signoff/tia.toml.
 
 .. list-table::
@@ -29,8 +30,8 @@ last column names the row, bench or part that covers it. Rows are those of signo
      - blocker
      - the replica's noise current meets twice the impedance at ``o1r``, so the receiver reaches
        about 490 nA at tt against 400 nA
-     - RC low-pass on ``o1r`` in tia_gain (5 kohm rppd and 1 pF cmim, 32 MHz)
-     - noise row at every corner, 5 and 50 uA; the row is still missed (443 to 709 nA) for other
+     - RC low-pass on ``o1r`` in tia_gain (2.5 kohm rppd and 2 pF cmim, 32 MHz)
+     - noise row at every corner, 5 and 50 uA; the row is still missed (426 to 621 nA) for other
        sources and is listed in signoff/pending
    * - 3
      - M4 at 0.8 mA is too noisy
@@ -59,9 +60,8 @@ last column names the row, bench or part that covers it. Rows are those of signo
      - major
      - stage_en at 24 + 8 (cnt + 1) ns puts the settle at 212 ns; at cnt = 0 ready rises before the
        bias has started
-     - cnt sets only the bias wait; ready follows stage_en by 8 cycles
-     - settle row at cnt 0 and 15 at every corner; ready_after_settle row at the datasheet's least
-       count (4)
+     - cnt sets only the bias wait, floored at 8 cycles; ready follows stage_en by 9 cycles
+     - settle row at cnt 0 and 15 at every corner; ready_after_settle row at cnt 0, 4 and 15
    * - 7
      - The supply-ramp start-up figure can neither pass on a working bias nor fail on a dead one
      - major
@@ -112,6 +112,108 @@ last column names the row, bench or part that covers it. Rows are those of signo
      - major
      - the o1r filter needs about 42 ns at 5 uA against 30 ns at 50 uA, which puts the wake past
        200 ns at cnt = 15
-     - a switch across the filter resistor, closed for the first five cycles after stage_en (the
-       sequencer's ``fast`` output)
+     - a switch across the filter resistor, closed from bias_en until two cycles after stage_en
+       (the sequencer's ``fast`` output)
      - settle_5ua row (5 uA, cnt 0 and 15)
+   * - 14
+     - Signal-path devices in triode inside the specified ranges
+     - high
+     - ff, 105 C, 1.08 V, 5 uA: tia_buf M3 and M4 at -11 and -7 mV of VDS - VDSAT; ss_hot: M3 +3 mV, M4A +21, M1A +48; ff_hot: M2 +22
+     - vbp diode doubled for 0.23 V of overdrive, followers at half current, and the level that sets ``in`` given an rsil share, so ``in`` is lower at cold
+     - vdsat row (at least 20 mV at every corner, 5 and 50 uA) and vdsat_low_supply row (ff_hot at 1.08 V)
+   * - 15
+     - M1 starved at the one level
+     - medium
+     - ss_cold, 50 uA: the 91 uA one level leaves M1A 16 uA; the bandwidth with 91 uA held was 570 MHz
+     - bias core flat over temperature with its floor set at the slow corners, and M2's current cut to 0.7
+     - zt_one and bw_one rows (91 uA held) at every corner
+   * - 16
+     - Bias current 2.3 times from ss_cold to ff_hot, 8.2 mW at ff_hot
+     - medium
+     - core 25.0, 38.2 and 57.4 uA at ss_cold, tt and ff_hot; power judged at tt only
+     - moderate-inversion core on an all-rsil resistor (flat over temperature, 1.7 times over process), 3:1 pair with 410 ohm loads, followers at half current
+     - power_corners row (at most 7 mW at every corner)
+   * - 17
+     - ``pd`` does not sleep without a clock
+     - medium
+     - clock stopped, ``pd`` high for 500 ns: bias_en, stage_en and ready stay high, about 4 mA drawn
+     - a high ``pd`` presets the synchroniser and clears every output through one gate with rst_n; the exit stays synchronous
+     - clock-stop cases in tb/seq_tb.sv; sleep_stopped row (clock stopped, then ``pd`` raised)
+   * - 18
+     - ``ready`` before the output is valid at counts 0 to 3
+     - medium
+     - ready margin -36.1 ns at ss_cold, 5 uA, cnt = 0
+     - bias wait floored at 8 cycles; ready 9 cycles after stage_en, the worst settle after stage_en at 5 uA (58 ns, ss_cold) plus a cycle
+     - ready_after_settle row at cnt 0, 4 and 15, at 5 and 50 uA
+   * - 19
+     - Ideal bridge outputs drive the analog enables
+     - low
+     - the dac_bridge is an ideal source on bias_en, stage_en and fast
+     - the kit's sg13g2_buf_1 and sg13g2_buf_2 from its transistor netlist, on vddd
+     - every bench of tia_top (wake, entry, sleep, prbs)
+   * - 20
+     - The eye row cannot see interference hidden by excess gain
+     - medium
+     - at 62.8 dBohm an eye 32% open against its own swing passes the 56 dBohm swing
+     - tools/eye.tcl also divides the opening by the judged bits' own swing (eye_own_pct)
+     - eye_own row at every corner; tests/eye.test cases with excess gain and interference, and with a disturbed first period
+   * - 21
+     - Headroom judged at 5 uA only
+     - medium-low
+     - ss_cold reads 100 mV at 5 uA and 75 mV at 50 uA
+     - headroom bench run at both currents
+     - headroom_50ua row
+   * - 22
+     - The replica's booster loop is not shown stable
+     - low-medium
+     - its own compensation and no bench (61.2 deg at ff_cold, opened by hand)
+     - tb/loop_replica.spice on the same double-injection measurement
+     - replica_pm row (at least 45 deg)
+   * - 23
+     - The start-up bench loads the bias with lumped gates
+     - low
+     - vbp sees 150 um of gate against 370 um in the receiver
+     - tia_front, tia_gain and tia_buf in the deck, with the replica running as it does during the count
+     - bias_startup row
+   * - 24
+     - Inline measurements without known-answer tests
+     - medium
+     - noise conversion, ac scaling, -3 dB crossing and peaking window, headroom steps, ready margin, sleep sign, prbs power average
+     - each moved into tb/measure
+     - tests/measures.test, on circuits with known answers
+   * - 25
+     - The xschem sheets carry no wires
+     - medium
+     - every pin is a label on a grid of devices
+     - sheets redrawn in their topology with wires
+     - doc/plots/sheet_*.png from ``make sheets``; the netlists compared line by line before and after
+   * - 26
+     - A cap on vbn held at 0 V until stage_en breaks the wake
+     - blocker
+     - with 10 pF the wake reads 272 ns (tt, cnt 0, 5 uA)
+     - 5 pF on vbn, released with bias_en and charged during the count by a boost leg three times MP7 and MN10, switched onto vbn while ``fast`` is high; the leg always runs, so switching it kicks no line
+     - settle and settle_5ua rows at cnt 0 and 15; ready_after_settle
+   * - 27
+     - A 5 pF replica filter breaks the wake at cnt 15
+     - blocker
+     - ``o1f`` falls 0.7 V after stage_en: 416 ns at ss_hot, cnt 15, 5 uA
+     - the replica runs from bias_en, so ``o1f`` reaches its level during the count; 2 pF, which the replica slews in time at the floor
+     - settle_5ua row at cnt 0 and 15
+   * - 28
+     - The wait floor guards the wrong wait
+     - major
+     - the stage_en-to-ready wait was a fixed 8 cycles with 7.6 ns of margin at cnt 15
+     - the ready wait is sized from the worst settle after stage_en at 5 uA plus a cycle (9 cycles)
+     - ready_after_settle row at the floor and at cnt 15
+   * - 29
+     - A flat bias costs bandwidth at ss_hot
+     - major
+     - M4A at 94.5 uA gives 723 MHz at ss_hot, 50 uA
+     - floor set from the bandwidth with the one level at ss_hot (887 MHz), ceiling from power at ff_hot (6.5 mW)
+     - bw and bw_one rows at every corner
+   * - 30
+     - Entering sleep under light drives ``in`` above vdd
+     - major
+     - ``pd`` rising with 50 uA: peak of ``in`` 1.16 V at ss_hot, 1.63 V with the one level held
+     - M18 pulls ``hold`` up within a nanosecond of the enable falling, before vbn and M4 let go of ``in``
+     - vin_entry row (peak of ``in`` at most 500 mV, 50 and 91 uA)
