@@ -82,9 +82,9 @@ noise-shares: all
 	tclsh tools/noise_shares.tcl $(BUILD)/signoff/tia.sim.noise/spec/noise/$(CORNER)_iavg_5e-06/noise_shares.txt 30
 
 # DATASHEET
-# both read the last sign-off run; plots need gnuplot
+# both read the last sign-off run; RUN names it, for example RUN="signoff run signoff/tia.toml at commit 441eee0"
 datasheet:
-	tclsh tools/datasheet.tcl $(BUILD)/signoff/tia/spec/values.csv doc/results.md
+	tclsh tools/datasheet.tcl $(BUILD)/signoff/tia/spec/values.csv doc/results.md "$(RUN)"
 
 plots:
 	tclsh tools/plots.tcl $(BUILD)/signoff/tia/spec doc/plots
