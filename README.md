@@ -17,37 +17,42 @@ after a sleep.
    |  feedforward RGC stage    |  o1r  |  PMOS pair |         |  PMOS     |
    |  half-current replica     |------>|  RC on o1r |         |  followers|
    +---------------------------+       +------------+         +-----------+
-        ^ vbn vbp vbg      ^ en              ^ fast                 ^ vbp
+        ^ vbn vbp vbg  ^ en ren              ^ fast                 ^ vbp
    +---------------------------+  bias_en, stage_en, fast  +-------------------------+
-   | tia_bias                  |<--------------------------| tia_seq (d_cosim)       |<-- clk, rst_n,
-   |  beta multiplier, clamps  |                           |                         |    pd, cnt[3:0]
+   | tia_bias                  |<--------------------------| tia_seq (d_cosim),      |<-- clk, rst_n,
+   |  beta multiplier, clamps, |   through kit buffers     | kit buffers on vddd     |    pd, cnt[3:0]
+   |  vbn filter and boost     |                           |                         |
    +---------------------------+                           +-------------------------+--> ready
 ```
 
 ## Results
 
 Every figure below comes from the schematic (xschem netlists with estimated wire loads), in the
-sign-off run `signoff run signoff/tia.toml` at commit 3420505. No block is drawn yet, so nothing
-here is from an extracted layout. The per-corner table is [doc/results.md](doc/results.md), and
-the datasheet is [doc/datasheet.md](doc/datasheet.md).
+sign-off run `signoff run signoff/tia.toml` at commit 441eee0. No block is drawn yet, so nothing
+here is from an extracted layout, and nothing is from the model, which is not built yet. The
+per-corner table is [doc/results.md](doc/results.md), and the datasheet is
+[doc/datasheet.md](doc/datasheet.md).
 
 | Figure | Limit | Typical | Worst corner | Status |
 |---|---|---|---|---|
-| Transimpedance at 100 MHz | >= 56 dBohm | 61.0 dBohm | 60.0 dBohm (ff_hot) | met |
-| -3 dB bandwidth | >= 800 MHz | 1510 MHz (5 uA), 1317 MHz (50 uA) | 936 MHz (ss_cold, 50 uA) | met on the schematic |
-| Peaking | <= 1 dB | 0.01 dB | 0.03 dB (ff_hot) | met |
-| Input noise, 10 kHz to 1 GHz (.noise estimate) | <= 400 nA | 573 nA | 709 nA (ff_hot) | missed, pending |
-| Active power | <= 7 mW | 4.7 mW | | met |
-| Wake, pd to 10% settle, 50 uA | <= 200 ns | 162 ns (cnt = 15) | 179 ns (ss_cold, cnt = 15) | met |
-| Power-down supply current | <= 5 uA | 0.02 uA | 2.4 uA (ff_hot) | met |
-| PRBS7 eye, woken by the sequencer | >= 70% | 176% | 156% (ff_hot, 5 uA) | met |
-| Booster loop phase margin | >= 45 deg | 70 deg | 63 deg (ff_cold) | met |
-| Bias start-up | <= 100 ns | 28 ns | 42 ns (ss_cold) | met |
-| Supply headroom | >= 50 mV | 100 mV | 50 mV (ss_hot) | met |
+| Transimpedance at 100 MHz | >= 56 dBohm | 60.4 dBohm | 59.5 dBohm (ff_cold) | met |
+| -3 dB bandwidth | >= 800 MHz | 1705 MHz (5 uA), 1567 MHz (50 uA) | 1025 MHz (ss_hot, 50 uA); 887 MHz with the 91 uA one level | met on the schematic |
+| Peaking | <= 1 dB | 0.03 dB | 0.05 dB (ff_hot) | met |
+| Input noise, 10 kHz to 1 GHz (.noise estimate) | <= 400 nA | 526 nA | 621 nA (ff_hot) | missed, pending |
+| Active power | <= 7 mW | 4.3 mW | 6.5 mW (ff_hot) | met at every corner |
+| Wake, pd to 10% settle, 50 uA | <= 200 ns | 144 ns (cnt = 15) | 149 ns (ff_hot, cnt = 15); 183 ns at 5 uA | met |
+| Power-down supply current | <= 5 uA | 0.02 uA | 2.3 uA (ff_hot), also with the clock stopped | met |
+| PRBS7 eye, woken by the sequencer | >= 70% | 166% | 148% (ff_cold, 5 uA); 96.6% of its own swing | met |
+| Booster loop phase margin | >= 45 deg | 68 deg | 57.9 deg (ff_cold); replica 54.7 deg | met |
+| Bias start-up | <= 100 ns | 35 ns | 53 ns (ss_cold) | met |
+| Supply headroom | >= 50 mV | 100 mV | 50 mV (ss_cold, ss_hot) | met |
+| Least VDS - VDSAT of the signal path | >= 20 mV | 64 mV | 29.5 mV (ss_hot) | met |
 
-The noise row is not met. It is listed in [signoff/pending](signoff/pending) with its figures,
-together with the parts not built yet: the Verilog-A model, the sequencer's sign-off benches, the
-layout of tia_front and the planted faults. `signoff run` therefore ends in SIGNOFF OPEN.
+The noise row is not met after three attempts on the revised design. It is listed in
+[signoff/pending](signoff/pending) with its figures and the shares that limit it
+([doc/notes/input-noise.md](doc/notes/input-noise.md)), together with the parts not built yet:
+the Verilog-A model, the sequencer's sign-off benches and flow, the layout of tia_front and the
+planted faults. `signoff run` therefore ends in SIGNOFF OPEN.
 
 ## Commands
 
@@ -58,15 +63,18 @@ apt-get install -y tcl8.6 make && make demo   # the whole receiver at typical: w
 bash .ci/run                                  # installs what it needs, then the unit tests, the sequencer's bench and the whole sign-off
 ```
 
-`make test` runs the same tests without the installation step.
+`make test` runs the same tests without the installation step. `make noise-shares CORNER=ff_hot`
+lists the noise share of every device and group at one corner, `make sheets` renders the leaf
+sheets to doc/plots, and `make datasheet RUN=...` writes doc/results.md from the last sign-off run.
 
 ## Tools
 
 - `signoff`, the sign-off command of this machine. Its last line decides: only `SIGNOFF PASS` is
   signed off, and `SIGNOFF OPEN` means that every failure is on signoff/pending.
 - ngspice 45 with OSDI and XSPICE d_cosim, Icarus Verilog 13, xschem, Tcl 8.6 with tcllib.
-- The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
-- gnuplot, for `make plots` only.
+- The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, with its standard cells' transistor netlist
+  for the enable buffers.
+- gnuplot, for `make plots` only, and ImageMagick's convert, for `make sheets` only.
 
 ## Repository
 
@@ -76,7 +84,7 @@ bash .ci/run                                  # installs what it needs, then the
 | spice/ | tia_analog.spice (the leaves wired), tia_top.spice (with the sequencer) |
 | rtl/ | tia_seq.sv and its d_cosim wrapper |
 | tb/ | benches, their shared measurements (tb/measure), photodiode model, sequencer testbench |
-| tools/ | stimulus writer, eye measurement, datasheet and plot scripts |
-| tests/ | tests of the eye, loop, settling and start-up measurements and of the stimulus, with their cases |
+| tools/ | stimulus writer, eye measurement, noise shares, datasheet and plot scripts |
+| tests/ | tests of every measurement in tb/measure, of the eye, noise-share and stimulus scripts, with their cases |
 | signoff/ | configuration, the specification's limits, open items |
 | doc/ | datasheet, results, design review, design notes, plots |

@@ -15,8 +15,9 @@ Both were found in the block's own bench before the receiver was assembled.
   input pole.
 - M7's gates take vbp through 10 kohm (R7, R7R), which breaks the loop through the line.
 
-The loop bench now reads at least 62.6 degrees, at ff_cold (`signoff run signoff/tia.toml` at
-commit 3420505, schematic). It opens the loop by Middlebrook's double injection between `y` and
+The loop bench now reads at least 57.9 degrees, at ff_cold, and the replica's loop
+(tb/loop_replica.spice, opened between `yr` and `g1r`) at least 54.7 degrees, also at ff_cold
+(`signoff run signoff/tia.toml` at commit 441eee0, schematic). It opens the loop by Middlebrook's double injection between `y` and
 `g1`, which the cell joins with a short rsil link. tests/measures.test runs the same measurement
 (tb/measure/loop.control) on a two-stage loop whose margin is known in closed form, at two gains,
 and with a 10 ohm link across the injection point.

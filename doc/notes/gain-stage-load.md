@@ -17,3 +17,9 @@ became the dominant pole (872 MHz at ss_cold, from an AC probe of `o1`).
 
 The loads are 310 ohm (rppd 2u x 2.2u). The transimpedance is 60 to 63 dBohm and every corner
 has more than 900 MHz after the other fixes (commit 62b9a57).
+
+## Second pass
+
+The pair is now a 3:1 mirror of M5 (48u a side) with 410 ohm loads (rppd 2u x 2.93u), which keeps
+the transimpedance at 59.5 to 61.7 dBohm and saves about 0.6 mA at ff_hot against the 4:1 pair
+(sign-off run at commit 441eee0).

@@ -22,3 +22,10 @@ collapsed.
 - M4 grew from 26u to 32u a unit, so M1 keeps current at the one level at ss_cold.
 
 After the fix the same run gives 928 MHz and a positive eye at ss_cold, 50 uA (commit 0e62f9d).
+
+## Second pass
+
+The one level still starved M1 at ss_cold with this core (570 MHz with 91 uA held). The core is now
+a moderate-inversion beta multiplier on an all-rsil resistor, flat over temperature, and M2 takes
+0.7 of its old current, so the bandwidth with the one level held is at least 887 MHz (ss_hot) in
+the sign-off run at commit 441eee0, judged by the rows zt_one and bw_one.

@@ -40,3 +40,10 @@ enabled.
 Doubling the vbp diode again (240 uA) made ss_cold slower (211 ns), so vbp is no longer what
 limits the wake there. The remaining time is the replica's own settling after stage_en, which
 trails the main stage by about 10 ns.
+
+## Second pass
+
+The bias lines are now released with bias_en, the replica runs during the count and `fast` is
+high from bias_en until two cycles after stage_en, with the main stage's x and y clamps widened to
+2u and 4u so that M6 and M7 cannot lift them during the count. wake-floor.md has the waits that
+follow from the filtered vbn line.
