@@ -4,78 +4,128 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -300 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -400 -280 0 0 {name=p2 lab=vss}
-C {iopin.sym} -400 -260 0 0 {name=p3 lab=o1}
-C {iopin.sym} -400 -240 0 0 {name=p4 lab=o1r}
-C {iopin.sym} -400 -220 0 0 {name=p5 lab=fast}
-C {iopin.sym} -400 -200 0 0 {name=p6 lab=gp}
-C {iopin.sym} -400 -180 0 0 {name=p7 lab=gn}
-T {PAIR} 0 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M1 l=0.13u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -90 0 1 {name=p8 lab=vdd}
-C {lab_pin.sym} 20 -30 0 1 {name=p9 lab=gn}
-C {lab_pin.sym} -20 -60 0 0 {name=p10 lab=o1}
-C {lab_pin.sym} 20 -60 0 1 {name=p11 lab=vdd}
-T {3 x M5 (16u/0.13u): the 3:1 mirror holds power at ff_hot} -60 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -60 0 0 {name=M2 l=0.13u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -90 0 1 {name=p12 lab=vdd}
-C {lab_pin.sym} 420 -30 0 1 {name=p13 lab=gp}
-C {lab_pin.sym} 380 -60 0 0 {name=p14 lab=o1f}
-C {lab_pin.sym} 420 -60 0 1 {name=p15 lab=vdd}
-T {same as M1, gate on filtered o1r} 340 -10 0 0 0.2 0.2 {}
-T {LOADS} 0 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 20 200 0 0 {name=R1 w=2e-6 l=2.93e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 20 170 0 0 {name=p16 lab=gn}
-C {lab_pin.sym} 20 230 0 0 {name=p17 lab=vss}
-T {410 ohm: with the 3:1 pair, 60 dBohm overall and gn 0.34 V at tt} -40 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 200 0 0 {name=R2 w=2e-6 l=2.93e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 420 170 0 0 {name=p18 lab=gp}
-C {lab_pin.sym} 420 230 0 0 {name=p19 lab=vss}
-T {same as R1} 360 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 200 0 0 {name=C2 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 200 170 0 0 {name=p20 lab=gn}
-C {lab_pin.sym} 200 230 0 0 {name=p21 lab=vss}
-T {wire to tia_buf} 140 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 200 0 0 {name=C3 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 600 170 0 0 {name=p22 lab=gp}
-C {lab_pin.sym} 600 230 0 0 {name=p23 lab=vss}
-T {wire to tia_buf} 540 250 0 0 0.2 0.2 {}
-T {REPLICA FILTER} 800 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 820 -60 0 0 {name=R3 w=0.5e-6 l=4.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 820 -90 0 0 {name=p24 lab=o1r}
-C {lab_pin.sym} 820 -30 0 0 {name=p25 lab=o1f}
-T {2.5 kohm, 32 MHz corner with C1} 760 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 -60 0 0 {name=C1 model=cap_cmim w=36.8e-6 l=36.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 -90 0 0 {name=p26 lab=o1f}
-C {lab_pin.sym} 1000 -30 0 0 {name=p27 lab=vdd}
-T {2 pF to vdd for its kT/C; the replica charges it during the count} 940 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1160 -60 0 0 {name=C4 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1160 -90 0 0 {name=p28 lab=o1f}
-C {lab_pin.sym} 1160 -30 0 0 {name=p29 lab=vss}
-T {wire} 1100 -10 0 0 0.2 0.2 {}
-T {WAKE SWITCH} 800 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 200 0 0 {name=M3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 840 170 0 1 {name=p30 lab=o1r}
-C {lab_pin.sym} 840 230 0 1 {name=p31 lab=o1f}
-C {lab_pin.sym} 800 200 0 0 {name=p32 lab=fast}
-C {lab_pin.sym} 840 200 0 1 {name=p33 lab=vss}
-T {4u: o1f follows o1r within the 32 ns of fast at ss_cold} 760 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 200 0 0 {name=M4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 170 0 1 {name=p34 lab=o1r}
-C {lab_pin.sym} 1120 230 0 1 {name=p35 lab=o1f}
-C {lab_pin.sym} 1080 200 0 0 {name=p36 lab=fastb}
-C {lab_pin.sym} 1120 200 0 1 {name=p37 lab=vdd}
-T {4u: passes o1f near vdd at wake, cancels part of M3 charge} 1040 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 420 0 0 {name=MI1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 840 390 0 1 {name=p38 lab=fastb}
-C {lab_pin.sym} 840 450 0 1 {name=p39 lab=vss}
-C {lab_pin.sym} 800 420 0 0 {name=p40 lab=fast}
-C {lab_pin.sym} 840 420 0 1 {name=p41 lab=vss}
-T {inverter for M4} 760 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 420 0 0 {name=MI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 390 0 1 {name=p42 lab=vdd}
-C {lab_pin.sym} 1120 450 0 1 {name=p43 lab=fastb}
-C {lab_pin.sym} 1080 420 0 0 {name=p44 lab=fast}
-C {lab_pin.sym} 1120 420 0 1 {name=p45 lab=vdd}
-T {inverter for M4} 1040 470 0 0 0.2 0.2 {}
+N -180 -520 -120 -520 {lab=vdd}
+N -180 700 220 700 {lab=vss}
+N -120 -520 -120 120 {lab=vdd}
+N -120 -520 220 -520 {lab=vdd}
+N -120 120 220 120 {lab=vdd}
+N 0 -400 180 -400 {lab=o1}
+N 0 420 140 420 {lab=fast}
+N 140 300 140 420 {lab=fast}
+N 140 300 180 300 {lab=fast}
+N 140 420 140 540 {lab=fast}
+N 140 540 180 540 {lab=fast}
+N 220 -520 220 -430 {lab=vdd}
+N 220 -520 920 -520 {lab=vdd}
+N 220 -430 220 -400 {lab=vdd}
+N 220 -370 220 -260 {lab=gn}
+N 220 -260 220 -160 {lab=gn}
+N 220 -260 560 -260 {lab=gn}
+N 220 -100 220 0 {lab=vss}
+N 220 0 560 0 {lab=vss}
+N 220 120 220 270 {lab=vdd}
+N 220 120 680 120 {lab=vdd}
+N 220 270 220 300 {lab=vdd}
+N 220 330 220 420 {lab=fastb}
+N 220 420 220 510 {lab=fastb}
+N 220 420 340 420 {lab=fastb}
+N 220 540 220 570 {lab=vss}
+N 220 570 220 700 {lab=vss}
+N 220 700 960 700 {lab=vss}
+N 340 420 500 420 {lab=fastb}
+N 420 240 580 240 {lab=o1r}
+N 500 340 500 420 {lab=fastb}
+N 500 340 540 340 {lab=fastb}
+N 560 -260 560 -160 {lab=gn}
+N 560 -260 700 -260 {lab=gn}
+N 560 -100 560 0 {lab=vss}
+N 560 0 920 0 {lab=vss}
+N 580 240 580 310 {lab=o1r}
+N 580 240 820 240 {lab=o1r}
+N 580 340 590 340 {lab=vdd}
+N 580 370 580 440 {lab=o1f}
+N 580 440 820 440 {lab=o1f}
+N 590 285 590 340 {lab=vdd}
+N 590 285 680 285 {lab=vdd}
+N 680 120 680 285 {lab=vdd}
+N 680 120 1260 120 {lab=vdd}
+N 820 -400 880 -400 {lab=o1f}
+N 820 240 820 310 {lab=o1r}
+N 820 240 1040 240 {lab=o1r}
+N 820 370 820 440 {lab=o1f}
+N 820 440 1040 440 {lab=o1f}
+N 920 -520 920 -430 {lab=vdd}
+N 920 -430 920 -400 {lab=vdd}
+N 920 -370 920 -260 {lab=gp}
+N 920 -260 920 -160 {lab=gp}
+N 920 -260 1260 -260 {lab=gp}
+N 920 -100 920 0 {lab=vss}
+N 920 0 1260 0 {lab=vss}
+N 960 395 960 700 {lab=vss}
+N 960 395 1030 395 {lab=vss}
+N 960 700 1360 700 {lab=vss}
+N 1030 340 1030 395 {lab=vss}
+N 1030 340 1040 340 {lab=vss}
+N 1040 240 1040 310 {lab=o1r}
+N 1040 370 1040 440 {lab=o1f}
+N 1040 440 1260 440 {lab=o1f}
+N 1080 340 1120 340 {lab=fast}
+N 1260 -260 1260 -160 {lab=gp}
+N 1260 -260 1400 -260 {lab=gp}
+N 1260 -100 1260 0 {lab=vss}
+N 1260 0 1560 0 {lab=vss}
+N 1260 120 1260 310 {lab=vdd}
+N 1260 370 1260 440 {lab=o1f}
+N 1260 440 1360 440 {lab=o1f}
+N 1360 440 1360 530 {lab=o1f}
+N 1360 440 1460 440 {lab=o1f}
+N 1360 590 1360 700 {lab=vss}
+N 1360 700 1560 700 {lab=vss}
+N 1560 0 1560 700 {lab=vss}
+C {iopin.sym} -180 -520 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -180 700 0 1 {name=p2 lab=vss}
+C {iopin.sym} 0 -400 0 1 {name=p3 lab=o1}
+C {iopin.sym} 420 240 0 1 {name=p4 lab=o1r}
+C {iopin.sym} 0 420 0 1 {name=p5 lab=fast}
+C {iopin.sym} 1400 -260 0 0 {name=p6 lab=gp}
+C {iopin.sym} 700 -260 0 0 {name=p7 lab=gn}
+T {PAIR} 100 -490 0 0 0.3 0.3 {}
+T {LOADS} 100 -210 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=M1 l=0.13u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {3 x M5 (16u/0.13u): the 3:1 mirror
+holds power at ff_hot} 310 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 220 -130 0 0 {name=R1 w=2e-6 l=2.93e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {410 ohm: with the 3:1 pair, 60 dBohm
+overall and gn 0.34 V at tt} 235 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 560 -130 0 0 {name=C2 model=cparasitic C=6f spiceprefix=X}
+T {wire to tia_buf} 575 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -400 0 0 {name=M2 l=0.13u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {same as M1, gate
+on filtered o1r} 1010 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 920 -130 0 0 {name=R2 w=2e-6 l=2.93e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {same as R1} 935 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1260 -130 0 0 {name=C3 model=cparasitic C=6f spiceprefix=X}
+T {wire to tia_buf} 1275 -80 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 -400 0 0 {name=l1 lab=o1f}
+T {WAKE SWITCH} 100 150 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 300 0 0 {name=MI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 540 0 0 {name=MI1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {inverter for M4} 240 340 0 0 0.2 0.2 {}
+T {inverter for M4} 240 580 0 0 0.2 0.2 {}
+T {REPLICA FILTER} 480 150 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 340 0 0 {name=M4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 820 340 0 0 {name=R3 w=0.5e-6 l=4.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 340 0 1 {name=M3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_wire.sym} 340 420 0 0 {name=l2 lab=fastb}
+C {lab_pin.sym} 1120 340 0 1 {name=l3 lab=fast}
+T {4u: passes o1f near vdd at wake,
+cancels part of M3 charge} 540 470 0 0 0.2 0.2 {}
+T {2.5 kohm, 32 MHz corner with C1} 740 190 0 0 0.2 0.2 {}
+T {4u: o1f follows o1r within
+the 32 ns of fast at ss_cold} 980 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 340 2 1 {name=C1 model=cap_cmim w=36.8e-6 l=36.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1360 560 0 0 {name=C4 model=cparasitic C=4f spiceprefix=X}
+T {2 pF to vdd for its kT/C; the replica
+charges it during the count} 1275 385 0 0 0.2 0.2 {}
+T {wire} 1375 600 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1460 440 0 1 {name=l4 lab=o1f}
