@@ -534,9 +534,9 @@ T {en inverter} 1040 2780 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1080 2620 0 1 {name=l41 lab=enb}
 T {IN CLAMP} 1620 2350 0 0 0.5 0.5 {}
 T {The in clamp stays on until M16
-outpulls M15, which needs current in
-vbn. Light cannot charge in before M4
-is biased.} 1980 2650 0 0 0.25 0.25 {}
+outpulls M15, which needs current
+in vbn. Light cannot charge in
+before M4 is biased.} 1980 2650 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1820 2500 0 1 {name=M15 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1780 2680 0 0 {name=M16 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1780 2820 0 0 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
