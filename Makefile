@@ -10,7 +10,7 @@ XSCHEM_HOME := $(BUILD)/home
 STIMULUS := $(BUILD)/stim/prbs7.spice
 CONFIG := signoff/tia.toml
 
-.PHONY: all netlists vvp stimulus demo test unit-tests seq-test signoff noise-shares datasheet plots clean
+.PHONY: all netlists vvp stimulus demo test unit-tests seq-test signoff noise-shares datasheet plots sheets clean
 all: netlists vvp stimulus
 
 # LEAF NETLISTS
@@ -88,6 +88,36 @@ datasheet:
 
 plots:
 	tclsh tools/plots.tcl $(BUILD)/signoff/tia/spec doc/plots
+
+# SHEET PICTURES
+# generates doc/plots/sheet_<cell>.png from each leaf sheet; the PNGs are committed
+SHEET_PNGS := $(LEAVES:%=doc/plots/sheet_%.png)
+
+sheets: $(SHEET_PNGS)
+
+# ImageMagick's own SVG reader nests every class reference and stops drawing a large sheet
+# part way, so the awk step writes each style inline. The kit's resistor symbols print their
+# value formula unevaluated in this xschem, as does its MIM capacitor when the sizes carry a
+# unit suffix (CN in tia_bias). Those texts are left out of the picture.
+doc/plots/sheet_%.png: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(BUILD)/sheets $(XSCHEM_HOME)/.xschem
+	@rm -f $(BUILD)/sheets/$*.svg
+	HOME=$(abspath $(XSCHEM_HOME)) xschem --no_x -q --rcfile xschem/xschemrc \
+	  --tcl 'set undo_type memory; set dark_colorscheme 0' \
+	  --command 'xschem print svg $(abspath $(BUILD)/sheets/$*.svg) 1600 4000' $<
+	@test -s $(BUILD)/sheets/$*.svg || { echo "xschem wrote no picture for $<"; exit 1; }
+	awk '/^\.l[0-9]+\{$$/ { name = substr($$0, 2, length($$0) - 2); css = ""; next } \
+	  name != "" && /^\}/ { style[name] = css; name = ""; next } \
+	  name != "" { sub(/^ +/, ""); css = css $$0 " "; next } \
+	  />R=expr_eng\(/ || />C=\{/ { next } \
+	  match($$0, / class="l[0-9]+"/) { \
+	    key = substr($$0, RSTART + 8, RLENGTH - 9); \
+	    $$0 = substr($$0, 1, RSTART - 1) " style=\"" style[key] "\"" substr($$0, RSTART + RLENGTH); \
+	    sub(/" style="/, "") } \
+	  { print }' $(BUILD)/sheets/$*.svg > $(BUILD)/sheets/$*.inline.svg
+	convert -font DejaVu-Sans -density 96 $(BUILD)/sheets/$*.inline.svg -trim +repage \
+	  -bordercolor white -border 20 -resize '1600x>' -colors 32 -strip \
+	  -define png:exclude-chunks=date,time PNG8:$@
 
 clean:
 	rm -rf $(BUILD)
