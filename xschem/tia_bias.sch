@@ -426,5 +426,5 @@ above about 12 MHz
 with MN10} 1915 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 480 2400 0 1 {name=R2S w=0.5e-6 l=97e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 480 2340 0 0 {name=l109 lab=level_tail}
-T {rsil share: in lower at cold,
+T {rsil share: in sits lower at cold,
 where M1 needs the room} 120 2390 0 0 0.2 0.2 {}

@@ -121,8 +121,9 @@ C {lab_pin.sym} 1120 340 0 1 {name=l3 lab=fast}
 T {4u: passes o1f near vdd at wake,
 cancels part of M3 charge} 540 470 0 0 0.2 0.2 {}
 T {2.5 kohm, 32 MHz corner with C1} 740 190 0 0 0.2 0.2 {}
-T {4u: o1f follows o1r within
-the 32 ns of fast at ss_cold} 980 470 0 0 0.2 0.2 {}
+T {4u: o1f follows o1r
+while fast is high, from
+bias_en to stage_en + 2 cycles} 980 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1260 340 2 1 {name=C1 model=cap_cmim w=36.8e-6 l=36.8e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 1360 560 0 0 {name=C4 model=cparasitic C=4f spiceprefix=X}
 T {2 pF to vdd for its kT/C; the replica
