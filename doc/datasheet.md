@@ -113,7 +113,17 @@ level.
 
 ## Offset
 
-The offset section is written from the offset study below.
+The output offset is untrimmed. Over 30 mismatch samples at tt its mean is 1.6 mV and its sigma
+14.3 mV (3 sigma from -41.2 to +44.4 mV about zero, `signoff sim signoff/tia.toml offset --corner
+tt --samples 30`, commit 9188806, with the circuits of 441eee0). The kit's 2 nm length mismatch on
+the 0.13 um devices dominates it: the gain pair gives 7.7 mV each, M5R 7.5 mV and M5A and M5B
+3.7 mV each (doc/notes/offset.md has every device's share and how it was found). Longer devices
+there would cost the bandwidth with the one level or the input stack's headroom, so the offset
+is quoted as it is.
+
+The photocurrent adds its own DC shift to outp - outn: 4.7 to 5.7 mV at 5 uA and 47.6 to 58.6 mV
+at 50 uA average over the corners. The limiting amplifier's offset cancellation must therefore
+take a differential DC input from -41 mV to +103 mV without its input pair limiting.
 
 ## Plots
 

@@ -46,6 +46,15 @@ were read from the PSP instances' vds and vdss in an operating point of a scratc
 headroom deck at each corner, and the headroom steps from the same deck with each step's zt,
 bandwidth and peaking printed.
 
+The cause is the bias core. Its current follows 1/R of rsil, so with fast passives it is a third
+higher than at ss_hot (M1A carries 134 uA against 96 uA) while the slow devices need more
+voltage: M5 sits lower and M1's own VDSAT rises. We tried one mend on a scratch copy: M1A, M1B
+and M1R at 28u a unit instead of 20u took the case to -28 mV at ss_bcs_hot and 23 mV at
+ss_bcs_cold, and cost 17 MHz of bandwidth with the one level at ss_hot (871 MHz) and 3 degrees of
+booster margin at ff_cold (54.8 degrees). It does not close the case, so it was not kept. The
+case stays listed in signoff/pending until the core's current no longer follows the resistor
+corner this strongly.
+
 Nothing else comes near its limit. The least bandwidth is 1032 MHz (ff_wcs_hot_low, 91 uA), the
 least phase margin 56 degrees (replica loop, ff_wcs_cold), the longest settle 180 ns
 (ff_wcs_hot_low, 5 uA, cnt 15), the highest power-down current 2.3 uA (ff hot at 1.32 V) and the

@@ -99,6 +99,14 @@ gain pair's gate area grows fourfold on o1 and o1f, and M5 with R8 is the stage'
 load, so zt, bandwidth, peaking, noise and headroom were not run on it and must be before any of
 it is taken up.
 
+We did not take it up in this pass. The pair's gate area sets the pole at `o1`: a copy with the
+pair at 66u/0.18u (1.9 times the gate area) gave 758 MHz at ss_hot with the 91 uA one level held,
+against 887 MHz now and the limit of 800 MHz, and 530 nA of noise at tt against 526 (ac and noise
+benches on a scratch copy of the netlists of commit 441eee0). A longer M5 takes voltage that the
+input stack at ss_hot does not have (input-noise.md), and the loads alone would take the sigma
+from 14.9 to 14.6 mV. The offset stays quoted untrimmed, and its cancellation is left to the
+offset loop after this IP.
+
 ## Interface to the limiting amplifier
 
 outp - outn rises with the photocurrent. Its DC value with light was read from the wake bench's
