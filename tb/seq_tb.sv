@@ -171,12 +171,17 @@ module seq_tb;
     check_asleep(40, $sformatf("%s, asleep after release", name));
   endtask
 
-  task automatic test_reset_awake(input int count);
-    string name = $sformatf("reset while awake, cnt %0d", count);
+  // from four cycles asleep, pd falls just after an edge and the whole wake is checked
+  task automatic wake_after_edge(input int count, input string name);
     cnt = count[3:0];
     sleep(4);
     fall_after_edge(1.0);
-    check_wake(count, 1, wake_length(count), $sformatf("%s, first wake", name));
+    check_wake(count, 1, wake_length(count), name);
+  endtask
+
+  task automatic test_reset_awake(input int count);
+    string name = $sformatf("reset while awake, cnt %0d", count);
+    wake_after_edge(count, $sformatf("%s, first wake", name));
     #2;
     pulse_reset(name);
     check_wake(count, 1, wake_length(count), $sformatf("%s, wake from release", name));
@@ -185,10 +190,7 @@ module seq_tb;
   // Awake, the clock stops, and pd rises with no clock.
   task automatic test_stop_awake(input int count);
     string name = $sformatf("clock stopped awake, cnt %0d", count);
-    cnt = count[3:0];
-    sleep(4);
-    fall_after_edge(1.0);
-    check_wake(count, 1, wake_length(count), $sformatf("%s, wake", name));
+    wake_after_edge(count, $sformatf("%s, wake", name));
     stop_clock();
     #20;
     pd = 1'b1;

@@ -87,4 +87,5 @@ sheets to doc/plots, and `make datasheet RUN=...` writes doc/results.md from the
 | tools/ | stimulus writer, eye measurement, noise shares, datasheet and plot scripts |
 | tests/ | tests of every measurement in tb/measure, of the eye, noise-share and stimulus scripts, with their cases |
 | signoff/ | configuration, the specification's limits, open items |
+| crossings/ | configuration of the crossings outside the corners, run by hand outside CI |
 | doc/ | datasheet, results, design review, design notes, plots |
