@@ -28,7 +28,7 @@ after a sleep.
 ## Results
 
 Every figure below comes from the schematic (xschem netlists with estimated wire loads), in the
-sign-off run `signoff run signoff/tia.toml` at commit 441eee0. No block is drawn yet, so nothing
+sign-off run of .ci/run (`signoff run signoff/tia.toml`) at commit 43cde58. No block is drawn yet, so nothing
 here is from an extracted layout, and nothing is from the model, which is not built yet. The
 per-corner table is [doc/results.md](doc/results.md), and the datasheet is
 [doc/datasheet.md](doc/datasheet.md).

@@ -6,8 +6,10 @@ pseudo-differential PMOS pair amplifies `o1` against the low-passed output of a 
 replica, and PMOS followers drive the limiting amplifier. The output is DC coupled, so the average
 photocurrent appears as a differential offset (5.2 mV at 5 uA and 53 mV at 50 uA, tt).
 
-Every figure here is from the schematic, in the sign-off run `signoff run signoff/tia.toml` at
-commit 441eee0, unless its line names another run. No block is drawn yet, so no figure comes from
+Every figure here is from the schematic, in the sign-off run of .ci/run (`signoff run
+signoff/tia.toml`) at commit 43cde58, unless its line names another run. The run at commit 441eee0,
+before the sheets were redrawn, gave the same figures but for the mismatch samples, whose draws
+follow the order of the devices in the netlists. No block is drawn yet, so no figure comes from
 an extracted layout, and the Verilog-A model is not built, so none comes from the model. The
 per-corner values of every row are in [results.md](results.md), written from that run by
 `make datasheet`.
@@ -56,8 +58,8 @@ kit's sg13g2_buf_1 and sg13g2_buf_2 on vddd, so their current stays out of the a
 | Supply headroom | >= 50 mV | 100 mV | 50 mV, ss_cold and ss_hot (75 mV at 50 uA) |
 | Least VDS - VDSAT of the signal path | >= 20 mV | 64 mV | 29.5 mV, ss_hot; 42 mV at ff_hot and 1.08 V |
 | Output polarity (cosine of the phase at 100 MHz) | >= 0.9 | 0.99 | 0.98, ss_hot |
-| Transimpedance in 20 mismatch samples | >= 56 dBohm | 60.1 dBohm lowest | tt only |
-| Untrimmed output offset, 3 sigma, 30 samples | quoted | -41.2 mV and +44.4 mV about the mean | tt only |
+| Transimpedance in 20 mismatch samples | >= 56 dBohm | 59.9 dBohm lowest | tt only |
+| Untrimmed output offset, 3 sigma, 30 samples | quoted | -50.6 mV and +46.9 mV about the mean | tt only |
 
 The noise is the one binding row that is not met. doc/notes/input-noise.md has its shares by
 device and group, the headroom stack, and the three attempts made on the revised design. The
@@ -113,17 +115,18 @@ level.
 
 ## Offset
 
-The output offset is untrimmed. Over 30 mismatch samples at tt its mean is 1.6 mV and its sigma
-14.3 mV (3 sigma from -41.2 to +44.4 mV about zero, `signoff sim signoff/tia.toml offset --corner
-tt --samples 30`, commit 9188806, with the circuits of 441eee0). The kit's 2 nm length mismatch on
-the 0.13 um devices dominates it: the gain pair gives 7.7 mV each, M5R 7.5 mV and M5A and M5B
-3.7 mV each (doc/notes/offset.md has every device's share and how it was found). Longer devices
-there would cost the bandwidth with the one level or the input stack's headroom, so the offset
-is quoted as it is.
+The output offset is untrimmed. Over 30 mismatch samples at tt its mean is -1.9 mV and its sigma
+16.3 mV, so mean - 3 sigma and mean + 3 sigma are -50.6 and +46.9 mV (same run). The 30 samples
+drawn at commit 9188806, before the sheets were redrawn, gave 1.6 and 14.3 mV, which shows the
+spread of a 30-sample sigma. The kit's 2 nm length mismatch on the 0.13 um devices dominates it:
+the gain pair gives 7.7 mV each, M5R 7.5 mV and M5A and M5B 3.7 mV each (doc/notes/offset.md has
+every device's share and how it was found). Longer devices there would cost the bandwidth with
+the one level or the input stack's headroom, so the offset is quoted as it is.
 
 The photocurrent adds its own DC shift to outp - outn: 4.7 to 5.7 mV at 5 uA and 47.6 to 58.6 mV
 at 50 uA average over the corners. The limiting amplifier's offset cancellation must therefore
-take a differential DC input from -41 mV to +103 mV without its input pair limiting.
+take a differential DC input from -51 mV (mean - 3 sigma, dark) to +106 mV (mean + 3 sigma with
+the 58.6 mV shift at 50 uA, ss_hot) without its input pair limiting.
 
 ## Plots
 

@@ -22,6 +22,11 @@ signoff sim signoff/tia.toml offset --corner tt --samples 30 -j 3
 | Least and greatest sample | -28.2 mV, +23.7 mV |
 | Offset without mismatch, tt and the five corners | within 0.013 mV of zero |
 
+The sign-off run of .ci/run at commit 43cde58, whose sheets were redrawn with the same devices in
+another order, drew other samples: mean -1.9 mV, sigma 16.3 mV, mean - 3 sigma and mean + 3 sigma
+-50.6 and +46.9 mV, samples from -29.9 to +27.5 mV. The two sigmas differ by about the spread
+that 30 samples allow (some 13%). The datasheet quotes the later run.
+
 ## Kit mismatch
 
 The sampled runs use the kit's `_mismatch` library sections. Their one-sigma values are:
@@ -128,5 +133,6 @@ signoff sim signoff/tia.toml offset --corner C --samples 0 -j 2
 
 The limiting amplifier's offset cancellation must therefore take a differential DC input from
 -41 mV (the offset's mean - 3 sigma, dark) to +103 mV (its mean + 3 sigma plus the 58.6 mV shift
-at 50 uA average, ss_hot), without the input pair limiting. Note that the mismatch was sampled at
+at 50 uA average, ss_hot), without the input pair limiting. With the samples of the run at commit
+43cde58 the range is -51 to +106 mV, which the datasheet quotes. Note that the mismatch was sampled at
 tt only, so the bounds carry no corner spread of the offset itself.
