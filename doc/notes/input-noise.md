@@ -11,7 +11,7 @@ tools/noise_shares.tcl, which add in squares to the bench's total.
 
 ## Shares of the first cut
 
-Run on the netlists of commit c3419a2 at 5 uA.
+The noise bench with its summary, run on the netlists of commit c3419a2 at 5 uA.
 
 | Group | tt, nA | ff_hot, nA |
 |---|---|---|
@@ -32,7 +32,9 @@ M5R (149, almost all flicker), M4A and M4B (131 each), the pair (123 and 121) an
 
 ## Headroom stack
 
-Least VDS - VDSAT of the signal path, from operating points of the same netlists at 5 uA.
+Least VDS - VDSAT of the signal path at 5 uA, read from each device's vds and vdss in an
+operating point of a scratch deck (not committed) on the netlists of commit c3419a2 (first cut)
+and 26e1a3f (revised). The headroom bench's vdsat_margin_mv gives the least of them.
 
 | Device | first cut, ss_hot | first cut, ff 105 C 1.08 V | revised, ss_hot | revised, ff 105 C 1.08 V |
 |---|---|---|---|---|
