@@ -370,6 +370,55 @@ test ac-no-output {without outp and outn the measurement fails} -body {
     list [expr {[lindex $result 1] > 0}] [figures $result zt100_dbohm] [figures $result bw_mhz]
 } -result {1 {} {}}
 
+# INPUT STAGE ALONE
+# 1 uA/V of light into rt with one pole at fp, seen at o1. With 1 kohm and 1 GHz, zt is
+# 60 - 10 log(1.01) dBohm and f3db = fp sqrt(10^0.3 (1 + 0.1^2) - 1).
+
+proc front {{values {rt=1k fp=1e9}} {replacements {}}} {
+    run_case front_known.spice [list {rt=1k fp=1e9} $values {*}$replacements]
+}
+
+proc pole_mhz {fp} {
+    expr {$fp / 1e6 * sqrt(pow(10, 0.3) * (1 + pow(100e6 / $fp, 2)) - 1)}
+}
+
+test front-one-pole {one pole at 1 GHz: zt at 100 MHz and the -3 dB point} -body {
+    set result [front]
+    list [one_near [figures $result front_zt_dbohm] [expr {60 - 10 * log10(1.01)}] 0.01] \
+        [one_near [figures $result front_bw_mhz] [pole_mhz 1e9] 0.5]
+} -result {1 1}
+
+test front-pole-doubled {a pole at 2 GHz reads its own point and not the 1 GHz one} -body {
+    set bw [figure [front {rt=1k fp=2e9}] front_bw_mhz]
+    list [near $bw [pole_mhz 2e9] 1.0] [near $bw [pole_mhz 1e9] 0.5]
+} -result {1 0}
+
+test front-pole-halved {a pole at 500 MHz reads its own point} -body {
+    near [figure [front {rt=1k fp=5e8}] front_bw_mhz] [pole_mhz 5e8] 0.5
+} -result 1
+
+test front-gain-doubled {2 kohm reads 6.02 dB more at the same -3 dB point} -body {
+    set result [front {rt=2k fp=1e9}]
+    list [near [figure $result front_zt_dbohm] [expr {20 * log10(2000) - 10 * log10(1.01)}] 0.01] \
+        [near [figure $result front_bw_mhz] [pole_mhz 1e9] 0.5]
+} -result {1 1}
+
+test front-no-crossing {a pole at 100 GHz leaves no -3 dB point, so front_bw_mhz is missing} -body {
+    set result [front {rt=1k fp=100e9}]
+    list [figures $result front_bw_mhz] [number [figure $result front_zt_dbohm]] \
+        [string match "*no -3 dB point*" [lindex $result 2]]
+} -result {{} 1 1}
+
+test front-narrow-sweep {a sweep that starts above 100 MHz prints no figure} -body {
+    set result [front {rt=1k fp=1e9} {{ac dec 100 10e6 20e9} {ac dec 100 200e6 20e9}}]
+    list [figures $result front_zt_dbohm] [figures $result front_bw_mhz]
+} -result {{} {}}
+
+test front-missing-vector {without o1 the measurement fails} -body {
+    set result [run_case front_no_vector.spice]
+    list [expr {[lindex $result 1] > 0}] [figures $result front_zt_dbohm] [figures $result front_bw_mhz]
+} -result {1 {} {}}
+
 # HEADROOM STEPS
 # Two poles, 1 kohm, f0 = 1 GHz, Q 0.6 (-3 dB at 830 MHz), changed while vdd lies in a window.
 # Steps at 1.2, 1.175, 1.15, 1.125 and 1.1 V. A step holds within 1 dB of zt, 10% of the -3 dB
