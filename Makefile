@@ -10,8 +10,8 @@ XSCHEM_HOME := $(BUILD)/home
 STIMULUS := $(BUILD)/stim/prbs7.spice
 CONFIG := signoff/tia.toml
 
-.PHONY: all netlists vvp stimulus demo test unit-tests seq-test signoff noise-shares datasheet plots sheets clean
-all: netlists vvp stimulus
+.PHONY: all netlists layout layout-plot vvp stimulus demo test unit-tests seq-test signoff noise-shares datasheet plots sheets clean
+all: netlists layout vvp stimulus
 
 # LEAF NETLISTS
 netlists: $(NETLISTS)
@@ -22,6 +22,32 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	HOME=$(abspath $(XSCHEM_HOME)) xschem -n -s -q -x --rcfile xschem/xschemrc \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(BUILD)/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# LAYOUT
+# Magic draws the input stage from the kit's generators; a second Magic session with the kit's
+# GDS layer set adds EXTBlock over the rppd bodies and the port labels in a top cell of its own.
+MAGIC := magic -dnull -noconsole
+LAYOUT := $(BUILD)/layout/tia_front.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/tia_front.tcl layout/gds_finish.tcl
+	@mkdir -p $(BUILD)/layout
+	rm -f $(BUILD)/layout/*.mag $(BUILD)/layout/*.gds
+	cd $(BUILD)/layout && $(MAGIC) -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  $(abspath layout/tia_front.tcl) > draw.log 2>&1
+	@test -s $(BUILD)/layout/tia_front_drawn.gds || { echo "Magic drew no layout, see $(BUILD)/layout/draw.log"; exit 1; }
+	cd $(BUILD)/layout && $(MAGIC) -T $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-GDS.tech \
+	  $(abspath layout/gds_finish.tcl) > finish.log 2>&1
+	@test -s $@ || { echo "Magic wrote no top cell, see $(BUILD)/layout/finish.log"; exit 1; }
+
+# generates doc/plots/layout_tia_front.png from the drawn cell; the PNG is committed
+layout-plot: $(LAYOUT)
+	cd $(BUILD)/layout && xvfb-run -a magic -d XR -noconsole \
+	  -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $(abspath layout/plot.tcl) > plot.log 2>&1
+	@test -s $(BUILD)/layout/tia_front.pnm || { echo "Magic wrote no plot, see $(BUILD)/layout/plot.log"; exit 1; }
+	convert $(BUILD)/layout/tia_front.pnm -trim +repage -resize 320x -colors 32 -strip \
+	  -define png:exclude-chunks=date,time PNG8:doc/plots/layout_tia_front.png
 
 # SEQUENCER
 RTL := rtl/tia_seq.sv rtl/tia_seq_cosim.sv
@@ -61,9 +87,16 @@ seq-test: $(BUILD)/seq_tb.vvp
 	grep -qx 'unknowns = 0' $(BUILD)/seq_tb.log
 
 # only SIGNOFF PASS is signed off; OPEN means that every miss is in signoff/pending
+CONFIGS := signoff/tia_front.toml signoff/tia.toml
+
 signoff: all
-	signoff run $(CONFIG) | tee $(BUILD)/signoff.log
-	tail -n 1 $(BUILD)/signoff.log | grep -qE '^SIGNOFF (PASS|OPEN)'
+	@failed=0; \
+	for config in $(CONFIGS); do \
+	  log=$(BUILD)/signoff_$$(basename $$config .toml).log; \
+	  signoff run $$config | tee $$log || true; \
+	  tail -n 1 $$log | grep -qE '^SIGNOFF (PASS|OPEN)' || { echo "signoff: $$config not signed off or open"; failed=1; }; \
+	done; \
+	test $$failed -eq 0
 
 test: all
 	@passed=0; failed=0; \

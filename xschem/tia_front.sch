@@ -108,13 +108,9 @@ N 580 1450 580 1465 {lab=czr}
 N 580 1465 580 1480 {lab=czr}
 N 580 1540 640 1540 {lab=xr}
 N 600 2020 1520 2020 {lab=inr}
-N 640 380 640 630 {lab=x}
 N 640 380 680 380 {lab=x}
-N 640 690 640 820 {lab=vss}
 N 640 820 740 820 {lab=vss}
-N 640 1540 640 1790 {lab=xr}
 N 640 1540 680 1540 {lab=xr}
-N 640 1850 640 1980 {lab=vss}
 N 640 1980 740 1980 {lab=vss}
 N 680 180 700 180 {lab=vbp7}
 N 680 380 680 480 {lab=x}
@@ -188,13 +184,9 @@ N 1040 1430 1160 1430 {lab=yr}
 N 1040 1820 1040 1850 {lab=vss}
 N 1040 1850 1040 1980 {lab=vss}
 N 1040 1980 1160 1980 {lab=vss}
-N 1160 230 1160 630 {lab=y}
 N 1160 230 1250 230 {lab=y}
-N 1160 690 1160 820 {lab=vss}
 N 1160 820 1320 820 {lab=vss}
-N 1160 1430 1160 1790 {lab=yr}
 N 1160 1430 1250 1430 {lab=yr}
-N 1160 1850 1160 1980 {lab=vss}
 N 1160 1980 1320 1980 {lab=vss}
 N 1200 2620 1260 2620 {lab=ren}
 N 1250 230 1260 230 {lab=y}
@@ -209,12 +201,8 @@ N 1260 2500 1260 2620 {lab=ren}
 N 1260 2500 1280 2500 {lab=ren}
 N 1260 2620 1260 2740 {lab=ren}
 N 1260 2740 1280 2740 {lab=ren}
-N 1320 480 1320 630 {lab=g1}
 N 1320 480 1450 480 {lab=g1}
-N 1320 690 1320 820 {lab=vss}
-N 1320 1640 1320 1790 {lab=g1r}
 N 1320 1640 1450 1640 {lab=g1r}
-N 1320 1850 1320 1980 {lab=vss}
 N 1320 2320 1320 2470 {lab=vdd}
 N 1320 2320 1600 2320 {lab=vdd}
 N 1320 2470 1320 2500 {lab=vdd}
@@ -281,9 +269,7 @@ N 1640 320 1820 320 {lab=o1}
 N 1640 1340 1640 1390 {lab=g5r}
 N 1640 1450 1640 1480 {lab=o1r}
 N 1640 1480 2000 1480 {lab=o1r}
-N 1720 860 1720 940 {lab=in}
 N 1720 860 1820 860 {lab=in}
-N 1720 1000 1720 1120 {lab=vss}
 N 1720 1120 2080 1120 {lab=vss}
 N 1740 2820 1760 2820 {lab=en}
 N 1760 400 1760 480 {lab=g1}
@@ -312,8 +298,6 @@ N 1820 480 1830 480 {lab=vss}
 N 1820 510 1820 860 {lab=in}
 N 1830 480 1830 525 {lab=vss}
 N 1830 525 1860 525 {lab=vss}
-N 1840 2020 1840 2100 {lab=inr}
-N 1840 2160 1840 2280 {lab=vss}
 N 1840 2280 2080 2280 {lab=vss}
 N 1840 2500 1950 2500 {lab=vss}
 N 1920 2715 1920 2960 {lab=vss}
@@ -330,13 +314,9 @@ N 2000 1160 2000 1310 {lab=vdd}
 N 2000 1310 2000 1340 {lab=vdd}
 N 2000 1370 2000 1480 {lab=o1r}
 N 2000 1480 2080 1480 {lab=o1r}
-N 2080 350 2080 630 {lab=o1}
 N 2080 350 2140 350 {lab=o1}
-N 2080 690 2080 1120 {lab=vss}
 N 2080 1120 2200 1120 {lab=vss}
-N 2080 1480 2080 1790 {lab=o1r}
 N 2080 1480 2140 1480 {lab=o1r}
-N 2080 1850 2080 2280 {lab=vss}
 N 2080 2280 2200 2280 {lab=vss}
 N 2200 1120 2200 2280 {lab=vss}
 N 2200 2280 2200 2960 {lab=vss}
@@ -353,7 +333,7 @@ C {iopin.sym} 1200 2620 0 1 {name=p190 lab=ren}
 T {MAIN STAGE} 40 30 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 180 0 0 {name=M6A l=1u w=14u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 480 0 0 {name=M2A l=0.25u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 970 0 0 {name=M4A l=1u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 970 0 0 {name=M4A l=1u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 180 0 0 {name=l1 lab=vbp}
 C {lab_pin.sym} 120 480 0 0 {name=l2 lab=vbgf}
 C {lab_pin.sym} 220 525 0 1 {name=l3 lab=vss}
@@ -363,13 +343,13 @@ T {x source, 3.5u/1u fingers on the
 M2 current cut for its noise} 190 70 0 0 0.2 0.2 {}
 T {pass, 1u/0.25u fingers
 as the vbg diode} 190 540 0 0 0.2 0.2 {}
-T {sink, 2u/1u fingers as the
-vbn diode; 32u leaves M1
-current at the 91 uA one
+T {sink, 4u/1u fingers, half the
+drain strips on in; 32u leaves
+M1 current at the 91 uA one
 level, ss_cold} 250 1030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 350 180 0 0 {name=M6B l=1u w=14u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 480 0 0 {name=M2B l=0.25u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 410 970 0 0 {name=M4B l=1u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 410 970 0 0 {name=M4B l=1u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 310 180 0 0 {name=l5 lab=vbp}
 C {lab_pin.sym} 310 480 0 0 {name=l6 lab=vbgf}
 C {lab_pin.sym} 410 525 0 1 {name=l7 lab=vss}
@@ -383,8 +363,6 @@ C {lab_pin.sym} 460 660 0 0 {name=l10 lab=enb}
 T {x clamp: 2u holds x
 under M6 through
 the count} 530 705 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 640 660 0 0 {name=CX model=cparasitic C=4f spiceprefix=X}
-T {wire estimate} 655 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 580 350 2 1 {name=C1 model=cap_cmim w=7.1e-6 l=7.1e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 580 260 2 1 {name=R3 w=0.5u l=3.66u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 580 305 0 0 {name=l11 lab=cz}
@@ -392,15 +370,15 @@ T {Miller compensation,
 77 fF} 440 300 0 0 0.2 0.2 {}
 T {nulling 2k, zero near
 the input pole} 440 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 180 0 0 {name=M7A l=1u w=60u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 180 0 0 {name=M7A l=1u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 480 0 0 {name=M3A l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 180 0 0 {name=l12 lab=vbp7}
-T {booster load, 2.5u/1u
-fingers as the vbp
-diode, 140 uA} 750 70 0 0 0.2 0.2 {}
+T {booster load, 140 uA;
+5u/1u fingers, half the
+drain strips on y} 750 70 0 0 0.2 0.2 {}
 T {booster, short L
 keeps x above in} 750 525 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 910 180 0 0 {name=M7B l=1u w=60u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 910 180 0 0 {name=M7B l=1u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 910 480 0 0 {name=M3B l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 870 180 0 0 {name=l13 lab=vbp7}
 T {second unit of M7} 940 80 0 0 0.2 0.2 {}
@@ -412,14 +390,10 @@ T {y clamp: 4u holds
 y, and so M1, off
 under M7 through
 the count} 1050 705 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1160 660 0 0 {name=CY model=cparasitic C=6f spiceprefix=X}
-T {wire estimate} 1175 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 1260 350 0 0 {name=R1 w=1u l=1u model=rsil body=vss spiceprefix=X b=0 m=1}
 T {y to g1 link, loop
 break for the bench} 1385 335 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1450 480 0 0 {name=l16 lab=g1}
-C {sg13g2_pr/cap_cpara.sym} 1320 660 0 0 {name=CG1 model=cparasitic C=3f spiceprefix=X}
-T {wire estimate} 1335 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1540 180 0 1 {name=M5A l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 480 0 0 {name=M1A l=0.25u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {AI load, VSG near 0.6 V
@@ -441,18 +415,14 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1980 180 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 mode
 C {lab_pin.sym} 1940 180 0 0 {name=l20 lab=en}
 T {o1 to vdd, M5 and
 gain stage off} 2010 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2080 660 0 0 {name=CO1 model=cparasitic C=15f spiceprefix=X}
-T {wire estimate} 2095 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 970 0 0 {name=M14 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1560 970 0 0 {name=l21 lab=hold}
 T {in clamp, 100 uA
 below 100 mV} 1630 1015 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1720 970 0 0 {name=CIN model=cparasitic C=10f spiceprefix=X}
-T {wire estimate} 1735 1010 0 0 0.2 0.2 {}
 T {REPLICA} 40 1190 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 1340 0 0 {name=M6R l=1u w=14u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 1640 0 0 {name=M2R l=0.25u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 2130 0 0 {name=M4R l=1u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 2130 0 0 {name=M4R l=1u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1340 0 0 {name=l22 lab=vbp}
 C {lab_pin.sym} 120 1640 0 0 {name=l23 lab=vbgf}
 C {lab_pin.sym} 220 1685 0 1 {name=l24 lab=vss}
@@ -464,14 +434,12 @@ C {lab_wire.sym} 480 1540 0 0 {name=l26 lab=xr}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1820 0 0 {name=M11R l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 1820 0 0 {name=l27 lab=renb}
 T {replica x clamp} 530 1865 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 640 1820 0 0 {name=CXR model=cparasitic C=2f spiceprefix=X}
-T {wire estimate} 655 1860 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 580 1510 2 1 {name=C1R model=cap_cmim w=5.0e-6 l=5.0e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 580 1420 2 1 {name=R3R w=0.5u l=7.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 580 1465 0 0 {name=l28 lab=czr}
 T {replica, half of C1} 440 1460 0 0 0.2 0.2 {}
 T {replica, twice R3} 440 1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 1340 0 0 {name=M7R l=1u w=60u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1340 0 0 {name=M7R l=1u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 1640 0 0 {name=M3R l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 1340 0 0 {name=l29 lab=vbp7r}
 T {replica unit, half of M7} 750 1240 0 0 0.2 0.2 {}
@@ -480,13 +448,9 @@ C {lab_wire.sym} 1250 1430 0 0 {name=l30 lab=yr}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 1820 0 0 {name=M12R l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 1820 0 0 {name=l31 lab=renb}
 T {replica y clamp} 1050 1865 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1160 1820 0 0 {name=CYR model=cparasitic C=3f spiceprefix=X}
-T {wire estimate} 1175 1860 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 1260 1510 0 0 {name=R1R w=1u l=1u model=rsil body=vss spiceprefix=X b=0 m=1}
 T {replica link} 1385 1495 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1450 1640 0 0 {name=l32 lab=g1r}
-C {sg13g2_pr/cap_cpara.sym} 1320 1820 0 0 {name=CG1R model=cparasitic C=2f spiceprefix=X}
-T {wire estimate} 1335 1860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1540 1340 0 1 {name=M5R l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1640 0 0 {name=M1R l=0.25u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {replica unit, half of M5} 1530 1240 0 0 0.2 0.2 {}
@@ -500,15 +464,11 @@ C {lab_pin.sym} 1940 1340 0 0 {name=l35 lab=ren}
 T {replica runs from bias_en,
 so o1r and o1f settle
 during the count} 2010 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2080 1820 0 0 {name=CO1R model=cparasitic C=8f spiceprefix=X}
-T {wire estimate} 2095 1860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2130 0 0 {name=M14R l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1560 2130 0 0 {name=l36 lab=renb}
 T {matches M14; the replica
 has no light, so it clamps
 only while asleep} 1630 2175 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1840 2130 0 0 {name=CINR model=cparasitic C=5f spiceprefix=X}
-T {wire estimate} 1855 2170 0 0 0.2 0.2 {}
 C {lab_wire.sym} 600 2020 0 0 {name=l37 lab=inr}
 T {BIAS ISOLATION} 40 2350 0 0 0.5 0.5 {}
 T {Without R7 the shared vbp line couples y
