@@ -108,10 +108,12 @@ test: all
 	test $$failed -eq 0
 
 # NOISE SHARES
-# input-referred share of every device and group at one corner and 5 uA, from the noise bench's summary
+# input-referred share of every device and group at one corner and 5 uA, from the noise bench's summary.
+# The extracted core numbers its devices, so the shares are taken on the schematic, where every
+# device keeps its name and group.
 CORNER ?= tt
 noise-shares: all
-	signoff sim $(CONFIG) noise --corner $(CORNER) --at iavg=5e-6 --samples 0
+	signoff sim $(CONFIG) noise --corner $(CORNER) --at iavg=5e-6 --samples 0 --schematic
 	tclsh tools/noise_shares.tcl $(BUILD)/signoff/tia.sim.noise/spec/noise/$(CORNER)_iavg_5e-06/noise_shares.txt 30
 
 # DATASHEET

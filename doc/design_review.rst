@@ -81,9 +81,11 @@ last column names the row, bench or part that covers it. Rows are those of signo
      - A configuration of kind models alone never draws, checks or extracts the core
      - major
      - kind models runs no DRC, LVS or extraction, so the bandwidth row stays on the schematic
-     - tia_front gets its layout key, and signoff/tia_front.toml of kind analog judges DRC, LVS
-       and extraction
-     - the layout is not built yet (signoff/pending)
+     - tia_front is drawn (layout/tia_front.tcl) and gets its layout key in signoff/tia.toml, so
+       every bench simulates the extracted core; signoff/tia_front.toml of kind analog judges
+       DRC, LVS and extraction, with the front_bw row on the core alone
+     - signoff/tia_front.toml (drc, lvs, pex, front_bw, the planted layout fault) and every row
+       of signoff/tia.toml on the extracted core
    * - 10
      - At low wait counts the ``in`` clamp opens before the bias runs
      - major

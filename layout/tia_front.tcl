@@ -321,12 +321,12 @@ set y [row n $y {
     {mos M12 4 0.13 1 vss y enb}
     {res R1 1 1 rsil g1 y}
     {res R3 0.5 3.66 rppd y cz}
-    {cap C1 7.1 x cz}
+    {cap C1 8.5 x cz}
     {mos M11 2 0.13 1 vss x enb}
     {mos M12R 0.5 0.13 1 vss yr renb}
     {res R1R 1 1 rsil g1r yr}
-    {res R3R 0.5 7.6 rppd yr czr}
-    {cap C1R 5.0 xr czr}
+    {res R3R 0.5 6 rppd yr czr}
+    {cap C1R 6.0 xr czr}
     {mos M11R 0.5 0.13 1 vss xr renb}} {x enb y xr renb yr g1 g1r} {y vss x cz yr czr xr}]
 
 # booster current source

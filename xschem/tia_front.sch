@@ -363,11 +363,11 @@ C {lab_pin.sym} 460 660 0 0 {name=l10 lab=enb}
 T {x clamp: 2u holds x
 under M6 through
 the count} 530 705 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 580 350 2 1 {name=C1 model=cap_cmim w=7.1e-6 l=7.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 580 350 2 1 {name=C1 model=cap_cmim w=8.5e-6 l=8.5e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 580 260 2 1 {name=R3 w=0.5u l=3.66u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 580 305 0 0 {name=l11 lab=cz}
-T {Miller compensation,
-77 fF} 440 300 0 0 0.2 0.2 {}
+T {Miller compensation, 110 fF
+for the drawn x and y loads} 440 300 0 0 0.2 0.2 {}
 T {nulling 2k, zero near
 the input pole} 440 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 180 0 0 {name=M7A l=1u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -434,8 +434,8 @@ C {lab_wire.sym} 480 1540 0 0 {name=l26 lab=xr}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1820 0 0 {name=M11R l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 1820 0 0 {name=l27 lab=renb}
 T {replica x clamp} 530 1865 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 580 1510 2 1 {name=C1R model=cap_cmim w=5.0e-6 l=5.0e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 580 1420 2 1 {name=R3R w=0.5u l=7.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 580 1510 2 1 {name=C1R model=cap_cmim w=6.0e-6 l=6.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 580 1420 2 1 {name=R3R w=0.5u l=6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 580 1465 0 0 {name=l28 lab=czr}
 T {replica, half of C1} 440 1460 0 0 0.2 0.2 {}
 T {replica, twice R3} 440 1400 0 0 0.2 0.2 {}
