@@ -80,6 +80,7 @@ unit-tests:
 	tclsh tests/stimulus.test
 	tclsh tests/measures.test
 	tclsh tests/noise_shares.test
+	tclsh tests/vdsat.test
 
 seq-test: $(BUILD)/seq_tb.vvp
 	vvp -n $(BUILD)/seq_tb.vvp | tee $(BUILD)/seq_tb.log

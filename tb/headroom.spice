@@ -3,40 +3,13 @@
 .include $ROOT/tb/analog_rig.spice
 vlight light 0 dc {iavg*1e6} ac 1
 
-* SIGNAL-PATH DEVICES
-* one device a line, read at the corner's vdd while tia_front is a schematic
+* OPERATING POINT AT THE CORNER'S VDD
+* The extracted tia_front numbers its devices, so no probe can name them. Every device's VDS and
+* VDSAT is written here instead, and tools/vdsat.tcl picks the signal path from cells.spice.
 .control
-set vdsat_parameter = vdss
-set vdsat_devices = ( n.xdut.xfront.xm1a.nsg13_lv_nmos )
-set vdsat_devices = ( $vdsat_devices n.xdut.xfront.xm1b.nsg13_lv_nmos )
-set vdsat_devices = ( $vdsat_devices n.xdut.xfront.xm2a.nsg13_lv_nmos )
-set vdsat_devices = ( $vdsat_devices n.xdut.xfront.xm2b.nsg13_lv_nmos )
-set vdsat_devices = ( $vdsat_devices n.xdut.xfront.xm3a.nsg13_lv_nmos )
-set vdsat_devices = ( $vdsat_devices n.xdut.xfront.xm3b.nsg13_lv_nmos )
-set vdsat_devices = ( $vdsat_devices n.xdut.xfront.xm4a.nsg13_lv_nmos )
-set vdsat_devices = ( $vdsat_devices n.xdut.xfront.xm4b.nsg13_lv_nmos )
-set vdsat_devices = ( $vdsat_devices n.xdut.xfront.xm1r.nsg13_lv_nmos )
-set vdsat_devices = ( $vdsat_devices n.xdut.xfront.xm2r.nsg13_lv_nmos )
-set vdsat_devices = ( $vdsat_devices n.xdut.xfront.xm3r.nsg13_lv_nmos )
-set vdsat_devices = ( $vdsat_devices n.xdut.xfront.xm4r.nsg13_lv_nmos )
-set vdsat_devices = ( $vdsat_devices n.xdut.xfront.xm5a.nsg13_lv_pmos )
-set vdsat_devices = ( $vdsat_devices n.xdut.xfront.xm5b.nsg13_lv_pmos )
-set vdsat_devices = ( $vdsat_devices n.xdut.xfront.xm6a.nsg13_lv_pmos )
-set vdsat_devices = ( $vdsat_devices n.xdut.xfront.xm6b.nsg13_lv_pmos )
-set vdsat_devices = ( $vdsat_devices n.xdut.xfront.xm7a.nsg13_lv_pmos )
-set vdsat_devices = ( $vdsat_devices n.xdut.xfront.xm7b.nsg13_lv_pmos )
-set vdsat_devices = ( $vdsat_devices n.xdut.xfront.xm5r.nsg13_lv_pmos )
-set vdsat_devices = ( $vdsat_devices n.xdut.xfront.xm6r.nsg13_lv_pmos )
-set vdsat_devices = ( $vdsat_devices n.xdut.xfront.xm7r.nsg13_lv_pmos )
-set vdsat_devices = ( $vdsat_devices n.xdut.xgain.xm1.nsg13_lv_pmos )
-set vdsat_devices = ( $vdsat_devices n.xdut.xgain.xm2.nsg13_lv_pmos )
-set vdsat_devices = ( $vdsat_devices n.xdut.xbuf.xm1.nsg13_lv_pmos )
-set vdsat_devices = ( $vdsat_devices n.xdut.xbuf.xm2.nsg13_lv_pmos )
-set vdsat_devices = ( $vdsat_devices n.xdut.xbuf.xm3.nsg13_lv_pmos )
-set vdsat_devices = ( $vdsat_devices n.xdut.xbuf.xm4.nsg13_lv_pmos )
 op
+show all : vds vdss > vdsat_show.txt
 .endc
-.include $ROOT/tb/measure/vdsat.control
 
 .control
 let nominal = v(vdd)

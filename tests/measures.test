@@ -482,46 +482,6 @@ test headroom-no-reference {steps without the reference step print no margin_mv}
     figures $result margin_mv
 } -result {}
 
-# LEAST VDS - VDSAT
-# Level 1, VT 0.4 V: VDSAT = |VGS| - 0.4, so the margins are |VDS| - VDSAT.
-
-set device_lists {
-    forward {set vdsat_devices = ( mfirst )
-set vdsat_devices = ( $vdsat_devices msecond )
-set vdsat_devices = ( $vdsat_devices mthird )}
-    backward {set vdsat_devices = ( mthird )
-set vdsat_devices = ( $vdsat_devices msecond )
-set vdsat_devices = ( $vdsat_devices mfirst )}
-    misspelt {set vdsat_devices = ( mfirst )
-set vdsat_devices = ( $vdsat_devices msecond )
-set vdsat_devices = ( $vdsat_devices mthrid )}
-}
-
-proc vdsat {list {replacements {}}} {
-    figures [run_case vdsat_known.spice [list DEVICES [dict get $::device_lists $list] {*}$replacements]] vdsat_margin_mv
-}
-
-test vdsat-first-least {0.35 - 0.3 V: 50 mV from the first device} -body {
-    one_near [vdsat forward] 50.0 0.01
-} -result 1
-
-test vdsat-first-least-backward {the same list in the other order} -body {
-    one_near [vdsat backward] 50.0 0.01
-} -result 1
-
-test vdsat-pmos-least {the PMOS at |VDS| 0.43 V against 0.4 V: 30 mV, from a magnitude} -body {
-    list [one_near [vdsat forward {vd_third=0.6 vd_third=0.77}] 30.0 0.01] \
-        [one_near [vdsat backward {vd_third=0.6 vd_third=0.77}] 30.0 0.01]
-} -result {1 1}
-
-test vdsat-triode {a device in triode reads negative: 0.25 - 0.3 V} -body {
-    one_near [vdsat forward {vd_first=0.35 vd_first=0.25}] -50.0 0.01
-} -result 1
-
-test vdsat-misspelt {a device that does not exist fails the figure} -body {
-    vdsat misspelt
-} -result {}
-
 # READY AFTER SETTLING
 # pd falls at 100 ns; ready crosses 0.6 V halfway up a 1 ns edge. The output settles 76 ns after pd.
 

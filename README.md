@@ -85,7 +85,7 @@ sheets to doc/plots, and `make datasheet RUN=...` writes doc/results.md from the
 | rtl/ | tia_seq.sv and its d_cosim wrapper |
 | tb/ | benches, their shared measurements (tb/measure), photodiode model, sequencer testbench |
 | tools/ | stimulus writer, eye measurement, noise shares, datasheet and plot scripts |
-| tests/ | tests of every measurement in tb/measure, of the eye, noise-share and stimulus scripts, with their cases |
+| tests/ | tests of every measurement in tb/measure, of the eye, noise-share, VDS - VDSAT and stimulus scripts, with their cases |
 | signoff/ | configuration, the specification's limits, open items |
 | crossings/ | configuration of the crossings outside the corners, run by hand outside CI |
 | doc/ | datasheet, results, design review, design notes, plots |
