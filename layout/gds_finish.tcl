@@ -1,17 +1,18 @@
 # Run from build/layout: magic -dnull -noconsole -T $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-GDS.tech gds_finish.tcl
 # The drawn cell is copied as Magic wrote it. The top cell adds what Magic's own GDS lacks:
-# EXTBlock over each rppd body, grown 0.18 um past its poly, and the port labels on Metal4.
+# EXTBlock over each rppd body, grown 0.18 um past its poly, and the port labels.
 
 proc extblock {x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint EXTBLOCK
 }
 
-# Only MET4TXT carries a label into the GDS here, so the pin is a piece of the track on that layer.
-proc port {name x1 y1 x2 y2} {
+# Only the text layers carry a label into the GDS here, so the pin is a piece of the track on
+# its metal's text layer.
+proc port {name metal x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint MET4TXT
-    label $name c MET4TXT
+    paint ${metal}TXT
+    label $name c ${metal}TXT
 }
 
 gds readonly true

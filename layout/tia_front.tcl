@@ -20,18 +20,18 @@ proc tap {kind x1 y1 x2 y2} {
 }
 
 # CHANNEL
-# One vertical metal4 track a net, left of the rows. The signal path's tracks sit nearest the
-# rows, each between two of the replica's, so no two signal nets run side by side.
+# One vertical track a net, left of the rows. The signal path's tracks sit nearest the rows, the
+# nets with most lanes nearest of all, each between two of the replica's.
 set tracks {
     vdd 1.2 vss 1.2 vbg 0.3 vbgf 0.3 vbn 0.3 vbp 0.3 vbp7 0.3 vbp7r 0.3 en 0.3 ren 0.3 enb 0.3
-    renb 0.3 hold 0.3 sense 0.3 g5r 0.3 g5 0.3 g1r 0.3 g1 0.3 yr 0.3 y 0.3 xr 0.3 x 0.3 o1r 0.3
+    renb 0.3 hold 0.3 sense 0.3 g5r 0.3 g5 0.3 g1r 0.3 g1 0.3 xr 0.3 x 0.3 yr 0.3 y 0.3 o1r 0.3
     o1 0.3 inr 0.3 in 0.3
 }
 set trackx [dict create]
 set trackw [dict create]
 set x 0.3
 foreach {net width} $tracks {
-    set spacing [expr {$net in {g5r g5 g1r g1 yr y xr x o1r o1 inr in} ? 0.9 : 0.4}]
+    set spacing [expr {$net in {g5r g5 g1r g1 yr y xr x o1r o1 inr in} ? 0.6 : 0.4}]
     dict set trackx $net [expr {$x + $width / 2.0}]
     dict set trackw $net $width
     set x [expr {$x + $width + $spacing}]
@@ -40,6 +40,7 @@ set rowx [expr {$x + 1.0}]
 set reach [dict create]
 set marks [open tia_front_marks.tcl w]
 set dummies 0
+set rowend 0.0
 
 proc track_touch {net y} {
     global reach
@@ -56,7 +57,18 @@ proc lane {net y xstart xend} {
     set tx [dict get $trackx $net]
     rect m3 [expr {$tx - 0.15}] [expr {$y - 0.15}] [expr {$xend + 0.15}] [expr {$y + 0.15}]
     rect via3 [expr {$tx - 0.15}] [expr {$y - 0.15}] [expr {$tx + 0.15}] [expr {$y + 0.15}]
+    if {[track_layer $net] eq "m5"} {
+        rect m4 [expr {$tx - 0.15}] [expr {$y - 0.15}] [expr {$tx + 0.15}] [expr {$y + 0.55}]
+        rect via4 [expr {$tx - 0.15}] [expr {$y + 0.25}] [expr {$tx + 0.15}] [expr {$y + 0.55}]
+    }
     track_touch $net $y
+}
+
+# Signal tracks run in Metal5 and the replica's in Metal4 between them, so the nearest signal
+# track on the same layer is two pitches away. The via to Metal5 sits above the lane, along the
+# track, to keep the vias unstacked.
+proc track_layer {net} {
+    expr {$net in {g5 g1 y x o1 in} ? "m5" : "m4"}
 }
 
 # metal1 strip of a tie to its supply track, through offset vias
@@ -87,10 +99,14 @@ proc place {name yshift x y} {
 
 # Under 0.3 um the generator's gate contact sits too close to the strips, so the gate is brought
 # out through a contact of our own further up.
+# From 0.56 um up the strips get no Metal2 of the generator's: one via at the strip's lower end
+# takes it down, so no Metal2 runs beside the neighbouring strip over the channel.
 proc mos {kind name w l nf x y} {
     box values 0 0 0 0
     set contact [expr {$w < 0.3 ? 0 : 1}]
-    magic::gencell sg13g2::sg13_lv_${kind}mos $name w $w l $l nf $nf guard 0 topc $contact botc 0 viagate 0
+    set vias [expr {$w < 0.56 ? 100 : 0}]
+    magic::gencell sg13g2::sg13_lv_${kind}mos $name w $w l $l nf $nf guard 0 topc $contact botc 0 viagate 0 \
+        viasrc $vias viadrn $vias
     set yshift [expr {$kind eq "n" ? 0.095 : 0.03}]
     if {$w < 0.3} {set yshift 0.0}
     set width [place $name $yshift 0 0]
@@ -241,11 +257,15 @@ proc row {kind top units toplanes bottomlanes} {
             set sx [expr {$cx + ($k - $nf / 2.0) * $p}]
             set net [expr {$k % 2 == 0 ? $source : $drain}]
             set ylane [dict get $bottomy $net]
-            rect m2 [expr {$sx - 0.1}] [expr {$ylane - 0.15}] [expr {$sx + 0.1}] [expr {$yc + $slo + 0.1}]
-            rect via2 [expr {$sx - 0.1}] [expr {$ylane - 0.15}] [expr {$sx + 0.1}] [expr {$ylane + 0.15}]
             if {$w < 0.56} {
+                rect m2 [expr {$sx - 0.1}] [expr {$ylane - 0.15}] [expr {$sx + 0.1}] [expr {$yc + $slo + 0.1}]
                 rect m1 [expr {$sx - 0.15}] [expr {$yc + $slo - 0.3}] [expr {$sx + 0.15}] [expr {$yc + $slo + 0.1}]
+            } else {
+                rect m1 [expr {$sx - 0.13}] [expr {$yc + $slo - 0.05}] [expr {$sx + 0.13}] [expr {$yc + $slo + 0.35}]
+                rect via1 [expr {$sx - 0.1}] [expr {$yc + $slo}] [expr {$sx + 0.1}] [expr {$yc + $slo + 0.3}]
+                rect m2 [expr {$sx - 0.1}] [expr {$ylane - 0.15}] [expr {$sx + 0.1}] [expr {$yc + $slo + 0.3}]
             }
+            rect via2 [expr {$sx - 0.1}] [expr {$ylane - 0.15}] [expr {$sx + 0.1}] [expr {$ylane + 0.15}]
             tapped $net [expr {$sx + 0.1}]
         }
 
@@ -289,6 +309,8 @@ proc row {kind top units toplanes bottomlanes} {
     }
     tap [expr {$kind eq "n" ? "p" : "n"}] [expr {$rowx - 0.5}] [expr {$tiey - 0.43}] [expr {$x - 0.3}] [expr {$tiey + 0.43}]
     tie_lane $supply $tiey [expr {$x - 0.3}]
+    global rowend
+    set rowend [expr {max($rowend, $x)}]
     set bottom [expr {$tiey - 0.9}]
     if {$kind eq "p"} {
         rect nwell [expr {$rowx - 1.0}] $bottom [expr {$x + 0.2}] $top
@@ -320,14 +342,14 @@ set y [row n $y {
     {dummy D 3 0.13}
     {mos M12 4 0.13 1 vss y enb}
     {res R1 1 1 rsil g1 y}
-    {res R3 0.5 3.66 rppd y cz}
-    {cap C1 8.5 x cz}
+    {res R3 0.5 3.9 rppd y cz}
+    {cap C1 8.0 x cz}
     {mos M11 2 0.13 1 vss x enb}
     {mos M12R 0.5 0.13 1 vss yr renb}
     {res R1R 1 1 rsil g1r yr}
     {res R3R 0.5 6 rppd yr czr}
     {cap C1R 6.0 xr czr}
-    {mos M11R 0.5 0.13 1 vss xr renb}} {x enb y xr renb yr g1 g1r} {y vss x cz yr czr xr}]
+    {mos M11R 0.5 0.13 1 vss xr renb}} {x enb y xr renb yr g1 - g1r} {y vss x cz yr czr xr}]
 
 # booster current source
 set y [row p $y {
@@ -352,47 +374,47 @@ foreach suffix {0 1} {
 # input bias sinks
 foreach suffix {0 1} {
     set y [row n $y [list \
-        {dummy D 4 1} \
-        [list mos M4A$suffix 4 1 4 vss in vbn] \
-        [list mos M4R$suffix 4 1 4 vss inr vbn] \
-        [list mos M4B$suffix 4 1 4 vss in vbn] \
-        {dummy D 4 1}] {vbn} {in vss inr}]
+        {dummy D 2 1} \
+        [list mos M4A$suffix 2 1 8 vss in vbn] \
+        [list mos M4R$suffix 2 1 8 vss inr vbn] \
+        [list mos M4B$suffix 2 1 8 vss in vbn] \
+        {dummy D 2 1}] {vbn} {in vss inr}]
 }
 
 # common-gate input device and its replica in common centroid
 set y [row n $y {
+    {res R8 2 0.5 rppd g5 o1}
     {dummy D 5 0.25}
     {mos M1A0 5 0.25 2 in o1 g1}
     {mos M1R0 5 0.25 2 inr o1r g1r}
     {mos M1B0 5 0.25 2 in o1 g1}
-    {dummy D 5 0.25}
-    {res R8 2 0.5 rppd g5 o1}
-    {res R8R 2 1.28 rppd g5r o1r}} {g1 - g1r g5r - g5} {o1 vss in o1r inr}]
+    {dummy D 5 0.25}} {g5 - g1 - g1r} {o1 vss in o1r inr}]
 set y [row n $y {
+    {res R8R 2 1.28 rppd g5r o1r}
     {dummy D 5 0.25}
     {mos M1A1 5 0.25 2 in o1 g1}
     {mos M1R1 5 0.25 2 inr o1r g1r}
     {mos M1B1 5 0.25 2 in o1 g1}
-    {dummy D 5 0.25}} {g1 - g1r} {o1 vss in o1r inr}]
+    {dummy D 5 0.25}} {g5r - g1 - g1r} {o1 vss in o1r inr}]
 
-# active-inductor load
+# active-inductor load and the output clamps
 set y [row p $y {
     {dummy D 4 0.13}
     {mos M5A 4 0.13 2 vdd o1 g5}
     {mos M5R 4 0.13 2 vdd o1r g5r}
     {mos M5B 4 0.13 2 vdd o1 g5}
-    {dummy D 4 0.13}} {g5 g5r} {o1 vdd o1r}]
+    {dummy D 4 0.13}
+    {mos M13 1 0.13 1 vdd o1 en}
+    {mos M13R 1 0.13 1 vdd o1r ren}} {g5 - g5r en ren} {o1 vdd - o1r}]
 
-# enables, output clamps and the hold pull-up
+# enables and the hold pull-up
 set y [row p $y {
     {dummy D 1 0.13}
-    {mos M13 1 0.13 1 vdd o1 en}
-    {mos M13R 1 0.13 1 vdd o1r ren}
     {mos M9 0.5 0.13 1 vdd enb en}
     {mos M9R 0.5 0.13 1 vdd renb ren}
     {mos M18 1 0.13 1 vdd hold en}
     {mos M15 0.15 4 1 vdd hold vss}
-    {dummy D 1 0.13}} {en ren vss} {o1 vdd o1r enb renb hold}]
+    {dummy D 1 0.13}} {en ren vss} {vdd enb renb hold}]
 set y [row n $y {
     {dummy D 1 0.13}
     {mos M10 0.3 0.13 1 vss enb en}
@@ -408,16 +430,27 @@ set y [row n $y {
     {res R2 0.5 19.4 rppd vbg vbgf}
     {cap C2 10.0 vbgf vss}} {vbp vbg vbgf} {vbp7 vbp7r vbgf vss}]
 
+# SUBSTRATE RING
+set ring [list -1.2 [expr {$y - 0.6}] [expr {$rowend + 1.5}] 1.6]
+lassign $ring left lower right upper
+tap p $left $lower [expr {$left + 0.6}] $upper
+tap p [expr {$right - 0.6}] $lower $right $upper
+tap p $left [expr {$upper - 0.6}] $right $upper
+tap p $left $lower $right [expr {$lower + 0.6}]
+tie_lane vss [expr {$lower + 0.3}] $right
+
 # TRACKS AND PORTS
 foreach {net width} $tracks {
     set ys [dict get $reach $net]
     set tx [dict get $trackx $net]
     set ylo [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
     set yhi [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
-    rect m4 [expr {$tx - $width / 2.0}] $ylo [expr {$tx + $width / 2.0}] $yhi
+    set layer [track_layer $net]
+    if {$layer eq "m5"} {set yhi [expr {$yhi + 0.4}]}
+    rect $layer [expr {$tx - $width / 2.0}] $ylo [expr {$tx + $width / 2.0}] $yhi
     if {$net in {vdd vss in o1 o1r vbn vbp vbg en ren}} {
         set pin [list [grid [expr {$tx - 0.15}]] [grid [expr {$yhi - 0.6}]] [grid [expr {$tx + 0.15}]] [grid [expr {$yhi - 0.3}]]]
-        puts $marks "port $net $pin"
+        puts $marks "port $net [string map {m4 MET4 m5 MET5} $layer] $pin"
     }
 }
 

@@ -333,7 +333,7 @@ C {iopin.sym} 1200 2620 0 1 {name=p190 lab=ren}
 T {MAIN STAGE} 40 30 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 180 0 0 {name=M6A l=1u w=14u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 480 0 0 {name=M2A l=0.25u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 970 0 0 {name=M4A l=1u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 970 0 0 {name=M4A l=1u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 180 0 0 {name=l1 lab=vbp}
 C {lab_pin.sym} 120 480 0 0 {name=l2 lab=vbgf}
 C {lab_pin.sym} 220 525 0 1 {name=l3 lab=vss}
@@ -343,13 +343,13 @@ T {x source, 3.5u/1u fingers on the
 M2 current cut for its noise} 190 70 0 0 0.2 0.2 {}
 T {pass, 1u/0.25u fingers
 as the vbg diode} 190 540 0 0 0.2 0.2 {}
-T {sink, 4u/1u fingers, half the
-drain strips on in; 32u leaves
-M1 current at the 91 uA one
+T {sink, 2u/1u fingers as the
+vbn diode; 32u leaves M1
+current at the 91 uA one
 level, ss_cold} 250 1030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 350 180 0 0 {name=M6B l=1u w=14u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 480 0 0 {name=M2B l=0.25u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 410 970 0 0 {name=M4B l=1u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 410 970 0 0 {name=M4B l=1u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 310 180 0 0 {name=l5 lab=vbp}
 C {lab_pin.sym} 310 480 0 0 {name=l6 lab=vbgf}
 C {lab_pin.sym} 410 525 0 1 {name=l7 lab=vss}
@@ -363,10 +363,10 @@ C {lab_pin.sym} 460 660 0 0 {name=l10 lab=enb}
 T {x clamp: 2u holds x
 under M6 through
 the count} 530 705 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 580 350 2 1 {name=C1 model=cap_cmim w=8.5e-6 l=8.5e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 580 260 2 1 {name=R3 w=0.5u l=3.66u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 580 350 2 1 {name=C1 model=cap_cmim w=8.0e-6 l=8.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 580 260 2 1 {name=R3 w=0.5u l=3.9u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 580 305 0 0 {name=l11 lab=cz}
-T {Miller compensation, 110 fF
+T {Miller compensation, 100 fF
 for the drawn x and y loads} 440 300 0 0 0.2 0.2 {}
 T {nulling 2k, zero near
 the input pole} 440 240 0 0 0.2 0.2 {}
@@ -422,7 +422,7 @@ below 100 mV} 1630 1015 0 0 0.2 0.2 {}
 T {REPLICA} 40 1190 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 1340 0 0 {name=M6R l=1u w=14u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 1640 0 0 {name=M2R l=0.25u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 2130 0 0 {name=M4R l=1u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 2130 0 0 {name=M4R l=1u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1340 0 0 {name=l22 lab=vbp}
 C {lab_pin.sym} 120 1640 0 0 {name=l23 lab=vbgf}
 C {lab_pin.sym} 220 1685 0 1 {name=l24 lab=vss}
