@@ -27,32 +27,43 @@ after a sleep.
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with estimated wire loads), in the
-sign-off run of .ci/run (`signoff run signoff/tia.toml`) at commit 43cde58. No block is drawn yet, so nothing
-here is from an extracted layout, and nothing is from the model, which is not built yet. The
-per-corner table is [doc/results.md](doc/results.md), and the datasheet is
-[doc/datasheet.md](doc/datasheet.md).
+Every figure below comes from the sign-off run of .ci/run at commit 9270a48 (`signoff run
+signoff/tia.toml` and `signoff run signoff/tia_front.toml`). tia_front is drawn
+([layout/tia_front.tcl](layout/tia_front.tcl)) and every bench simulates its layout as Magic
+extracts it (capacitance only). tia_gain, tia_buf and tia_bias are schematics, with estimated
+wire loads between the blocks. Nothing is from the model, which is not built yet. The per-corner
+table is [doc/results.md](doc/results.md), and the datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 | Figure | Limit | Typical | Worst corner | Status |
 |---|---|---|---|---|
 | Transimpedance at 100 MHz | >= 56 dBohm | 60.4 dBohm | 59.5 dBohm (ff_cold) | met |
-| -3 dB bandwidth | >= 800 MHz | 1705 MHz (5 uA), 1567 MHz (50 uA) | 1025 MHz (ss_hot, 50 uA); 887 MHz with the 91 uA one level | met on the schematic |
-| Peaking | <= 1 dB | 0.03 dB | 0.05 dB (ff_hot) | met |
-| Input noise, 10 kHz to 1 GHz (.noise estimate) | <= 400 nA | 526 nA | 621 nA (ff_hot) | missed, pending |
+| -3 dB bandwidth, extracted core | >= 800 MHz | 1552 MHz (5 uA), 1456 MHz (50 uA) | 940 MHz (ss_hot, 50 uA); 818 MHz with the 91 uA one level | met |
+| Peaking | <= 1 dB | 0.03 dB | 0.08 dB (ff_hot) | met |
+| Input noise, 10 kHz to 1 GHz (.noise estimate) | <= 400 nA | 533 nA | 627 nA (ff_hot) | missed, pending |
 | Active power | <= 7 mW | 4.3 mW | 6.5 mW (ff_hot) | met at every corner |
-| Wake, pd to 10% settle, 50 uA | <= 200 ns | 144 ns (cnt = 15) | 149 ns (ff_hot, cnt = 15); 183 ns at 5 uA | met |
+| Wake, pd to 10% settle, 50 uA | <= 200 ns | 147 ns (cnt = 15) | 150 ns (ff_hot, cnt = 15); 183 ns at 5 uA | met |
 | Power-down supply current | <= 5 uA | 0.02 uA | 2.3 uA (ff_hot), also with the clock stopped | met |
-| PRBS7 eye, woken by the sequencer | >= 70% | 166% | 148% (ff_cold, 5 uA); 96.6% of its own swing | met |
-| Booster loop phase margin | >= 45 deg | 68 deg | 57.9 deg (ff_cold); replica 54.7 deg | met |
+| PRBS7 eye, woken by the sequencer | >= 70% | 166% | 148% (ff_cold, 5 uA); 92.2% of its own swing | met |
+| Booster loop phase margin | >= 45 deg | 62 deg | 47.9 deg (ff_cold); replica 59.7 deg | met |
 | Bias start-up | <= 100 ns | 35 ns | 53 ns (ss_cold) | met |
-| Supply headroom | >= 50 mV | 100 mV | 50 mV (ss_cold, ss_hot) | met |
-| Least VDS - VDSAT of the signal path | >= 20 mV | 64 mV | 29.5 mV (ss_hot) | met |
+| Supply headroom | >= 50 mV | 100 mV | 50 mV (ss_cold; ss_hot at 50 uA) | met |
+| Least VDS - VDSAT of the signal path | >= 20 mV | 63 mV | 29.3 mV (ss_hot) | met |
+| Bandwidth of tia_front alone into the gain stage, extracted | >= 900 MHz | 1619 MHz (5 uA), 1518 MHz (50 uA) | 994 MHz (ss_hot, 50 uA) | met |
+| Area of the drawn tia_front | quoted | 15786 um2 (bounding box, about 69 x 228 um) | | quoted |
+
+tia_front passes DRC (the kit's KLayout deck) and LVS, and its own configuration ends in
+SIGNOFF PASS. The layout is in [doc/plots/layout_tia_front.png](doc/plots/layout_tia_front.png).
+Drawing it cost bandwidth and booster margin against the schematic's estimates (1025 MHz and 57.9
+degrees before). The wiring was reworked and the booster's compensation retuned for the drawn
+loads, as [doc/notes/layout-parasitics.md](doc/notes/layout-parasitics.md) records.
 
 The noise row is not met after three attempts on the revised design. It is listed in
 [signoff/pending](signoff/pending) with its figures and the shares that limit it
 ([doc/notes/input-noise.md](doc/notes/input-noise.md)), together with the parts not built yet:
-the Verilog-A model, the sequencer's sign-off benches and flow, the layout of tia_front and the
-planted faults. `signoff run` therefore ends in SIGNOFF OPEN.
+the Verilog-A model, the sequencer's sign-off benches and flow, and the planted headroom and
+logic faults. `signoff run signoff/tia.toml` therefore ends in SIGNOFF OPEN. The planted start-up
+fault (tia_bias without MN5) fails bias_startup, and the planted layout fault (a replica gate on
+the main gate lane) fails LVS.
 
 ## Commands
 
@@ -63,18 +74,23 @@ apt-get install -y tcl8.6 make && make demo   # the whole receiver at typical: w
 bash .ci/run                                  # installs what it needs, then the unit tests, the sequencer's bench and the whole sign-off
 ```
 
-`make test` runs the same tests without the installation step. `make noise-shares CORNER=ff_hot`
-lists the noise share of every device and group at one corner, `make sheets` renders the leaf
-sheets to doc/plots, and `make datasheet RUN=...` writes doc/results.md from the last sign-off run.
+`make test` runs the same tests without the installation step. `make layout` draws tia_front
+and writes its GDS to build/layout, and `make layout-plot` renders it to doc/plots.
+`make noise-shares CORNER=ff_hot` lists the noise share of every device and group at one corner
+(on the schematic, where every device keeps its name), `make sheets` renders the leaf sheets to
+doc/plots, and `make datasheet RUN=...` writes doc/results.md from the last sign-off run.
 
 ## Tools
 
 - `signoff`, the sign-off command of this machine. Its last line decides: only `SIGNOFF PASS` is
   signed off, and `SIGNOFF OPEN` means that every failure is on signoff/pending.
-- ngspice 45 with OSDI and XSPICE d_cosim, Icarus Verilog 13, xschem, Tcl 8.6 with tcllib.
+- ngspice 45 with OSDI and XSPICE d_cosim, Icarus Verilog 13, xschem, Magic 8.3, Tcl 8.6 with
+  tcllib.
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, with its standard cells' transistor netlist
   for the enable buffers.
-- gnuplot, for `make plots` only, and ImageMagick's convert, for `make sheets` only.
+- gnuplot, for `make plots` only, ImageMagick's convert, for `make sheets` and
+  `make layout-plot`, and xvfb-run, for `make layout-plot` only (Magic colours a plot only with
+  a display).
 
 ## Repository
 
@@ -82,10 +98,11 @@ sheets to doc/plots, and `make datasheet RUN=...` writes doc/results.md from the
 |---|---|
 | xschem/ | leaf schematics (tia_front, tia_gain, tia_buf, tia_bias) and xschemrc |
 | spice/ | tia_analog.spice (the leaves wired), tia_top.spice (with the sequencer) |
+| layout/ | tia_front.tcl (the drawn input stage), gds_finish.tcl (its GDS top cell), plot.tcl |
 | rtl/ | tia_seq.sv and its d_cosim wrapper |
 | tb/ | benches, their shared measurements (tb/measure), photodiode model, sequencer testbench |
 | tools/ | stimulus writer, eye measurement, noise shares, datasheet and plot scripts |
-| tests/ | tests of every measurement in tb/measure, of the eye, noise-share, VDS - VDSAT and stimulus scripts, with their cases |
-| signoff/ | configuration, the specification's limits, open items |
+| tests/ | tests of every measurement in tb/measure, of the eye, noise-share, VDS - VDSAT and stimulus scripts, with their cases; the planted faults in tests/faults |
+| signoff/ | configurations (tia.toml for the receiver, tia_front.toml for the drawn core), the specification's limits, open items |
 | crossings/ | configuration of the crossings outside the corners, run by hand outside CI |
 | doc/ | datasheet, results, design review, design notes, plots |
