@@ -381,21 +381,16 @@ foreach suffix {0 1} {
         {dummy D 2 1}] {vbn} {in vss inr}]
 }
 
-# common-gate input device and its replica in common centroid
-set y [row n $y {
-    {res R8 2 0.5 rppd g5 o1}
-    {dummy D 5 0.25}
-    {mos M1A0 5 0.25 2 in o1 g1}
-    {mos M1R0 5 0.25 2 inr o1r g1r}
-    {mos M1B0 5 0.25 2 in o1 g1}
-    {dummy D 5 0.25}} {g5 - g1 - g1r} {o1 vss in o1r inr}]
-set y [row n $y {
-    {res R8R 2 1.28 rppd g5r o1r}
-    {dummy D 5 0.25}
-    {mos M1A1 5 0.25 2 in o1 g1}
-    {mos M1R1 5 0.25 2 inr o1r g1r}
-    {mos M1B1 5 0.25 2 in o1 g1}
-    {dummy D 5 0.25}} {g5r - g1 - g1r} {o1 vss in o1r inr}]
+# common-gate input device and its replica in common centroid, each row led by one AI gate resistor
+foreach suffix {0 1} resistor {{res R8 2 0.5 rppd g5 o1} {res R8R 2 1.28 rppd g5r o1r}} {
+    set y [row n $y [list \
+        $resistor \
+        {dummy D 5 0.25} \
+        [list mos M1A$suffix 5 0.25 2 in o1 g1] \
+        [list mos M1R$suffix 5 0.25 2 inr o1r g1r] \
+        [list mos M1B$suffix 5 0.25 2 in o1 g1] \
+        {dummy D 5 0.25}] [list [lindex $resistor 5] - g1 - g1r] {o1 vss in o1r inr}]
+}
 
 # active-inductor load and the output clamps
 set y [row p $y {

@@ -29,16 +29,21 @@ namespace eval vdsat {
     variable mos_model {^sg13_(lv|hv)_(nmos|pmos)$}
 }
 
-# CELLS
-
-# dict of cell name to a list of {instance model nodes}, all in lower case
-proc vdsat::read_cells {path} {
+proc vdsat::read_text {path} {
     if {![file readable $path]} {
         error "no $path"
     }
     set file [open $path r]
     set text [read $file]
     close $file
+    return $text
+}
+
+# CELLS
+
+# dict of cell name to a list of {instance model nodes}, all in lower case
+proc vdsat::read_cells {path} {
+    set text [read_text $path]
 
     set lines {}
     foreach line [split [string tolower $text] \n] {
@@ -135,12 +140,7 @@ proc vdsat::select {cells} {
 
 # list of {device vds vdss} from `show all : vds vdss`, values as printed
 proc vdsat::read_dump {path} {
-    if {![file readable $path]} {
-        error "no $path"
-    }
-    set file [open $path r]
-    set text [read $file]
-    close $file
+    set text [read_text $path]
 
     set entries {}
     set rows {}
