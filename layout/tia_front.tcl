@@ -418,12 +418,14 @@ set y [row n $y {
     {mos M17 1 0.13 1 vss sense en}
     {dummy D 1 0.13}} {en ren vbn} {vss enb renb hold sense}]
 
-# bias line filters
+# bias line filters, the matched R7 pair between shorted dummies
 set y [row n $y {
+    {res RD0 0.5 19.4 rppd vss vss}
     {res R7 0.5 19.4 rppd vbp vbp7}
     {res R7R 0.5 19.4 rppd vbp vbp7r}
     {res R2 0.5 19.4 rppd vbg vbgf}
-    {cap C2 10.0 vbgf vss}} {vbp vbg vbgf} {vbp7 vbp7r vbgf vss}]
+    {res RD1 0.5 19.4 rppd vss vss}
+    {cap C2 10.0 vbgf vss}} {vss vbp vbg vbgf} {vbp7 vbp7r vbgf vss}]
 
 # SUBSTRATE RING
 set ring [list -1.2 [expr {$y - 0.6}] [expr {$rowend + 1.5}] 1.6]
