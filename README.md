@@ -27,7 +27,7 @@ after a sleep.
 
 ## Results
 
-Every figure below comes from the sign-off run of .ci/run at commit 9270a48 (`signoff run
+Every figure below comes from the sign-off run of .ci/run at commit e468a51 (`signoff run
 signoff/tia.toml` and `signoff run signoff/tia_front.toml`). tia_front is drawn
 ([layout/tia_front.tcl](layout/tia_front.tcl)) and every bench simulates its layout as Magic
 extracts it (capacitance only). tia_gain, tia_buf and tia_bias are schematics, with estimated
@@ -49,7 +49,7 @@ table is [doc/results.md](doc/results.md), and the datasheet is [doc/datasheet.m
 | Supply headroom | >= 50 mV | 100 mV | 50 mV (ss_cold; ss_hot at 50 uA) | met |
 | Least VDS - VDSAT of the signal path | >= 20 mV | 63 mV | 29.3 mV (ss_hot) | met |
 | Bandwidth of tia_front alone into the gain stage, extracted | >= 900 MHz | 1619 MHz (5 uA), 1518 MHz (50 uA) | 994 MHz (ss_hot, 50 uA) | met |
-| Area of the drawn tia_front | quoted | 15786 um2 (bounding box, about 69 x 228 um) | | quoted |
+| Area of the drawn tia_front | quoted | 15842 um2 (bounding box, about 69 x 229 um) | | quoted |
 
 tia_front passes DRC (the kit's KLayout deck) and LVS, and its own configuration ends in
 SIGNOFF PASS. The layout is in [doc/plots/layout_tia_front.png](doc/plots/layout_tia_front.png).

@@ -7,7 +7,7 @@ replica, and PMOS followers drive the limiting amplifier. The output is DC coupl
 photocurrent appears as a differential offset (5.2 mV at 5 uA and 53 mV at 50 uA, tt).
 The input stage is drawn in Magic; the other blocks are schematics.
 
-Every figure here is from the sign-off run of .ci/run at commit 9270a48 (`signoff run
+Every figure here is from the sign-off run of .ci/run at commit e468a51 (`signoff run
 signoff/tia.toml` and `signoff run signoff/tia_front.toml`), unless its line names another run.
 In that run tia_front is its extracted layout (Magic, capacitance only) and tia_gain, tia_buf and
 tia_bias are schematics with estimated wire loads between the blocks, so every figure is a mix
@@ -59,8 +59,8 @@ kit's sg13g2_buf_1 and sg13g2_buf_2 on vddd, so their current stays out of the a
 | Supply headroom | >= 50 mV | 100 mV | 50 mV, ss_cold (50 mV at 50 uA, ss_hot) |
 | Least VDS - VDSAT of the signal path | >= 20 mV | 63 mV | 29.3 mV, ss_hot; 42 mV at ff_hot and 1.08 V |
 | Output polarity (cosine of the phase at 100 MHz) | >= 0.9 | 0.99 | 0.98, ss_hot |
-| Transimpedance in 20 mismatch samples | >= 56 dBohm | 60.2 dBohm lowest | tt only |
-| Untrimmed output offset, 3 sigma, 30 samples | quoted | -37.6 mV and +37.5 mV | tt only |
+| Transimpedance in 20 mismatch samples | >= 56 dBohm | 60.1 dBohm lowest | tt only |
+| Untrimmed output offset, 3 sigma, 30 samples | quoted | -43.8 mV and +40.3 mV | tt only |
 
 The noise is the one binding row that is not met. doc/notes/input-noise.md has its shares by
 device and group, the headroom stack, and the three attempts made on the revised design. The
@@ -116,8 +116,9 @@ level.
 
 ## Offset
 
-The output offset is untrimmed. Over 30 mismatch samples at tt its mean is -0.1 mV and its sigma
-12.5 mV, so mean - 3 sigma and mean + 3 sigma are -37.6 and +37.5 mV (same run). On the
+The output offset is untrimmed. Over 30 mismatch samples at tt its mean is -1.8 mV and its sigma
+14.0 mV, so mean - 3 sigma and mean + 3 sigma are -43.8 and +40.3 mV (same run). The run at
+commit 9270a48, before the dummy resistors moved the draws, gave -0.1 and 12.5 mV. On the
 schematic, before the core was drawn, 30 samples gave -1.9 and 16.3 mV at commit 43cde58 and
 1.6 and 14.3 mV at commit 9188806, which shows the spread of a 30-sample sigma; the drawn core
 also draws its mismatch for each unit on its own, so those runs are not comparable one to one.
@@ -128,8 +129,8 @@ level or the input stack's headroom, so the offset is quoted as it is.
 
 The photocurrent adds its own DC shift to outp - outn: 4.7 to 5.7 mV at 5 uA and 47.6 to 58.6 mV
 at 50 uA average over the corners (the wake bench's settled output, same run). The limiting
-amplifier's offset cancellation must therefore take a differential DC input from -38 mV
-(mean - 3 sigma, dark) to +96 mV (mean + 3 sigma with the 58.6 mV shift at 50 uA, ss_hot)
+amplifier's offset cancellation must therefore take a differential DC input from -44 mV
+(mean - 3 sigma, dark) to +99 mV (mean + 3 sigma with the 58.6 mV shift at 50 uA, ss_hot)
 without its input pair limiting.
 
 ## Layout of the input stage
@@ -145,7 +146,7 @@ replica's nets in Metal4.
 | DRC, the kit's KLayout deck | no error | clean | |
 | LVS against the sheet | match | matched | |
 | Bandwidth of `o1` into the gain stage, extracted (row of our own) | >= 900 MHz | 1619 MHz (5 uA), 1518 MHz (50 uA) | 994 MHz, ss_hot, 50 uA |
-| Area, bounding box | quoted | 15786 um2 | |
+| Area, bounding box | quoted | 15842 um2 | |
 
 These come from `signoff run signoff/tia_front.toml` in the same run of .ci/run. Drawing the core
 loaded `x`, `y`, `in` and `o1` beyond the schematic's wire estimates, so the booster's Miller
