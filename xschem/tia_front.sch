@@ -438,7 +438,7 @@ C {sg13g2_pr/cap_cmim.sym} 580 1510 2 1 {name=C1R model=cap_cmim w=6.0e-6 l=6.0e
 C {sg13g2_pr/rppd.sym} 580 1420 2 1 {name=R3R w=0.5u l=6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 580 1465 0 0 {name=l28 lab=czr}
 T {replica, half of C1} 440 1460 0 0 0.2 0.2 {}
-T {replica, twice R3} 440 1400 0 0 0.2 0.2 {}
+T {replica nulling, 6u: its own loop margin} 440 1400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 1340 0 0 {name=M7R l=1u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 1640 0 0 {name=M3R l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 1340 0 0 {name=l29 lab=vbp7r}

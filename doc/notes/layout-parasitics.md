@@ -42,7 +42,7 @@ capacitance across M3, so it also cut the booster's phase margin.
   diode and rose, and the least VDS - VDSAT at ss_hot fell from 29.3 to 16.8 mV (M1R). M4 keeps
   the diode's 2 um fingers.
 
-The drawn signal nodes now carry 51 fF (`in`), 21 fF (`o1`), 37 fF (`x`), 38 fF (`y`) and
+The drawn signal nodes now carry (`signoff extract` at commit e468a51) 51 fF (`in`), 21 fF (`o1`), 37 fF (`x`), 38 fF (`y`) and
 20 fF (`g1`), and `x` to `y` 0.9 fF.
 
 ## Compensation
