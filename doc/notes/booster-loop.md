@@ -21,3 +21,15 @@ The loop bench now reads at least 57.9 degrees, at ff_cold, and the replica's lo
 `g1`, which the cell joins with a short rsil link. tests/measures.test runs the same measurement
 (tb/measure/loop.control) on a two-stage loop whose margin is known in closed form, at two gains,
 and with a 10 ohm link across the injection point.
+
+## On the drawn core
+
+With the extracted tia_front the Miller network is 100 fF with a 3.9 um R3, and the replica's
+55 fF with 6 um (doc/notes/layout-parasitics.md). The sign-off run of .ci/run at commit e468a51
+reads 47.9 degrees at ff_cold and the replica 59.7 degrees, also at ff_cold.
+
+At ss_cold and 5 uA the loop bench's operating point converges only through ngspice's transient
+fallback (gmin and source stepping fail with the injection source across R1), and signoff notes
+it. Its node voltages (`x`, `y`, `in`, `inr`, `yr`, `o1`, `o1r`, vbn, outp, outn) were compared
+with those of the same deck without the injection source, which converges by gmin stepping: they
+agree within 1 uV (run by hand on the deck of the sign-off run before commit 9270a48).
