@@ -104,5 +104,5 @@ doc/plots, and `make datasheet RUN=...` writes doc/results.md from the last sign
 | tools/ | stimulus writer, eye measurement, noise shares, datasheet and plot scripts |
 | tests/ | tests of every measurement in tb/measure, of the eye, noise-share, VDS - VDSAT and stimulus scripts, with their cases; the planted faults in tests/faults |
 | signoff/ | configurations (tia.toml for the receiver, tia_front.toml for the drawn core), the specification's limits, open items |
-| crossings/ | configuration of the crossings outside the corners, run by hand outside CI |
+| crossings/ | configuration of the crossings outside the corners, run outside CI |
 | doc/ | datasheet, results, design review, design notes, plots |

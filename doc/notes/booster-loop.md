@@ -32,4 +32,5 @@ At ss_cold and 5 uA the loop bench's operating point converges only through ngsp
 fallback (gmin and source stepping fail with the injection source across R1), and signoff notes
 it. Its node voltages (`x`, `y`, `in`, `inr`, `yr`, `o1`, `o1r`, vbn, outp, outn) were compared
 with those of the same deck without the injection source, which converges by gmin stepping: they
-agree within 1 uV (run by hand on the deck of the sign-off run before commit 9270a48).
+agree within 1 uV (ngspice run outside signoff on that corner's deck from the sign-off run before
+commit 9270a48).
