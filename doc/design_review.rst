@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked
-concrete cases through it by hand and reported only faults that they could show. A second
+concrete cases through it step by step and reported only faults that they could show. A second
 reading of the plan added cases 10 to 13. The review of the first cut added 14 to 25, and the
 review of the plan's second pass 26 to 30. Each finding below is fixed in the design, and the
 last column names the row, bench or part that covers it. Rows are those of signoff/tia.toml.
@@ -53,8 +53,8 @@ last column names the row, bench or part that covers it. Rows are those of signo
      - y near 0.98 V leaves M7 0.1 V at 1.08 V; the input resistance triples while zt at 100 MHz
        moves 0.12 dB
      - y kept low with a long M1; margin_mv judges zt, bw and peaking together
-     - headroom row at every corner; the planted fault that raises ``in`` is not built yet
-       (signoff/pending)
+     - headroom row at every corner; planted fault level_resistor_long (R2 of the vbg line
+       13.6 um long, ``in`` about 50 mV higher) fails the headroom row
    * - 6
      - One count for both waits breaks the settle row at cnt = 15
      - major
@@ -68,8 +68,7 @@ last column names the row, bench or part that covers it. Rows are those of signo
      - timed from the ramp's start a healthy bias reads 8800 ns, timed from its end -1200 ns
      - the ramp case is timed from the end of the ramp as the last exit from a 10% band; a third
        case raises ``en`` at 0.6 V
-     - bias_startup row at every corner; the fault that removes the start-up device is not built
-       yet (signoff/pending)
+     - bias_startup row at every corner; planted fault no_startup_device (MN5 removed) fails it
    * - 8
      - The synchroniser resets to the wake level
      - minor
@@ -168,7 +167,7 @@ last column names the row, bench or part that covers it. Rows are those of signo
    * - 22
      - The replica's booster loop is not shown stable
      - low-medium
-     - its own compensation and no bench (61.2 deg at ff_cold, opened by hand)
+     - its own compensation and no bench (61.2 deg at ff_cold, opened in a scratch deck)
      - tb/loop_replica.spice on the same double-injection measurement
      - replica_pm row (at least 45 deg)
    * - 23
