@@ -81,6 +81,7 @@ unit-tests:
 	tclsh tests/measures.test
 	tclsh tests/noise_shares.test
 	tclsh tests/vdsat.test
+	tclsh tests/datasheet.test
 
 seq-test: $(BUILD)/seq_tb.vvp
 	vvp -n $(BUILD)/seq_tb.vvp | tee $(BUILD)/seq_tb.log
@@ -118,9 +119,11 @@ noise-shares: all
 	tclsh tools/noise_shares.tcl $(BUILD)/signoff/tia.sim.noise/spec/noise/$(CORNER)_iavg_5e-06/noise_shares.txt 30
 
 # DATASHEET
-# both read the last sign-off run; RUN names it, for example RUN="signoff run signoff/tia.toml at commit 441eee0"
+# both read the last sign-off run; RUN names it, for example RUN="the sign-off run of .ci/run at commit 441eee0"
 datasheet:
-	tclsh tools/datasheet.tcl $(BUILD)/signoff/tia/spec/values.csv doc/results.md "$(RUN)"
+	tclsh tools/datasheet.tcl tools/datasheet.md.in doc/datasheet.md doc/results.md "$(RUN)" signoff/pending \
+	  signoff/tia.toml $(BUILD)/signoff/tia/spec/values.csv \
+	  signoff/tia_front.toml $(BUILD)/signoff/tia_front/spec/values.csv
 
 plots:
 	tclsh tools/plots.tcl $(BUILD)/signoff/tia/spec doc/plots

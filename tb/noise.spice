@@ -8,5 +8,6 @@ vlight light 0 dc {iavg*1e6} ac 1
 
 .control
 print all > noise_shares.txt
+wrdata noise_density.txt noise1.inoise_spectrum
 .endc
 .end

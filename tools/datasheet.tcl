@@ -1,80 +1,365 @@
 #!/usr/bin/env tclsh
-# Writes the per-corner results table of the datasheet from a sign-off run's values.csv.
-# Usage: tclsh tools/datasheet.tcl VALUES_CSV OUTPUT_MD RUN   (RUN names the run that made VALUES_CSV)
+# Writes doc/datasheet.md from its template and doc/results.md, both from a sign-off run.
+# Usage: tclsh tools/datasheet.tcl TEMPLATE DATASHEET RESULTS RUN PENDING CONFIG VALUES_CSV ...
+# (RUN names the run that wrote each VALUES_CSV; CONFIG and VALUES_CSV come in pairs)
 
 package require csv
 
-if {[llength $argv] != 3 || [string trim [lindex $argv 2]] eq ""} {
-    puts stderr "usage: tclsh tools/datasheet.tcl VALUES_CSV OUTPUT_MD RUN"
-    exit 2
-}
-lassign $argv source target run
-
-set corners {tt ss_cold ss_hot ff_cold ff_hot}
-set file [open $source r]
-gets $file header
-if {[csv::split $header] ne {row where value unit netlist}} {
-    puts stderr "datasheet: unexpected header in $source: $header"
-    exit 1
+namespace eval datasheet {
+    variable corners {tt ss_cold ss_hot ff_cold ff_hot}
 }
 
-# ROWS BY CORNER
-# Mismatch samples are summarised by the sign-off table; here each corner shows its
-# condition values side by side.
-set order {}
-set drawn {}
-set units [dict create]
-set sources [dict create]
-set cells [dict create]
-while {[gets $file line] >= 0} {
-    lassign [csv::split $line] row where value unit netlist
-    if {[string match "*sample*" $where]} continue
-    if {[string match "the bounding box of *" $where]} {
-        lappend drawn [list $row $value $unit [lindex $where end]]
-        continue
+# CONFIGURATION
+# The subset of TOML that the sign-off configurations use: tables, arrays of tables and
+# key = value lines. Inline tables and arrays are kept as their text.
+proc datasheet::read_toml {path} {
+    if {![file readable $path]} {
+        error "datasheet: no configuration $path"
     }
-    set corner [lindex $where 0]
-    set condition [lrange $where 1 end]
-    if {$corner ni $corners} {
-        puts stderr "datasheet: unknown corner in '$where'"
+    set file [open $path r]
+    set text [read $file]
+    close $file
+    set tables {}
+    set current {}
+    set kind ""
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {[regexp {^#} $line] || $line eq ""} continue
+        if {[regexp {^\[\[([A-Za-z_.]+)\]\]} $line -> name]} {
+            if {$kind ne ""} {lappend tables [list $kind $current]}
+            set kind $name
+            set current {}
+            continue
+        }
+        if {[regexp {^\[([A-Za-z_.]+)\]} $line -> name]} {
+            if {$kind ne ""} {lappend tables [list $kind $current]}
+            set kind "table:$name"
+            set current {}
+            continue
+        }
+        if {![regexp {^([A-Za-z_0-9]+)\s*=\s*(.*)$} $line -> key value]} {
+            error "datasheet: $path:$number: unparsed line '$line'"
+        }
+        if {[regexp {^"((?:[^"\\]|\\.)*)"} $value -> string]} {
+            set value [subst -nocommands -novariables $string]
+        } else {
+            regsub {\s+#.*$} $value {} value
+        }
+        if {$kind eq ""} {
+            if {$key eq "include"} {
+                foreach table [read_toml $value] {lappend tables $table}
+            }
+            continue
+        }
+        dict set current $key $value
+    }
+    if {$kind ne ""} {lappend tables [list $kind $current]}
+    return $tables
+}
+
+# every [[spec]] row of a configuration and its includes, with what the datasheet needs
+proc datasheet::rows {path} {
+    set tables [read_toml $path]
+    set layout {}
+    set schematic {}
+    set kind [read_toml_kind $path]
+    foreach table $tables {
+        lassign $table name fields
+        if {$name ne "cell"} continue
+        if {[dict exists $fields layout]} {lappend layout [dict get $fields name]} else {lappend schematic [dict get $fields name]}
+    }
+    set rows {}
+    foreach table $tables {
+        lassign $table name fields
+        if {$name ne "spec"} continue
+        foreach key {name figure} {
+            if {![dict exists $fields $key]} {error "datasheet: a row of $path has no $key"}
+        }
+        set row [dict get $fields name]
+        dict set fields source [source_of [dict get $fields figure] $kind $layout $schematic]
+        dict set rows $row $fields
+    }
+    return $rows
+}
+
+proc datasheet::read_toml_kind {path} {
+    set file [open $path r]
+    set text [read $file]
+    close $file
+    if {[regexp -line {^kind\s*=\s*"([a-z]+)"} $text -> kind]} {return $kind}
+    foreach line [split $text \n] {
+        if {[regexp {^include\s*=\s*"([^"]+)"} $line -> included]} {
+            return [read_toml_kind $included]
+        }
+    }
+    error "datasheet: no kind in $path"
+}
+
+# what made a figure: the model, the logic's own tools, or the transistors of the cells
+proc datasheet::source_of {figure kind layout schematic} {
+    set bench [lindex [split $figure .] 0]
+    switch -- $bench {
+        model {return "model, against the transistors"}
+        seq_sim {return "RTL in Icarus"}
+        seq_flow {return "routed netlist, OpenSTA"}
+    }
+    if {$bench in $layout} {return "extracted layout"}
+    if {$kind eq "analog"} {return "extracted layout"}
+    if {[llength $layout] == 0} {return "schematic"}
+    return "extracted [join $layout {, }]; schematic [join $schematic {, }]"
+}
+
+# VALUES
+# row -> list of {corner condition value}; a sample or statistic keeps its words as condition
+proc datasheet::read_values {path} {
+    variable corners
+    if {![file readable $path]} {
+        error "datasheet: no values $path"
+    }
+    set file [open $path r]
+    gets $file header
+    if {[csv::split $header] ne {row where value unit netlist}} {
+        close $file
+        error "datasheet: unexpected header in $path: $header"
+    }
+    set values {}
+    set number 1
+    while {[gets $file line] >= 0} {
+        incr number
+        if {[string trim $line] eq ""} continue
+        set fields [csv::split $line]
+        if {[llength $fields] != 5} {
+            close $file
+            error "datasheet: $path:$number: expected five fields, got '$line'"
+        }
+        lassign $fields row where value unit netlist
+        if {$value ne "" && ![string is double -strict $value]} {
+            close $file
+            error "datasheet: $path:$number: value '$value' is not a number"
+        }
+        if {[string match "the bounding box of *" $where]} {
+            set corner tt
+            set condition $where
+        } else {
+            set corner [string trimright [lindex $where 0] ,]
+            set condition [lrange $where 1 end]
+            if {$corner ni $corners} {
+                close $file
+                error "datasheet: $path:$number: unknown corner in '$where'"
+            }
+        }
+        dict lappend values $row [list $corner $condition $value]
+    }
+    close $file
+    return $values
+}
+
+# FORMATTING
+proc datasheet::number {value} {
+    if {$value eq ""} {return "-"}
+    if {abs($value) >= 1e4} {return [format %.0f $value]}
+    set text [format %.4g $value]
+    if {[string match *e* $text]} {set text [format %.3g $value]}
+    return $text
+}
+
+proc datasheet::condition_text {condition} {
+    set parts {}
+    foreach word $condition {
+        if {[regexp {^iavg=(.*)$} $word -> current]} {
+            lappend parts "[number [expr {$current * 1e6}]] uA"
+        } elseif {[regexp {^([a-z_]+)=(.*)$} $word -> key value]} {
+            lappend parts "$key $value"
+        } elseif {[llength $parts] > 0} {
+            lset parts end "[lindex $parts end] $word"
+        } else {
+            lappend parts $word
+        }
+    }
+    return [join $parts ", "]
+}
+
+proc datasheet::limit_text {fields} {
+    set unit [expr {[dict exists $fields unit] ? " [dict get $fields unit]" : ""}]
+    set parts {}
+    if {[dict exists $fields min]} {lappend parts ">= [dict get $fields min]$unit"}
+    if {[dict exists $fields max]} {lappend parts "<= [dict get $fields max]$unit"}
+    if {[llength $parts] == 0} {return "quoted"}
+    set text [join $parts ", "]
+    if {[dict exists $fields stretch] && [dict get $fields stretch] eq "true"} {append text " (stretch)"}
+    return $text
+}
+
+# WORST AND TYPICAL
+# The worst of a row is its lowest value against a lone minimum and its highest against a
+# maximum; a row with both bounds, or none, shows its range.
+proc datasheet::worst {fields entries} {
+    set measured [lsearch -all -inline -not -index 2 $entries ""]
+    if {[llength $measured] == 0} {return ""}
+    set low [dict exists $fields min]
+    set high [dict exists $fields max]
+    if {$low == $high} {return ""}
+    set order [expr {$low ? "-increasing" : "-decreasing"}]
+    return [lindex [lsort -real $order -index 2 $measured] 0]
+}
+
+proc datasheet::typical {entries} {
+    set at_tt [lsearch -all -inline -index 0 $entries tt]
+    set measured [lsearch -all -inline -not -index 2 $at_tt ""]
+    if {[llength $measured] == 0} {return "-"}
+    set sorted [lsort -real -index 2 $measured]
+    set least [lindex $sorted 0 2]
+    set greatest [lindex $sorted end 2]
+    if {$least == $greatest} {return [number $least]}
+    return "[number $least] to [number $greatest]"
+}
+
+proc datasheet::range {entries} {
+    set measured [lsearch -all -inline -not -index 2 $entries ""]
+    if {[llength $measured] == 0} {return "-"}
+    set sorted [lsort -real -index 2 $measured]
+    return "[number [lindex $sorted 0 2]] to [number [lindex $sorted end 2]]"
+}
+
+# one table line for a row: figure, limit, typical, worst with its corner, source, state
+proc datasheet::line {name fields entries pending} {
+    set about [expr {[dict exists $fields about] ? [dict get $fields about] : $name}]
+    set unit [expr {[dict exists $fields unit] ? " [dict get $fields unit]" : ""}]
+    if {[llength [lsearch -all -inline -not -index 2 $entries ""]] == 0} {
+        set typical "not measured"
+        set worst "not measured"
+    } else {
+        set typical "[typical $entries]$unit"
+        set pick [worst $fields $entries]
+        if {$pick eq ""} {
+            set worst "[range $entries]$unit"
+        } else {
+            lassign $pick corner condition value
+            set where [join [concat $corner [list [condition_text $condition]]] ", "]
+            set where [string trimright $where ", "]
+            set worst "[number $value]$unit, $where"
+        }
+    }
+    set state [expr {$name in $pending ? "open, see signoff/pending" : ""}]
+    return "| $about ($name) | [limit_text $fields] | $typical | $worst | [dict get $fields source] | $state |"
+}
+
+proc datasheet::table {names rows values pending} {
+    set lines [list "| Figure (row) | Limit | tt | Worst, where | From | Note |" "|---|---|---|---|---|---|"]
+    foreach name $names {
+        if {![dict exists $rows $name]} {
+            error "datasheet: the template names row $name, which no configuration has"
+        }
+        set entries [expr {[dict exists $values $name] ? [dict get $values $name] : {}}]
+        lappend lines [line $name [dict get $rows $name] $entries $pending]
+    }
+    return [join $lines \n]
+}
+
+# rows of signoff/pending under any configuration's name, by row name
+proc datasheet::pending_rows {path} {
+    if {![file readable $path]} {
+        error "datasheet: no pending list $path"
+    }
+    set file [open $path r]
+    set names {}
+    while {[gets $file line] >= 0} {
+        if {[regexp {^[A-Za-z_*-]+:spec:([A-Za-z_0-9]+)} $line -> name]} {lappend names $name}
+    }
+    close $file
+    return $names
+}
+
+# DATASHEET
+# The template is Markdown with two kinds of marks: a line '@rows NAME ...' becomes the table
+# of those rows, and '@run@' the run that made the values. Every row must be placed once.
+proc datasheet::write {template target run rows values pending} {
+    if {![file readable $template]} {
+        error "datasheet: no template $template"
+    }
+    set file [open $template r]
+    set text [read $file]
+    close $file
+    set placed {}
+    set lines {}
+    foreach line [split [string trimright $text \n] \n] {
+        if {[regexp {^@rows\s+(.+)$} $line -> names]} {
+            foreach name $names {
+                if {$name in $placed} {error "datasheet: row $name is placed twice"}
+                lappend placed $name
+            }
+            lappend lines [table $names $rows $values $pending]
+            continue
+        }
+        lappend lines [string map [list @run@ $run] $line]
+    }
+    foreach name [dict keys $rows] {
+        if {$name ni $placed} {error "datasheet: the template places no table line for row $name"}
+    }
+    set out [open $target w]
+    puts $out "<!-- Generated by `make datasheet` (tools/datasheet.tcl from tools/datasheet.md.in) from the values of $run; do not edit. -->"
+    puts $out ""
+    puts $out [join $lines \n]
+    close $out
+}
+
+# RESULTS BY CORNER
+proc datasheet::write_results {target run rows values} {
+    variable corners
+    set out [open $target w]
+    puts $out "<!-- Generated by `make datasheet` (tools/datasheet.tcl) from the values of $run; do not edit. -->"
+    puts $out ""
+    puts $out "Every value below comes from $run. Mismatch rows show their lowest and highest sample."
+    puts $out ""
+    puts $out "| Row | Unit | [join $corners { | }] | From |"
+    puts $out "|---|---|[string repeat ---| [llength $corners]]---|"
+    dict for {name fields} $rows {
+        set entries [expr {[dict exists $values $name] ? [dict get $values $name] : {}}]
+        set unit [expr {[dict exists $fields unit] ? [dict get $fields unit] : ""}]
+        set line "| $name | $unit |"
+        foreach corner $corners {
+            set here [lsearch -all -inline -index 0 $entries $corner]
+            set samples [lsearch -all -inline -glob -index 1 $here {*sample*}]
+            set texts {}
+            if {[llength $samples] > 0} {
+                lappend texts "[range $samples] ([llength $samples] samples)"
+            }
+            foreach entry $here {
+                lassign $entry - condition value
+                if {[string match *sample* $condition]} continue
+                lappend texts [expr {$condition eq "" ? [number $value] : "[number $value] ([condition_text $condition])"}]
+            }
+            append line " [join $texts {<br>}] |"
+        }
+        append line " [dict get $fields source] |"
+        puts $out $line
+    }
+    close $out
+}
+
+# MAIN
+proc datasheet::main {arguments} {
+    if {[llength $arguments] < 7 || [llength $arguments] % 2 == 0} {
+        error "usage: tclsh tools/datasheet.tcl TEMPLATE DATASHEET RESULTS RUN PENDING CONFIG VALUES_CSV ..."
+    }
+    set arguments [lassign $arguments template target results run pending_path]
+    if {[string trim $run] eq ""} {error "datasheet: RUN must name the sign-off run"}
+    set rows {}
+    set values {}
+    foreach {config csv} $arguments {
+        set rows [dict merge $rows [rows $config]]
+        set values [dict merge $values [read_values $csv]]
+    }
+    set pending [pending_rows $pending_path]
+    write $template $target $run $rows $values $pending
+    write_results $results $run $rows $values
+}
+
+if {[info script] eq $::argv0} {
+    if {[catch {datasheet::main $argv} message]} {
+        puts stderr $message
         exit 1
     }
-    if {![dict exists $units $row]} {
-        lappend order $row
-    }
-    dict set units $row $unit
-    dict set sources $row $netlist
-    if {$value eq ""} {set value "-"} elseif {[string is double -strict $value]} {set value [format %.4g $value]}
-    set text [expr {$condition eq "" ? $value : "$value ([join $condition { }])"}]
-    dict lappend cells $row,$corner $text
 }
-close $file
-
-set out [open $target w]
-puts $out "<!-- Generated by tools/datasheet.tcl from build/signoff/tia/spec/values.csv; do not edit. -->"
-puts $out ""
-puts $out "Every value below comes from `$run`. The configuration gives tia_front its layout, so"
-puts $out "every bench simulates Magic's extraction of it; the other blocks are schematics, which is why"
-puts $out "signoff labels the rows 'schematic'."
-puts $out ""
-puts $out "| Row | Unit | [join $corners { | }] | From |"
-puts $out "|---|---|[string repeat ---| [llength $corners]]---|"
-foreach row $order {
-    set line "| $row | [dict get $units $row] |"
-    foreach corner $corners {
-        set entry [expr {[dict exists $cells $row,$corner] ? [join [dict get $cells $row,$corner] {<br>}] : ""}]
-        append line " $entry |"
-    }
-    append line " [dict get $sources $row] |"
-    puts $out $line
-}
-if {[llength $drawn] > 0} {
-    puts $out ""
-    puts $out "| Drawn cell | Row | Value | Unit |"
-    puts $out "|---|---|---|---|"
-    foreach entry $drawn {
-        lassign $entry row value unit cell
-        puts $out "| $cell | $row | [format %.5g $value] | $unit |"
-    }
-}
-close $out

@@ -45,8 +45,19 @@ foreach corner $corners {
     lappend lines "'$data' using 1:2 with lines title '$corner'"
 }
 png 720,440 [file join $output transimpedance.png] {frequency (Hz)} {transimpedance (dBohm)} \
-    {Differential transimpedance, 5 uA, schematic} \
+    {Differential transimpedance, 5 uA, extracted input stage} \
     "set logscale x\nset xrange \[1e7:2e10\]\nset grid\nplot [join $lines {, }]"
+
+# NOISE DENSITY OVER CORNERS
+# vlight is 1 uA per volt, so its referred density in V per root hertz times 1e6 is pA
+set lines {}
+foreach corner $corners {
+    set data [need [file join $spec noise ${corner}_iavg_5e-06 noise_density.txt]]
+    lappend lines "'$data' using 1:(\$2*1e6) with lines title '$corner'"
+}
+png 720,440 [file join $output noise_density.png] {frequency (Hz)} {input noise (pA/sqrt(Hz))} \
+    {Input-referred noise density, 5 uA, .noise estimate, extracted input stage} \
+    "set logscale xy\nset xrange \[1e4:1e9\]\nset grid\nplot [join $lines {, }]"
 
 # EYES AT TYPICAL
 foreach iavg {5e-06 5e-05} {
@@ -71,7 +82,7 @@ foreach iavg {5e-06 5e-05} {
     close $file
     set micro [expr {round($iavg * 1e6)}]
     png 560,420 [file join $output eye_tt_${micro}ua.png] {time (ps)} {outp - outn (mV)} \
-        "PRBS7 eye, 1.25 Gb/s, tt, $micro uA, schematic" \
+        "PRBS7 eye, 1.25 Gb/s, tt, $micro uA, extracted input stage" \
         "set xrange \[0:1600\]\nunset key\nplot '$traces' using 1:2 with lines lc rgb '#1f5fa0'"
 }
 
@@ -82,7 +93,7 @@ foreach corner {tt ss_cold ff_hot} {
     lappend lines "'$data' using (\$1*1e9):(\$2*1e3) with lines title '$corner'"
 }
 png 720,440 [file join $output wake.png] {time (ns)} {outp - outn (mV)} \
-    {Wake from pd falling at 100 ns, cnt = 0, 50 uA, schematic} \
+    {Wake from pd falling at 100 ns, cnt = 0, 50 uA, extracted input stage} \
     "set xrange \[80:300\]\nset grid\nplot [join $lines {, }]"
 
 file delete -force $work

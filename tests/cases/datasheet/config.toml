@@ -1,0 +1,18 @@
+include = "LIMITS"
+
+[[cell]]
+name = "front"
+schematic = "build/front.spice"
+layout = "build/front.gds"
+
+[[cell]]
+name = "gain"
+schematic = "build/gain.spice"
+
+[[spec]]
+name = "model_error"
+figure = "model.error_db"
+max = 1
+unit = "dB"
+about = "model against the transistors"
+at = {iavg = [5e-6, 50e-6]}   # both currents

@@ -1,0 +1,6 @@
+# Trial
+
+Values from @run@.
+
+@rows gain current
+@rows model_error
