@@ -59,10 +59,6 @@ $(BUILD)/tia_seq_cosim.vvp: $(RTL)
 	@mkdir -p $(BUILD)
 	$(IVERILOG) -o $@ -s tia_seq_cosim $(RTL)
 
-$(BUILD)/seq_tb.vvp: rtl/tia_seq.sv tb/seq_tb.sv
-	@mkdir -p $(BUILD)
-	$(IVERILOG) -o $@ -s seq_tb $^
-
 # STIMULUS
 stimulus: $(STIMULUS)
 
@@ -81,11 +77,14 @@ unit-tests:
 	tclsh tests/measures.test
 	tclsh tests/noise_shares.test
 	tclsh tests/vdsat.test
+	tclsh tests/seq_sim.test
 
-seq-test: $(BUILD)/seq_tb.vvp
-	vvp -n $(BUILD)/seq_tb.vvp | tee $(BUILD)/seq_tb.log
-	grep -qx 'failures = 0' $(BUILD)/seq_tb.log
-	grep -qx 'unknowns = 0' $(BUILD)/seq_tb.log
+# the sign-off's seq_sim bench, run on its own
+seq-test:
+	@mkdir -p $(BUILD)/seq_sim
+	SIGNOFF_DIR=$(BUILD)/seq_sim tclsh tb/seq_sim.tcl | tee $(BUILD)/seq_sim.log
+	grep -qx 'failures = 0' $(BUILD)/seq_sim.log
+	grep -qx 'unknowns = 0' $(BUILD)/seq_sim.log
 
 # only SIGNOFF PASS is signed off; OPEN means that every miss is in signoff/pending
 CONFIGS := signoff/tia_front.toml signoff/tia.toml
