@@ -76,7 +76,8 @@ last column names the row, bench or part that covers it. Rows are those of signo
      - releasing rst_n with pd = 1 and cnt = 0 gives bias_en for 16 ns and stage_en for 8 ns while
        asleep
      - synchroniser flops preset to the sleep level by rst_n; pd has priority over every count
-     - tb/seq_tb.sv (make test); the seq_sim bench of the sign-off is not built yet
+     - seq_bench and seq_reset rows (seq_sim bench): rst_n released under ``pd`` = 1 at cnt 0 and
+       15 with every output low for 40 cycles, then a reset while awake and a full wake
    * - 9
      - A configuration of kind models alone never draws, checks or extracts the core
      - major
@@ -140,7 +141,8 @@ last column names the row, bench or part that covers it. Rows are those of signo
      - medium
      - clock stopped, ``pd`` high for 500 ns: bias_en, stage_en and ready stay high, about 4 mA drawn
      - a high ``pd`` presets the synchroniser and clears every output through one gate with rst_n; the exit stays synchronous
-     - clock-stop cases in tb/seq_tb.sv; sleep_stopped row (clock stopped, then ``pd`` raised)
+     - seq_bench row (clock-stop cases of the seq_sim bench); sleep_stopped row (clock stopped,
+       then ``pd`` raised)
    * - 18
      - ``ready`` before the output is valid at counts 0 to 3
      - medium

@@ -60,10 +60,10 @@ loads, as [doc/notes/layout-parasitics.md](doc/notes/layout-parasitics.md) recor
 The noise row is not met after three attempts on the revised design. It is listed in
 [signoff/pending](signoff/pending) with its figures and the shares that limit it
 ([doc/notes/input-noise.md](doc/notes/input-noise.md)), together with the parts not built yet:
-the Verilog-A model, the sequencer's sign-off benches and flow, and the planted headroom and
-logic faults. `signoff run signoff/tia.toml` therefore ends in SIGNOFF OPEN. The planted start-up
-fault (tia_bias without MN5) fails bias_startup, and the planted layout fault (a replica gate on
-the main gate lane) fails LVS.
+the Verilog-A model, the sequencer's flow, and the planted headroom fault. `signoff run
+signoff/tia.toml` therefore ends in SIGNOFF OPEN. The planted start-up fault (tia_bias without
+MN5) fails bias_startup, and the planted layout fault (a replica gate on the main gate lane)
+fails LVS.
 
 ## Commands
 
@@ -100,9 +100,9 @@ doc/plots, and `make datasheet RUN=...` writes doc/results.md from the last sign
 | spice/ | tia_analog.spice (the leaves wired), tia_top.spice (with the sequencer) |
 | layout/ | tia_front.tcl (the drawn input stage), gds_finish.tcl (its GDS top cell), plot.tcl |
 | rtl/ | tia_seq.sv and its d_cosim wrapper |
-| tb/ | benches, their shared measurements (tb/measure), photodiode model, sequencer testbench |
+| tb/ | benches, their shared measurements (tb/measure), photodiode model, sequencer testbenches and their command bench (seq_sim.tcl) |
 | tools/ | stimulus writer, eye measurement, noise shares, datasheet and plot scripts |
-| tests/ | tests of every measurement in tb/measure, of the eye, noise-share, VDS - VDSAT and stimulus scripts, with their cases; the planted faults in tests/faults |
+| tests/ | tests of every measurement in tb/measure, of the eye, noise-share, VDS - VDSAT and stimulus scripts and of the seq_sim bench's log reader, with their cases; the planted faults in tests/faults |
 | signoff/ | configurations (tia.toml for the receiver, tia_front.toml for the drawn core), the specification's limits, open items |
 | crossings/ | configuration of the crossings outside the corners, run outside CI |
 | doc/ | datasheet, results, design review, design notes, plots |
