@@ -10,7 +10,7 @@ XSCHEM_HOME := $(BUILD)/home
 STIMULUS := $(BUILD)/stim/prbs7.spice
 CONFIG := signoff/tia.toml
 
-.PHONY: all netlists layout layout-plot vvp stimulus demo test unit-tests seq-test signoff noise-shares datasheet plots sheets clean
+.PHONY: all netlists layout layout-plot vvp stimulus demo test unit-tests seq-test seq-flow signoff noise-shares datasheet plots sheets clean
 all: netlists layout vvp stimulus
 
 # LEAF NETLISTS
@@ -81,11 +81,16 @@ unit-tests:
 	tclsh tests/measures.test
 	tclsh tests/noise_shares.test
 	tclsh tests/vdsat.test
+	tclsh tests/seq_flow.test
 
 seq-test: $(BUILD)/seq_tb.vvp
 	vvp -n $(BUILD)/seq_tb.vvp | tee $(BUILD)/seq_tb.log
 	grep -qx 'failures = 0' $(BUILD)/seq_tb.log
 	grep -qx 'unknowns = 0' $(BUILD)/seq_tb.log
+
+# tia_seq through the kit's stock OpenROAD flow in build/seq_flow, timed at slow and fast
+seq-flow:
+	tclsh flow/seq_flow.tcl
 
 # only SIGNOFF PASS is signed off; OPEN means that every miss is in signoff/pending
 CONFIGS := signoff/tia_front.toml signoff/tia.toml
