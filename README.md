@@ -60,8 +60,8 @@ loads, as [doc/notes/layout-parasitics.md](doc/notes/layout-parasitics.md) recor
 The noise row is not met after three attempts on the revised design. It is listed in
 [signoff/pending](signoff/pending) with its figures and the shares that limit it
 ([doc/notes/input-noise.md](doc/notes/input-noise.md)), together with the parts not built yet:
-the Verilog-A model, the sequencer's sign-off benches and flow, and the planted headroom and
-logic faults. `signoff run signoff/tia.toml` therefore ends in SIGNOFF OPEN. The planted start-up
+the Verilog-A model, the sequencer's sign-off bench, and the planted headroom and logic
+faults. `signoff run signoff/tia.toml` therefore ends in SIGNOFF OPEN. The planted start-up
 fault (tia_bias without MN5) fails bias_startup, and the planted layout fault (a replica gate on
 the main gate lane) fails LVS.
 
@@ -79,6 +79,9 @@ and writes its GDS to build/layout, and `make layout-plot` renders it to doc/plo
 `make noise-shares CORNER=ff_hot` lists the noise share of every device and group at one corner
 (on the schematic, where every device keeps its name), `make sheets` renders the leaf sheets to
 doc/plots, and `make datasheet RUN=...` writes doc/results.md from the last sign-off run.
+`make seq-flow` takes tia_seq through the kit's stock OpenROAD flow in build/seq_flow and prints
+its slack at the slow and fast corners and its routing violations
+([doc/notes/sequencer-flow.md](doc/notes/sequencer-flow.md)).
 
 ## Tools
 
@@ -88,6 +91,8 @@ doc/plots, and `make datasheet RUN=...` writes doc/results.md from the last sign
   tcllib.
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, with its standard cells' transistor netlist
   for the enable buffers.
+- The OpenROAD flow (ORFS) under `$FLOW_HOME`, with OpenROAD, Yosys with read_slang, OpenSTA
+  (`sta`) and KLayout, for the sequencer's flow.
 - gnuplot, for `make plots` only, ImageMagick's convert, for `make sheets` and
   `make layout-plot`, and xvfb-run, for `make layout-plot` only (Magic colours a plot only with
   a display).
@@ -100,9 +105,10 @@ doc/plots, and `make datasheet RUN=...` writes doc/results.md from the last sign
 | spice/ | tia_analog.spice (the leaves wired), tia_top.spice (with the sequencer) |
 | layout/ | tia_front.tcl (the drawn input stage), gds_finish.tcl (its GDS top cell), plot.tcl |
 | rtl/ | tia_seq.sv and its d_cosim wrapper |
+| flow/ | the sequencer's flow settings and constraints, and seq_flow.tcl, which runs the flow and times the routed block |
 | tb/ | benches, their shared measurements (tb/measure), photodiode model, sequencer testbench |
 | tools/ | stimulus writer, eye measurement, noise shares, datasheet and plot scripts |
-| tests/ | tests of every measurement in tb/measure, of the eye, noise-share, VDS - VDSAT and stimulus scripts, with their cases; the planted faults in tests/faults |
+| tests/ | tests of every measurement in tb/measure, of the eye, noise-share, VDS - VDSAT, stimulus and flow scripts, with their cases; the planted faults in tests/faults |
 | signoff/ | configurations (tia.toml for the receiver, tia_front.toml for the drawn core), the specification's limits, open items |
 | crossings/ | configuration of the crossings outside the corners, run outside CI |
 | doc/ | datasheet, results, design review, design notes, plots |
