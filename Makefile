@@ -10,7 +10,7 @@ XSCHEM_HOME := $(BUILD)/home
 STIMULUS := $(BUILD)/stim/prbs7.spice
 CONFIG := signoff/tia.toml
 
-.PHONY: all netlists layout layout-plot vvp stimulus demo test unit-tests seq-test signoff noise-shares datasheet plots sheets clean
+.PHONY: all netlists layout layout-plot vvp stimulus demo test unit-tests seq-test seq-flow signoff noise-shares datasheet plots sheets clean
 all: netlists layout vvp stimulus
 
 # LEAF NETLISTS
@@ -79,6 +79,7 @@ unit-tests:
 	tclsh tests/vdsat.test
 	tclsh tests/datasheet.test
 	tclsh tests/seq_sim.test
+	tclsh tests/seq_flow.test
 
 # the sign-off's seq_sim bench, run on its own
 seq-test:
@@ -86,6 +87,10 @@ seq-test:
 	SIGNOFF_DIR=$(BUILD)/seq_sim tclsh tb/seq_sim.tcl | tee $(BUILD)/seq_sim.log
 	grep -qx 'failures = 0' $(BUILD)/seq_sim.log
 	grep -qx 'unknowns = 0' $(BUILD)/seq_sim.log
+
+# tia_seq through the kit's stock OpenROAD flow in build/seq_flow, timed at slow and fast
+seq-flow:
+	tclsh flow/seq_flow.tcl
 
 # only SIGNOFF PASS is signed off; OPEN means that every miss is in signoff/pending
 CONFIGS := signoff/tia_front.toml signoff/tia.toml
