@@ -10,8 +10,8 @@ XSCHEM_HOME := $(BUILD)/home
 STIMULUS := $(BUILD)/stim/prbs7.spice
 CONFIG := signoff/tia.toml
 
-.PHONY: all netlists layout layout-plot vvp stimulus demo test unit-tests seq-test signoff noise-shares datasheet plots sheets clean
-all: netlists layout vvp stimulus
+.PHONY: all netlists layout layout-plot vvp stimulus model eye-long demo test unit-tests seq-test signoff noise-shares datasheet plots sheets clean
+all: netlists layout vvp stimulus model
 
 # LEAF NETLISTS
 netlists: $(NETLISTS)
@@ -70,17 +70,29 @@ $(STIMULUS): tools/stimulus.tcl tools/prbs.tcl
 	@mkdir -p $(dir $@)
 	tclsh tools/stimulus.tcl $@
 
+# BEHAVIOURAL MODEL
+# model/tia.va compiled by OpenVAF for ngspice (pre_osdi); the model bench of signoff/tia.toml loads it
+MODEL := $(BUILD)/model/tia.osdi
+
+model: $(MODEL)
+
+$(MODEL): model/tia.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+	@test -s $@ || { echo "OpenVAF wrote no $@"; exit 1; }
+
 # RUNS
 # whole receiver at typical, woken by its sequencer, PRBS7 at 5 and 50 uA
 demo: all
 	signoff sim $(CONFIG) prbs --corner tt --at iavg=5e-6,50e-6
 
-unit-tests:
+unit-tests: $(MODEL)
 	tclsh tests/eye.test
 	tclsh tests/stimulus.test
 	tclsh tests/measures.test
 	tclsh tests/noise_shares.test
 	tclsh tests/vdsat.test
+	tclsh tests/model_fit.test
 
 seq-test: $(BUILD)/seq_tb.vvp
 	vvp -n $(BUILD)/seq_tb.vvp | tee $(BUILD)/seq_tb.log
