@@ -81,6 +81,21 @@ $(MODEL): model/tia.va
 	openvaf $< -o $@
 	@test -s $@ || { echo "OpenVAF wrote no $@"; exit 1; }
 
+# LONG EYES OF THE MODEL (outside CI)
+# PRBS7 and PRBS15 at 5 and 50 uA at every corner, each fitted at its corner in the same run,
+# beside the time of the transistors' prbs bench; writes doc/notes/long-eyes.md
+EYE_LONG := $(BUILD)/eye_long
+
+eye-long: all
+	@mkdir -p $(EYE_LONG)
+	signoff sim model/eye_long.toml eye_long --samples 0 -j 3 --out $(EYE_LONG)/signoff | tee $(EYE_LONG)/eyes.log
+	@! grep -q 'exited with' $(EYE_LONG)/eyes.log
+	start=$$(date +%s%N); \
+	signoff sim $(CONFIG) prbs --corner tt --at iavg=5e-6 --samples 0 --out $(EYE_LONG)/prbs | tee $(EYE_LONG)/prbs.log; \
+	echo "$$(( $$(date +%s%N) - start ))e-9" > $(EYE_LONG)/prbs_seconds
+	tclsh model/eye_report.tcl $(EYE_LONG)/signoff/spec/eye_long $$(cat $(EYE_LONG)/prbs_seconds) \
+	  $(EYE_LONG)/prbs.log doc/notes/long-eyes.md
+
 # RUNS
 # whole receiver at typical, woken by its sequencer, PRBS7 at 5 and 50 uA
 demo: all

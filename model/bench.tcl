@@ -16,7 +16,6 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here decks.tcl]
-source [file join $here fit.tcl]
 
 proc need {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -35,38 +34,16 @@ proc main {} {
             error "no $path (the model is built by make model)"
         }
     }
-    set edge [expr {$decks::tpd + 50e-12}]
     set results [dict create]
 
     foreach iavg {5e-6 50e-6} {
         set tag [expr {$iavg < 10e-6 ? "5ua" : "50ua"}]
 
-        # TRANSISTORS
-        set t_ac [decks::run $dir t_ac_$tag [decks::transistor_ac $header $netlist $iavg] \
-            {zt100_dbohm bw_mhz vcm_awake vin_awake}]
-        set t_noise [decks::run $dir t_noise_$tag [decks::transistor_noise $header $netlist $iavg] \
-            {in_rms_na}]
-        set t_wake [decks::run $dir t_wake_$tag [decks::transistor_wake $header $netlist $iavg] \
-            {settle_ns idd_sleep_ua idd_awake_ua vcm_sleep}]
-
-        # FIT
-        set ac_fit [fit::ac [file join $dir t_ac_$tag zt.txt] [decks::rig_pole]]
-        set noise_fit [fit::noise [file join $dir t_noise_$tag inoise.txt]]
-        set wake_fit [fit::wake [file join $dir t_wake_$tag wake.txt] $edge]
-        set params [dict create \
-            zt0 [dict get $ac_fit zt0] fp1 [dict get $ac_fit fp1] fp2 [dict get $ac_fit fp2] \
-            in_white [dict get $noise_fit in_white] in_flicker [dict get $noise_fit in_flicker] \
-            vpd [expr {$vddd / 2.0}] vpd_width [expr {$vddd / 50.0}] \
-            tau1 [dict get $wake_fit tau1] tau2 [dict get $wake_fit tau2] \
-            idd_awake [expr {[dict get $t_wake idd_awake_ua] * 1e-6}] \
-            idd_sleep [expr {max(0.0, [dict get $t_wake idd_sleep_ua] * 1e-6)}] \
-            vin [dict get $t_ac vin_awake] vcm [dict get $t_ac vcm_awake] \
-            vcm_sleep [dict get $t_wake vcm_sleep]]
-        set record "* model parameters fitted at $::env(SIGNOFF_CORNER), iavg = $iavg\n"
-        foreach {name value} $params {
-            append record "$name = [format %.8g $value]\n"
-        }
-        decks::spit [file join $dir fit_$tag.txt] $record
+        set fitted [decks::fitted $dir $header $netlist $vddd $iavg $tag]
+        set params [dict get $fitted params]
+        set t_ac [dict get $fitted ac]
+        set t_noise [dict get $fitted noise]
+        set t_wake [dict get $fitted wake]
 
         # MODEL
         set m_ac [decks::run $dir m_ac_$tag [decks::model_ac $header $params $iavg] {zt100_dbohm bw_mhz}]

@@ -3,6 +3,8 @@
 # The transistor decks include signoff's header and netlist and the project's rigs and
 # measures (tb/analog_rig.spice, tb/top_rig.spice, tb/measure/*.control) as the deck benches do.
 
+source [file join [file dirname [info script]] fit.tcl]
+
 namespace eval decks {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable osdi [file join $root build model tia.osdi]
@@ -242,6 +244,40 @@ proc decks::wake_control {} {
     append text "let idd = -i(vdd)\n"
     append text "wrdata wake.txt difference idd\n.endc\n"
     return $text
+}
+
+# FIT AT ONE CORNER
+# The transistor runs at one average photocurrent and the parameters fitted from them. Returns
+# a dict: params (the model card's), and ac, noise and wake (the figures of each run). The fitted
+# parameters are also written to fit_TAG.txt in dir, for the record.
+
+proc decks::fitted {dir header netlist vddd iavg tag} {
+    variable tpd
+    set ac [run $dir t_ac_$tag [transistor_ac $header $netlist $iavg] \
+        {zt100_dbohm bw_mhz vcm_awake vin_awake}]
+    set noise [run $dir t_noise_$tag [transistor_noise $header $netlist $iavg] {in_rms_na}]
+    set wake [run $dir t_wake_$tag [transistor_wake $header $netlist $iavg] \
+        {settle_ns idd_sleep_ua idd_awake_ua vcm_sleep}]
+
+    set ac_fit [fit::ac [file join $dir t_ac_$tag zt.txt] [rig_pole]]
+    set noise_fit [fit::noise [file join $dir t_noise_$tag inoise.txt]]
+    set wake_fit [fit::wake [file join $dir t_wake_$tag wake.txt] [expr {$tpd + 50e-12}]]
+    set params [dict create \
+        zt0 [dict get $ac_fit zt0] fp1 [dict get $ac_fit fp1] fp2 [dict get $ac_fit fp2] \
+        in_white [dict get $noise_fit in_white] in_flicker [dict get $noise_fit in_flicker] \
+        vpd [expr {$vddd / 2.0}] vpd_width [expr {$vddd / 50.0}] \
+        tau1 [dict get $wake_fit tau1] tau2 [dict get $wake_fit tau2] \
+        idd_awake [expr {[dict get $wake idd_awake_ua] * 1e-6}] \
+        idd_sleep [expr {max(0.0, [dict get $wake idd_sleep_ua] * 1e-6)}] \
+        vin [dict get $ac vin_awake] vcm [dict get $ac vcm_awake] \
+        vcm_sleep [dict get $wake vcm_sleep]]
+
+    set record "* model parameters fitted at $::env(SIGNOFF_CORNER), iavg = $iavg\n"
+    foreach {name value} $params {
+        append record "$name = [format %.8g $value]\n"
+    }
+    spit [file join $dir fit_$tag.txt] $record
+    return [dict create params $params ac $ac noise $noise wake $wake noise_fit $noise_fit]
 }
 
 # RUNS

@@ -29,6 +29,31 @@ test recurrence {each bit is the XOR of the bits 6 and 7 places back} -body {
     set wrong
 } -result 0
 
+# PRBS15 SEQUENCE
+test period-15 {32767 bits repeat exactly, and no shorter period divides it} -body {
+    set bits [prbs::bits15 65534]
+    list [expr {[lrange $bits 0 32766] eq [lrange $bits 32767 end]}] \
+        [expr {[lrange $bits 0 4680] eq [lrange $bits 4681 9361]}] [expr {[lrange $bits 0 150] eq [lrange $bits 151 301]}]
+} -result {1 0 0}
+
+test balance-15 {16384 ones and 16383 zeros a period} -body {
+    tcl::mathop::+ {*}[prbs::bits15]
+} -result 16384
+
+test longest-runs-15 {15 ones and 14 zeros at most, each once a period} -body {
+    set text [join [concat [prbs::bits15] [prbs::bits15]] ""]
+    list [regexp -all {1{15}} $text] [regexp -all {1{16}} $text] [regexp -all {0{14}} $text] [regexp -all {0{15}} $text]
+} -result {2 0 2 0}
+
+test recurrence-15 {each bit is the XOR of the bits 14 and 15 places back} -body {
+    set bits [prbs::bits15 1000]
+    set wrong 0
+    for {set n 15} {$n < 1000} {incr n} {
+        if {[lindex $bits $n] != ([lindex $bits [expr {$n - 14}]] ^ [lindex $bits [expr {$n - 15}]])} {incr wrong}
+    }
+    set wrong
+} -result 0
+
 # PWL EDGES
 test edge-timing {150 ps from 20 to 80% means a 250 ps ramp centred on the boundary} -body {
     set points [prbs::pwl {0 1 1 0} 800e-12 150e-12]

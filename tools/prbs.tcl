@@ -1,4 +1,4 @@
-# PRBS7 (x^7 + x^6 + 1) bits and the photodiode's light PWL
+# PRBS7 (x^7 + x^6 + 1) and PRBS15 (x^15 + x^14 + 1) bits and the photodiode's light PWL
 
 namespace eval prbs {}
 
@@ -9,6 +9,18 @@ proc prbs::bits {{count 127}} {
     for {set i 0} {$i < $count} {incr i} {
         set bit [expr {(($state >> 6) ^ ($state >> 5)) & 1}]
         set state [expr {(($state << 1) | $bit) & 0x7f}]
+        lappend out $bit
+    }
+    return $out
+}
+
+# one period of PRBS15 (x^15 + x^14 + 1), 32767 bits, from the all-ones seed
+proc prbs::bits15 {{count 32767}} {
+    set state 0x7fff
+    set out {}
+    for {set i 0} {$i < $count} {incr i} {
+        set bit [expr {(($state >> 14) ^ ($state >> 13)) & 1}]
+        set state [expr {(($state << 1) | $bit) & 0x7fff}]
         lappend out $bit
     }
     return $out
