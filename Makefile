@@ -88,13 +88,16 @@ EYE_LONG := $(BUILD)/eye_long
 
 eye-long: all
 	@mkdir -p $(EYE_LONG)
+	run="commit $$(git rev-parse --short HEAD)"; \
+	git diff --quiet HEAD || run="$$run with uncommitted changes"; \
+	echo "$$run" > $(EYE_LONG)/run
 	signoff sim model/eye_long.toml eye_long --samples 0 -j 3 --out $(EYE_LONG)/signoff | tee $(EYE_LONG)/eyes.log
 	@! grep -q 'exited with' $(EYE_LONG)/eyes.log
 	start=$$(date +%s%N); \
 	signoff sim $(CONFIG) prbs --corner tt --at iavg=5e-6 --samples 0 --out $(EYE_LONG)/prbs | tee $(EYE_LONG)/prbs.log; \
 	echo "$$(( $$(date +%s%N) - start ))e-9" > $(EYE_LONG)/prbs_seconds
 	tclsh model/eye_report.tcl $(EYE_LONG)/signoff/spec/eye_long $$(cat $(EYE_LONG)/prbs_seconds) \
-	  $(EYE_LONG)/prbs.log doc/notes/long-eyes.md
+	  $(EYE_LONG)/prbs.log "$$(cat $(EYE_LONG)/run)" doc/notes/long-eyes.md
 
 # RUNS
 # whole receiver at typical, woken by its sequencer, PRBS7 at 5 and 50 uA

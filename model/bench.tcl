@@ -1,18 +1,6 @@
 #!/usr/bin/env tclsh
-# Command bench "model" of signoff/tia.toml: at one corner, simulates the receiver's transistors
-# (signoff's header and netlist) on the ac, noise and wake benches at 5 and 50 uA, fits the
-# Verilog-A model (model/fit.tcl), runs the model on the same benches and prints how far it is:
-#
-#   zt_error_db      largest |zt model - zt transistors| at 100 MHz over both currents
-#   zt_dbohm         the model's own zt at 100 MHz, the least of the two currents
-#   zt_band_error_db largest |zt model - zt transistors| from 10 MHz to the transistors' -3 dB point
-#   bw_error_pct     largest |bw model / bw transistors - 1|
-#   noise_error_pct  largest |noise model / noise transistors - 1|, 10 kHz to 1 GHz input-referred
-#   settle_error_ns  largest |settle model - settle transistors|, pd falling to 10% (cnt 15)
-#   idd_awake_error_pct, idd_sleep_error_pct   supply current awake and asleep
-#
-# Every run is in $SIGNOFF_DIR/<run>/ (run.sp, run.log, data); fit_<iavg>.txt holds the
-# parameters that the model ran with. Exits 1 when a simulation, measure or fit fails.
+# Run by signoff at each corner (bench model of signoff/tia.toml); exits 1 when a run, measure
+# or fit fails. Each figure is the worst of 5 and 50 uA, zt_dbohm the least.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here decks.tcl]

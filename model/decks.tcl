@@ -1,8 +1,3 @@
-# Decks of the model bench and of make eye-long: the transistor runs that the fit reads (ac,
-# noise and wake at one average photocurrent) and the same benches on the Verilog-A model.
-# The transistor decks include signoff's header and netlist and the project's rigs and
-# measures (tb/analog_rig.spice, tb/top_rig.spice, tb/measure/*.control) as the deck benches do.
-
 source [file join [file dirname [info script]] fit.tcl]
 
 namespace eval decks {

@@ -1,8 +1,5 @@
 #!/usr/bin/env tclsh
-# Long PRBS eyes of the Verilog-A model at one corner (command bench eye_long of
-# model/eye_long.toml, run by make eye-long). The model is fitted here from this corner's own
-# transistor runs, as the model bench does, and then receives PRBS7 (16 periods judged) and one
-# whole PRBS15 period at 5 and 50 uA, with input-referred noise from a seeded trrandom source.
+# Run by signoff at each corner (bench eye_long of model/eye_long.toml, make eye-long)
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here decks.tcl]
@@ -126,6 +123,16 @@ proc main {} {
             puts "${name}_us_per_bit = [format %.4g [expr {1e6 * $seconds / $simulated}]]"
             file delete [file join $dir $name eye.txt]
         }
+
+        # PRBS7 once more without noise, to set against the transistors' noiseless prbs bench
+        lassign [long::bits prbs7] warmup judged
+        set name prbs7_quiet_$tag
+        decks::run $dir $name [long::deck $header $params $iavg [concat $warmup $judged] 0] {}
+        set figures [long::measure [file join $dir $name] $iavg $warmup $judged]
+        foreach key {eye_pct eye_own_pct} {
+            puts "${name}_$key = [format %.6g [dict get $figures $key]]"
+        }
+        file delete [file join $dir $name eye.txt]
     }
 }
 

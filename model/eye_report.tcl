@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Writes doc/notes/long-eyes.md from a make eye-long run: the model's long eyes at each corner
 # (command.log of each corner of the eye_long bench) and the time of the transistors' prbs bench.
-# Usage: tclsh model/eye_report.tcl EYE_FOLDER PRBS_SECONDS PRBS_LOG OUTPUT
+# Usage: tclsh model/eye_report.tcl EYE_FOLDER PRBS_SECONDS PRBS_LOG RUN OUTPUT
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set corners {tt ss_cold ss_hot ff_cold ff_hot}
@@ -24,16 +24,12 @@ proc figures {path} {
 
 proc main {arguments} {
     global root corners currents limit prbs_run_ns
-    if {[llength $arguments] != 4} {
-        error "usage: tclsh model/eye_report.tcl EYE_FOLDER PRBS_SECONDS PRBS_LOG OUTPUT"
+    if {[llength $arguments] != 5} {
+        error "usage: tclsh model/eye_report.tcl EYE_FOLDER PRBS_SECONDS PRBS_LOG RUN OUTPUT"
     }
-    lassign $arguments folder prbs_seconds prbs_log output
+    lassign $arguments folder prbs_seconds prbs_log run output
     if {![string is double -strict $prbs_seconds] || $prbs_seconds <= 0} {
         error "the prbs bench's time '$prbs_seconds' is not a positive number"
-    }
-    set commit [exec git -C $root rev-parse --short HEAD]
-    if {[exec git -C $root status --porcelain --untracked-files=no] ne ""} {
-        append commit " with uncommitted changes"
     }
 
     set by_corner [dict create]
@@ -49,7 +45,7 @@ proc main {arguments} {
 
     set note "# Long PRBS eyes\n\n"
     append note "The figures below are the Verilog-A model's (model/tia.va), not the transistors'. "
-    append note "They were written by `make eye-long` at commit $commit, from the eye_long bench of "
+    append note "They were written by `make eye-long` at $run, from the eye_long bench of "
     append note "model/eye_long.toml at every corner, and by model/eye_report.tcl from that run.\n\n"
     append note "At each corner the model is fitted to that corner's own transistor runs (ac, noise and "
     append note "wake at 5 and 50 uA, extracted tia_front) by model/fit.tcl, as the model bench does. "
@@ -61,12 +57,15 @@ proc main {arguments} {
     append note "noise. It reaches the model's poles as a flat density, so it also carries noise above "
     append note "1 GHz at that density. The eye is measured by tools/eye.tcl's vertical and "
     append note "horizontal openings over the judged bits. The function row holds eye_pct (the opening "
-    append note "against the 56 dBohm swing) to at least [format %g $limit]%.\n"
+    append note "against the 56 dBohm swing) to at least [format %g $limit]%. "
+    append note "The PRBS7 runs are repeated without noise, which is what the transistors' own prbs bench "
+    append note "sees, because ngspice's devices are silent in a transient.\n"
 
     foreach pattern {prbs7 prbs15} title {"PRBS7, 2032 bits" "PRBS15, 32767 bits"} {
         append note "\n## $title\n\n"
-        append note "| corner | iavg (uA) | eye_pct (%) | eye_own_pct (%) | eye_ui | eye_mv | against 70% |\n"
-        append note "|---|---|---|---|---|---|---|\n"
+        set quiet [expr {$pattern eq "prbs7"}]
+        append note "| corner | iavg (uA) | eye_pct (%) | eye_own_pct (%) | eye_ui | eye_mv | against 70% |"
+        append note [expr {$quiet ? " eye_pct without noise (%) |\n|---|---|---|---|---|---|---|---|\n" : "\n|---|---|---|---|---|---|---|\n"}]
         foreach corner $corners {
             set values [dict get $by_corner $corner]
             foreach {tag current} $currents {
@@ -76,8 +75,13 @@ proc main {arguments} {
                     set $key [dict get $values ${name}_$key]
                 }
                 set verdict [expr {$eye_pct >= $limit ? "pass" : "fail"}]
-                append note [format "| %s | %s | %.1f | %.1f | %.3f | %.2f | %s |\n" \
+                append note [format "| %s | %s | %.1f | %.1f | %.3f | %.2f | %s |" \
                     $corner $current $eye_pct $eye_own_pct $eye_ui $eye_mv $verdict]
+                if {$quiet} {
+                    if {![dict exists $values prbs7_quiet_${tag}_eye_pct]} {error "$corner: no prbs7_quiet_${tag}_eye_pct"}
+                    append note [format " %.1f |" [dict get $values prbs7_quiet_${tag}_eye_pct]]
+                }
+                append note "\n"
             }
         }
     }

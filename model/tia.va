@@ -1,18 +1,3 @@
-// tia: behavioural model of the letlight receiver (tia_top: analog core with its wake-up
-// sequencer), for system simulation. Parameters are fitted from the transistor benches by
-// model/fit.tcl; model/bench.tcl checks the fit at every corner.
-//
-// Signal:  i_s = (V(in) - vin) / rin                     sensed photocurrent into in
-//          x1 + ddt(x1) / (2 pi fp1) = zt0 * (i_s + i_n)  first pole
-//          x2 + ddt(x2) / (2 pi fp2) = x1                 second pole
-//          vd = vmax * tanh(w2 * x2 / vmax)               differential output, gated by the wake
-//          V(outp) = vo + vd / 2, V(outn) = vo - vd / 2, each through rout
-//          vo = vcm_sleep + (vcm - vcm_sleep) * w2        output common mode
-// Noise:   i_n has the density in_white^2 + in_flicker^2 / f (A^2/Hz), input-referred
-// Wake:    e = 1 / (1 + exp((V(pd) - vpd) / vpd_width))  smooth enable, 1 when pd is low
-//          w1 + tau1 * ddt(w1) = e,  w2 + tau2 * ddt(w2) = w1
-// Supply:  I(vdd, gnd) = idd_sleep + (idd_awake - idd_sleep) * w1
-
 `include "constants.vams"
 `include "disciplines.vams"
 

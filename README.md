@@ -76,7 +76,9 @@ bash .ci/run                                  # installs what it needs, then the
 
 `make test` runs the same tests without the installation step. `make layout` draws tia_front
 and writes its GDS to build/layout, and `make layout-plot` renders it to doc/plots.
-`make noise-shares CORNER=ff_hot` lists the noise share of every device and group at one corner
+`make eye-long` fits the Verilog-A model at every corner and runs its long PRBS7 and PRBS15
+eyes, and writes [doc/notes/long-eyes.md](doc/notes/long-eyes.md) (about 15 minutes on three
+cores). `make noise-shares CORNER=ff_hot` lists the noise share of every device and group at one corner
 (on the schematic, where every device keeps its name), `make sheets` renders the leaf sheets to
 doc/plots, and `make datasheet RUN=...` writes doc/results.md from the last sign-off run.
 
@@ -84,8 +86,8 @@ doc/plots, and `make datasheet RUN=...` writes doc/results.md from the last sign
 
 - `signoff`, the sign-off command of this machine. Its last line decides: only `SIGNOFF PASS` is
   signed off, and `SIGNOFF OPEN` means that every failure is on signoff/pending.
-- ngspice 45 with OSDI and XSPICE d_cosim, Icarus Verilog 13, xschem, Magic 8.3, Tcl 8.6 with
-  tcllib.
+- ngspice 45 with OSDI and XSPICE d_cosim, OpenVAF (for the Verilog-A model), Icarus Verilog 13,
+  xschem, Magic 8.3, Tcl 8.6 with tcllib.
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, with its standard cells' transistor netlist
   for the enable buffers.
 - gnuplot, for `make plots` only, ImageMagick's convert, for `make sheets` and
@@ -101,8 +103,9 @@ doc/plots, and `make datasheet RUN=...` writes doc/results.md from the last sign
 | layout/ | tia_front.tcl (the drawn input stage), gds_finish.tcl (its GDS top cell), plot.tcl |
 | rtl/ | tia_seq.sv and its d_cosim wrapper |
 | tb/ | benches, their shared measurements (tb/measure), photodiode model, sequencer testbench |
+| model/ | Verilog-A model (tia.va), its fit, the model bench and the long-eye runs |
 | tools/ | stimulus writer, eye measurement, noise shares, datasheet and plot scripts |
-| tests/ | tests of every measurement in tb/measure, of the eye, noise-share, VDS - VDSAT and stimulus scripts, with their cases; the planted faults in tests/faults |
+| tests/ | tests of every measurement in tb/measure, of the eye, noise-share, VDS - VDSAT and stimulus scripts and of the model's fit, with their cases; the planted faults in tests/faults |
 | signoff/ | configurations (tia.toml for the receiver, tia_front.toml for the drawn core), the specification's limits, open items |
 | crossings/ | configuration of the crossings outside the corners, run outside CI |
 | doc/ | datasheet, results, design review, design notes, plots |
