@@ -83,7 +83,8 @@ proc fit::at {xs ys x} {
 # |Z(f)| = zt0 / sqrt((1 + (f/fp1)^2) (1 + (f/fp2)^2)), fp1 <= fp2 = r fp1. As tb/measure/
 # response.control does, zt100 is read at 100 MHz and the -3 dB point against it. For each ratio r,
 # fp1 is set so that the model has that -3 dB point exactly; r is the one with the least rms dB
-# error of the shape against zt100 from the sweep's start to 10 dB down; zt0 then gives zt100.
+# error of the shape against zt100 from the sweep's start to 10 dB down. zt0 is read at the sweep's
+# start, in the flat band, so zt at 100 MHz is left for the model bench to compare.
 # A known pole of the rig outside the model (the photodiode's junction capacitance through its
 # series resistance into the model's input resistance) may be given as rig_pole and is then
 # divided out, so that the model in the same rig reads as the transistors did.
@@ -189,7 +190,8 @@ proc fit::ac {path {pole inf}} {
     }
     set p1 [pole_for_bandwidth $r $f3db]
     set p2 [expr {$r * $p1}]
-    set zt0_db [expr {$zt100 - [two_pole_db 100e6 $p1 $p2]}]
+    # zt0 from the flat band at the sweep's start, so the model's 100 MHz value is a prediction
+    set zt0_db [expr {[lindex $db 0] - [two_pole_db [lindex $freqs 0] $p1 $p2]}]
     set rms [shape_error $r $f3db $band $relative]
     set rig_pole inf
     return [dict create zt0 [expr {10.0 ** ($zt0_db / 20.0)}] fp1 $p1 fp2 $p2 \

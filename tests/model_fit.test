@@ -129,7 +129,7 @@ test fit-empty {an empty noise file fails, and so does a wake file without the e
 
 test fit-command {the command line prints the fitted figures} -body {
     lassign [fit_command ac [file join $work nominal zt.txt]] status output
-    list $status [regexp -line {^zt0 = 1000\.\d*|^zt0 = 999\.\d*} $output]
+    list $status [regexp -line {^zt0 = (1000(\.\d*)?|999\.\d*)$} $output]
 } -result {0 1}
 
 # THE MODEL WITH KNOWN PARAMETERS
