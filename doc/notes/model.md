@@ -47,8 +47,9 @@ current gets its own parameter set, because zt and the bandwidth move with the a
 photocurrent and the model does not carry that dependence. model/fit.tcl then fits:
 
 - zt0, fp1 and fp2 from the ac magnitude. The -3 dB point against the 100 MHz value is met
-  exactly, and the pole ratio takes the least rms dB error down to 10 dB below. zt0 then gives
-  the 100 MHz value. The photodiode's 250 fF through 50 ohm and rin is a pole of the rig
+  exactly, and the pole ratio takes the least rms dB error down to 10 dB below. zt0 is read at
+  10 MHz, the start of the sweep in the flat band, so the model's value at 100 MHz is a
+  prediction that the bench compares. The photodiode's 250 fF through 50 ohm and rin is a pole of the rig
   (10.6 GHz), so it is divided out before the fit.
 - in_flicker from the lowest decade of the density (10 to 100 kHz), in_white so that the
   integral from 10 kHz to 1 GHz matches the transistors'.
@@ -62,27 +63,29 @@ zt_error_db (at most 1 dB, locked) and zt_dbohm (at least 56 dBohm, project row 
 
 ## Results
 
-Figures of `signoff sim signoff/tia.toml model --samples 0 -j 3` over all five corners at
-commit d6a47ef, with tia_front from its extracted layout and the other blocks from their
+Figures of `signoff sim signoff/tia.toml model --samples 0 -j 5` over all five corners at
+commit 5b4e4b2, with tia_front from its extracted layout and the other blocks from their
 schematics. Each is the worst of 5 and 50 uA, except zt_dbohm, the least.
 
 | Corner | zt_error_db | zt_dbohm | zt_band_error_db | bw_error_pct | noise_error_pct | settle_error_ns | idd_awake_error_pct |
 |---|---|---|---|---|---|---|---|
-| tt | 0.0003 | 60.44 | 1.30 | 0.002 | 0.64 | 0.62 | 0.05 |
-| ss_cold | 0.0003 | 60.99 | 1.32 | 0.003 | 0.67 | 0.97 | 0.07 |
-| ss_hot | 0.0003 | 61.23 | 0.84 | 0.002 | 0.83 | 1.08 | 0.07 |
-| ff_cold | 0.0002 | 59.47 | 1.94 | 0.003 | 0.44 | 0.40 | 0.03 |
-| ff_hot | 0.0002 | 59.80 | 1.42 | 0.002 | 0.60 | 0.47 | 0.04 |
+| tt | 0.089 | 60.36 | 1.39 | 0.002 | 0.64 | 0.62 | 0.05 |
+| ss_cold | 0.102 | 60.89 | 1.42 | 0.003 | 0.67 | 0.97 | 0.07 |
+| ss_hot | 0.116 | 61.11 | 0.96 | 0.002 | 0.83 | 1.08 | 0.07 |
+| ff_cold | 0.070 | 59.41 | 2.01 | 0.003 | 0.44 | 0.40 | 0.03 |
+| ff_hot | 0.081 | 59.72 | 1.49 | 0.002 | 0.60 | 0.47 | 0.04 |
 
 idd_sleep_error_pct is at most 0.004% at every corner. One corner takes about one minute on
 one core, most of it in the two wake transients.
 
 ## Limits
 
-- zt at 100 MHz and the -3 dB point agree by construction of the fit. The bench checks that the
-  fit and the model carry them through, and the agreement says nothing more about the model.
+- The -3 dB point agrees by construction of the fit, so bw_error_pct only shows that the fit and
+  the model carry it through. zt at 100 MHz is not fitted: the model reads 0.07 to 0.12 dB
+  under the transistors there, because the two poles already fall where the transistors are
+  still flat.
 - The transistors roll off faster than two real poles can. The fit settles on two equal poles at
-  every corner, and the response then differs by up to 1.9 dB (ff_cold) between 10 MHz and
+  every corner, and the response then differs by up to 2.0 dB (ff_cold) between 10 MHz and
   the -3 dB point (zt_band_error_db), most of it near that point. Peaking is not modelled.
 - The wake is two lags, fitted to the settle time. At tt and 5 uA the transistors stay still for
   about 55 ns, swing to about 0.3 V while the bias runs without the stages, and settle after
