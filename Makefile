@@ -10,8 +10,8 @@ XSCHEM_HOME := $(BUILD)/home
 STIMULUS := $(BUILD)/stim/prbs7.spice
 CONFIG := signoff/tia.toml
 
-.PHONY: all netlists layout layout-plot vvp stimulus demo test unit-tests seq-test seq-flow signoff noise-shares datasheet plots sheets clean
-all: netlists layout vvp stimulus
+.PHONY: all netlists layout layout-plot vvp stimulus model eye-long demo test unit-tests seq-test seq-flow signoff noise-shares datasheet plots sheets clean
+all: netlists layout vvp stimulus model
 
 # LEAF NETLISTS
 netlists: $(NETLISTS)
@@ -66,12 +66,41 @@ $(STIMULUS): tools/stimulus.tcl tools/prbs.tcl
 	@mkdir -p $(dir $@)
 	tclsh tools/stimulus.tcl $@
 
+# BEHAVIOURAL MODEL
+# model/tia.va compiled by OpenVAF for ngspice (pre_osdi); the model bench of signoff/tia.toml loads it
+MODEL := $(BUILD)/model/tia.osdi
+
+model: $(MODEL)
+
+$(MODEL): model/tia.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+	@test -s $@ || { echo "OpenVAF wrote no $@"; exit 1; }
+
+# LONG EYES OF THE MODEL (outside CI)
+# PRBS7 and PRBS15 at 5 and 50 uA at every corner, each fitted at its corner in the same run,
+# beside the time of the transistors' prbs bench; writes doc/notes/long-eyes.md
+EYE_LONG := $(BUILD)/eye_long
+
+eye-long: all
+	@mkdir -p $(EYE_LONG)
+	run="commit $$(git rev-parse --short HEAD)"; \
+	git diff --quiet HEAD || run="$$run with uncommitted changes"; \
+	echo "$$run" > $(EYE_LONG)/run
+	signoff sim model/eye_long.toml eye_long --samples 0 -j 3 --out $(EYE_LONG)/signoff | tee $(EYE_LONG)/eyes.log
+	@! grep -q 'exited with' $(EYE_LONG)/eyes.log
+	start=$$(date +%s%N); \
+	signoff sim $(CONFIG) prbs --corner tt --at iavg=5e-6 --samples 0 --out $(EYE_LONG)/prbs | tee $(EYE_LONG)/prbs.log; \
+	echo "$$(( $$(date +%s%N) - start ))e-9" > $(EYE_LONG)/prbs_seconds
+	tclsh model/eye_report.tcl $(EYE_LONG)/signoff/spec/eye_long $$(cat $(EYE_LONG)/prbs_seconds) \
+	  $(EYE_LONG)/prbs.log "$$(cat $(EYE_LONG)/run)" doc/notes/long-eyes.md
+
 # RUNS
 # whole receiver at typical, woken by its sequencer, PRBS7 at 5 and 50 uA
 demo: all
 	signoff sim $(CONFIG) prbs --corner tt --at iavg=5e-6,50e-6
 
-unit-tests:
+unit-tests: $(MODEL)
 	tclsh tests/eye.test
 	tclsh tests/stimulus.test
 	tclsh tests/measures.test
@@ -80,6 +109,7 @@ unit-tests:
 	tclsh tests/datasheet.test
 	tclsh tests/seq_sim.test
 	tclsh tests/seq_flow.test
+	tclsh tests/model_fit.test
 
 # the sign-off's seq_sim bench, run on its own
 seq-test:
