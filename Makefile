@@ -79,7 +79,7 @@ $(MODEL): model/tia.va
 
 # LONG EYES OF THE MODEL (outside CI)
 # PRBS7 and PRBS15 at 5 and 50 uA at every corner, each fitted at its corner in the same run,
-# beside the time of the transistors' prbs bench; writes doc/notes/long-eyes.md
+# beside the time of the transistors' prbs bench; writes doc/notes/long-eyes.md and the tt eyes to doc/plots
 EYE_LONG := $(BUILD)/eye_long
 
 eye-long: all

@@ -283,6 +283,19 @@ proc decks::run {dir name text wanted} {
     set folder [file join $dir $name]
     file mkdir $folder
     spiceinit $folder
+
+    # ngspice lowercases every netlist line, the d_cosim image path too, so each image is
+    # linked into the run folder under a lowercase name
+    set index 0
+    while {[regexp {sim_args=\["(/[^"]+)"\]} $text -> image]} {
+        if {![file readable $image]} {
+            error "$name: no co-simulation image $image"
+        }
+        set link cosim[incr index].vvp
+        file delete [file join $folder $link]
+        file link -symbolic [file join $folder $link] $image
+        set text [string map [list "sim_args=\[\"$image\"\]" "sim_args=\[\"./$link\"\]"] $text]
+    }
     spit [file join $folder run.sp] $text
     set log [file join $folder run.log]
     set status [catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"} message]
@@ -292,7 +305,7 @@ proc decks::run {dir name text wanted} {
     }
     foreach line [split $output \n] {
         if {[regexp -nocase {^\s*(error|fatal)\b} $line]
-                || [regexp -nocase {timestep too small|simulation\(s\) aborted|no such vector|can't find} $line]} {
+                || [regexp -nocase {timestep too small|simulation\(s\) aborted|no such vector|can't find|unable to open|mismatched xspice} $line]} {
             error "$name: ngspice reported '$line', see $log"
         }
     }

@@ -88,6 +88,26 @@ proc long::measure {folder iavg warmup judged} {
         eye_ui $width eye_mv [expr {1e3 * $opening}] bits [llength $judged]]
 }
 
+# the judged bits folded into windows of two UI (ps, mV) for the plot of model/eye_report.tcl
+proc long::fold {folder first} {
+    variable ui
+    variable tdata
+    lassign [eye::read_wave [file join $folder eye.txt]] times values
+    set start [expr {$tdata + $first * $ui}]
+    set out [open [file join $folder eye_fold.txt] w]
+    set window -1
+    foreach t $times v $values {
+        if {$t < $start} continue
+        set this [expr {int(($t - $start) / (2 * $ui))}]
+        if {$this != $window} {
+            puts $out ""
+            set window $this
+        }
+        puts $out [format "%.6g %.6g" [expr {1e12 * ($t - $start - $this * 2 * $ui)}] [expr {1e3 * $v}]]
+    }
+    close $out
+}
+
 proc main {} {
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDDD SIGNOFF_CORNER} {
         if {![info exists ::env($name)]} {error "$name is not set: run this bench from signoff"}
@@ -121,6 +141,9 @@ proc main {} {
             set simulated [expr {round($long::tdata / $long::ui) + [llength $warmup] + [llength $judged] + 4}]
             puts "${name}_simulated_bits = $simulated"
             puts "${name}_us_per_bit = [format %.4g [expr {1e6 * $seconds / $simulated}]]"
+            if {$pattern eq "prbs7"} {
+                long::fold [file join $dir $name] [llength $warmup]
+            }
             file delete [file join $dir $name eye.txt]
         }
 

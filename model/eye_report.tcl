@@ -107,6 +107,26 @@ proc main {arguments} {
     }
     append note "\nThe transistors' prbs run printed: $prbs_line\n"
 
+    # PLOTS
+    # the noisy PRBS7 eyes at tt, all 2032 judged bits folded into two UI
+    append note "\n## Plots\n\n"
+    foreach {tag current} $currents {
+        set folded [file join $folder tt prbs7_$tag eye_fold.txt]
+        if {![file readable $folded]} {error "no $folded"}
+        set png [file join $root doc plots eye_long_tt_$tag.png]
+        set pipe [open "|gnuplot" w]
+        puts $pipe "set terminal pngcairo size 560,420 noenhanced
+set output '$png'
+set xlabel 'time (ps)'
+set ylabel 'outp - outn (mV)'
+set title 'Model, PRBS7 with input noise, 2032 bits, tt, $current uA'
+set xrange \[0:1600\]
+unset key
+plot '$folded' using 1:2 with lines lc rgb '#1f5fa0'"
+        close $pipe
+        append note "!\[Model eye, PRBS7 with noise, tt, $current uA\](../plots/eye_long_tt_$tag.png)\n\n"
+    }
+
     set file [open $output w]
     puts -nonewline $file $note
     close $file
