@@ -8,7 +8,8 @@ set cases [file join $here cases datasheet]
 # CASES
 # tests/cases/datasheet: a configuration that includes its limits, one drawn cell, and values
 # whose worst lies neither first nor last. gain (min 56) is worst at 58.25 dBohm (ss_hot, 5 uA),
-# current (max 5) at 2.5 uA (ff_hot), model_error has no values and is pending.
+# current (max 5) at 2.5 uA (ff_hot), model_error has no values and is pending, and failures
+# (2) comes from a bench with no corners.
 
 proc text_of {path} {
     set file [open $path r]
@@ -62,7 +63,11 @@ test current_worst {the highest value against a maximum} -body {
 
 test model_row {a model figure is labelled as such, and unmeasured and pending where it has no values} -body {
     row_line [run_case [copy_case known_model]] model_error
-} -result {| model against the transistors (model_error) | <= 1 dB | not measured | not measured | model, against the transistors | open, see signoff/pending |}
+} -result {| model against the transistors (model_error) | <= 1 dB | not measured | not measured | model, fitted at the corner | open, see signoff/pending |}
+
+test cornerless {a bench with no corners shows its worst without a corner} -body {
+    row_line [run_case [copy_case known_cornerless]] failures
+} -result {| testbench failures (failures) | <= 0 | 2 | 2 | RTL in Icarus |  |}
 
 test run_named {the run is named in the header and in the text} -body {
     set text [run_case [copy_case known_run]]

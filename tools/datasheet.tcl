@@ -70,6 +70,11 @@ proc datasheet::rows {path} {
         if {$name ne "cell"} continue
         if {[dict exists $fields layout]} {lappend layout [dict get $fields name]} else {lappend schematic [dict get $fields name]}
     }
+    set cornerless {}
+    foreach table $tables {
+        lassign $table name fields
+        if {$name eq "bench" && [dict exists $fields no_corners]} {lappend cornerless [dict get $fields name]}
+    }
     set rows {}
     foreach table $tables {
         lassign $table name fields
@@ -79,6 +84,7 @@ proc datasheet::rows {path} {
         }
         set row [dict get $fields name]
         dict set fields source [source_of [dict get $fields figure] $kind $layout $schematic]
+        dict set fields cornerless [expr {[lindex [split [dict get $fields figure] .] 0] in $cornerless}]
         dict set rows $row $fields
     }
     return $rows
@@ -101,7 +107,7 @@ proc datasheet::read_toml_kind {path} {
 proc datasheet::source_of {figure kind layout schematic} {
     set bench [lindex [split $figure .] 0]
     switch -- $bench {
-        model {return "model, against the transistors"}
+        model {return "model, fitted at the corner"}
         seq_sim {return "RTL in Icarus"}
         seq_flow {return "routed netlist, OpenSTA"}
     }
@@ -220,7 +226,9 @@ proc datasheet::range {entries} {
     set measured [lsearch -all -inline -not -index 2 $entries ""]
     if {[llength $measured] == 0} {return "-"}
     set sorted [lsort -real -index 2 $measured]
-    return "[number [lindex $sorted 0 2]] to [number [lindex $sorted end 2]]"
+    set least [number [lindex $sorted 0 2]]
+    set greatest [number [lindex $sorted end 2]]
+    return [expr {$least eq $greatest ? $least : "$least to $greatest"}]
 }
 
 # one table line for a row: figure, limit, typical, worst with its corner, source, state
@@ -237,9 +245,11 @@ proc datasheet::line {name fields entries pending} {
             set worst "[range $entries]$unit"
         } else {
             lassign $pick corner condition value
+            # a bench with no corners is judged at tt alone, which is no corner of its figure
+            if {[dict get $fields cornerless]} {set corner {}}
             set where [join [concat $corner [list [condition_text $condition]]] ", "]
             set where [string trimright $where ", "]
-            set worst "[number $value]$unit, $where"
+            set worst [expr {$where eq "" ? "[number $value]$unit" : "[number $value]$unit, $where"}]
         }
     }
     set state [expr {$name in $pending ? "open, see signoff/pending" : ""}]

@@ -27,17 +27,19 @@ after a sleep.
 
 ## Results
 
-Every figure below comes from the sign-off run of .ci/run at commit e468a51 (`signoff run
+Every figure below comes from the sign-off run of .ci/run at commit 8c0bb0a (`signoff run
 signoff/tia.toml` and `signoff run signoff/tia_front.toml`). tia_front is drawn
 ([layout/tia_front.tcl](layout/tia_front.tcl)) and every bench simulates its layout as Magic
 extracts it (capacitance only). tia_gain, tia_buf and tia_bias are schematics, with estimated
-wire loads between the blocks. Nothing is from the model, which is not built yet. The per-corner
-table is [doc/results.md](doc/results.md), and the datasheet is [doc/datasheet.md](doc/datasheet.md).
+wire loads between the blocks. The model rows come from the Verilog-A model fitted at each
+corner, and the sequencer's rows from its RTL in Icarus and its routed netlist. The datasheet,
+[doc/datasheet.md](doc/datasheet.md), and the per-corner table, [doc/results.md](doc/results.md),
+are generated from that run.
 
 | Figure | Limit | Typical | Worst corner | Status |
 |---|---|---|---|---|
 | Transimpedance at 100 MHz | >= 56 dBohm | 60.4 dBohm | 59.5 dBohm (ff_cold) | met |
-| -3 dB bandwidth, extracted core | >= 800 MHz | 1552 MHz (5 uA), 1456 MHz (50 uA) | 940 MHz (ss_hot, 50 uA); 818 MHz with the 91 uA one level | met |
+| -3 dB bandwidth, extracted core | >= 800 MHz | 1553 MHz (5 uA), 1457 MHz (50 uA) | 940 MHz (ss_hot, 50 uA); 818 MHz with the 91 uA one level | met |
 | Peaking | <= 1 dB | 0.03 dB | 0.08 dB (ff_hot) | met |
 | Input noise, 10 kHz to 1 GHz (.noise estimate) | <= 400 nA | 533 nA | 627 nA (ff_hot) | missed, pending |
 | Active power | <= 7 mW | 4.3 mW | 6.5 mW (ff_hot) | met at every corner |
@@ -48,7 +50,11 @@ table is [doc/results.md](doc/results.md), and the datasheet is [doc/datasheet.m
 | Bias start-up | <= 100 ns | 35 ns | 53 ns (ss_cold) | met |
 | Supply headroom | >= 50 mV | 100 mV | 50 mV (ss_cold; ss_hot at 50 uA) | met |
 | Least VDS - VDSAT of the signal path | >= 20 mV | 63 mV | 29.3 mV (ss_hot) | met |
-| Bandwidth of tia_front alone into the gain stage, extracted | >= 900 MHz | 1619 MHz (5 uA), 1518 MHz (50 uA) | 994 MHz (ss_hot, 50 uA) | met |
+| Model against the transistors, zt at 100 MHz | <= 1 dB | 0.09 dB | 0.12 dB (ss_hot) | met |
+| Sequencer testbench failures and unknowns after reset | 0 | 0 and 0 | | met |
+| Sequencer slack at slow and fast, 5% derate, 125 MHz | >= 0 ns | | setup 4.78 ns, hold 0.126 ns | met |
+| Sequencer routing, DRC and antenna violations | 0 | 0 | | met |
+| Bandwidth of tia_front alone into the gain stage, extracted | >= 900 MHz | 1620 MHz (5 uA), 1518 MHz (50 uA) | 994 MHz (ss_hot, 50 uA) | met |
 | Area of the drawn tia_front | quoted | 15842 um2 (bounding box, about 69 x 229 um) | | quoted |
 
 tia_front passes DRC (the kit's KLayout deck) and LVS, and its own configuration ends in
@@ -57,12 +63,22 @@ Drawing it cost bandwidth and booster margin against the schematic's estimates (
 degrees before). The wiring was reworked and the booster's compensation retuned for the drawn
 loads, as [doc/notes/layout-parasitics.md](doc/notes/layout-parasitics.md) records.
 
-The noise row is not met after three attempts on the revised design. It is listed in
-[signoff/pending](signoff/pending) with its figures and the shares that limit it
-([doc/notes/input-noise.md](doc/notes/input-noise.md)), together with the parts not built yet:
-the Verilog-A model. `signoff run signoff/tia.toml` therefore ends in SIGNOFF OPEN. The planted
-start-up fault (tia_bias without MN5) fails bias_startup, and the planted layout fault (a replica
-gate on the main gate lane) fails LVS.
+The noise row is not met after three attempts on the revised design. It is the one row listed
+in [signoff/pending](signoff/pending), with its figures and the shares that limit it
+([doc/notes/input-noise.md](doc/notes/input-noise.md)), so `signoff run signoff/tia.toml` ends
+in SIGNOFF OPEN. The model's long PRBS eyes (`make eye-long`, outside CI) are recorded with
+their failures in [doc/notes/long-eyes.md](doc/notes/long-eyes.md).
+
+Five planted faults are patches that signoff applies to copies, and each fails its row in the
+same run:
+
+| Fault | Slip | Fails |
+|---|---|---|
+| no_startup_device | tia_bias without its start-up device MN5 | bias_startup |
+| level_resistor_long | the vbg level resistor 13.6 um long for 9.6 um, `in` 50 mV higher | headroom |
+| gain_load_short | the gain stage's load resistors 0.93 um long for 2.93 um | model_zt_level (the fitted model's own zt) |
+| ready_wait_short | ready counted one cycle short after stage_en | seq_bench |
+| replica_gate_on_main | a replica gate on the main gate lane of the drawn core | LVS of tia_front |
 
 ## Commands
 
@@ -70,7 +86,7 @@ On a fresh machine of this kind, from the project's root:
 
 ```
 apt-get install -y tcl8.6 make && make demo   # the whole receiver at typical: woken by its sequencer, PRBS7 at 5 and 50 uA, with its eye
-bash .ci/run                                  # installs what it needs, then the unit tests, the sequencer's bench and the whole sign-off
+bash .ci/run                                  # installs what it needs, then the unit tests, the sequencer's bench and the whole sign-off (make test)
 ```
 
 `make test` runs the same tests without the installation step. `make layout` draws tia_front
@@ -79,7 +95,8 @@ and writes its GDS to build/layout, and `make layout-plot` renders it to doc/plo
 eyes, and writes [doc/notes/long-eyes.md](doc/notes/long-eyes.md) (about 15 minutes on three
 cores). `make noise-shares CORNER=ff_hot` lists the noise share of every device and group at one corner
 (on the schematic, where every device keeps its name), `make sheets` renders the leaf sheets to
-doc/plots, and `make datasheet RUN=...` writes doc/results.md from the last sign-off run.
+doc/plots, `make datasheet RUN=...` writes doc/datasheet.md and doc/results.md from the last
+sign-off run, and `make plots` draws its curves.
 `make seq-flow` takes tia_seq through the kit's stock OpenROAD flow in build/seq_flow and prints
 its slack at the slow and fast corners and its routing violations
 ([doc/notes/sequencer-flow.md](doc/notes/sequencer-flow.md)).

@@ -97,3 +97,12 @@ one core, most of it in the two wake transients.
   fitted, and the input level does not move with the wake or the light.
 - Devices are silent in a transient. The long eyes add noise from a seeded trrandom source sized
   from this fit (doc/notes/long-eyes.md).
+
+## A bench failure met in CI
+
+The first CI run of the model bench, in a clone whose folder name had capitals, failed at every
+corner. ngspice lowercases each netlist line, so the d_cosim image path in the transistor wake
+deck no longer existed, Icarus started with no design, and the outputs never moved (at tt the run
+stalled instead). The normal wake bench did not fail, because signoff links the image into its
+run folder. The model decks now do the same (model/decks.tcl), and the bench also fails on
+ngspice's "unable to open" and "mismatched XSPICE" messages, which it had let pass.

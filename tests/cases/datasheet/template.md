@@ -3,4 +3,4 @@
 Values from @run@.
 
 @rows gain current
-@rows model_error
+@rows model_error failures
