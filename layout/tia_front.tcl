@@ -19,69 +19,62 @@ proc tap {kind x1 y1 x2 y2} {
     rect m1 [expr {$x1 - 0.05}] $y1 [expr {$x2 + 0.05}] $y2
 }
 
-# CHANNEL
-# One vertical track a net, left of the rows. The signal path's tracks sit nearest the rows, the
-# nets with most lanes nearest of all, each between two of the replica's.
-set tracks {
-    vdd 1.2 vss 1.2 vbg 0.3 vbgf 0.3 vbn 0.3 vbp 0.3 vbp7 0.3 vbp7r 0.3 en 0.3 ren 0.3 enb 0.3
-    renb 0.3 hold 0.3 sense 0.3 g5r 0.3 g5 0.3 g1r 0.3 g1 0.3 xr 0.3 x 0.3 yr 0.3 y 0.3 o1r 0.3
-    o1 0.3 inr 0.3 in 0.3
+# cuts that Magic's GDS output puts in a via rectangle: 0.19 um squares at 0.41 um pitch,
+# 0.48 um once both sides reach 1.42 um
+proc cuts {dx dy} {
+    set pitch [expr {$dx >= 1.42 && $dy >= 1.42 ? 0.48 : 0.41}]
+    set space [expr {$pitch - 0.19}]
+    set nx [expr {int(floor(($dx - 0.01 + $space) / $pitch + 1e-6))}]
+    set ny [expr {int(floor(($dy - 0.01 + $space) / $pitch + 1e-6))}]
+    expr {$nx * $ny}
 }
-set trackx [dict create]
-set trackw [dict create]
+
+# side of a via rectangle holding n cuts in a line
+proc via_span {n} {
+    expr {0.3 + 0.41 * ($n - 1)}
+}
+
+# CHANNELS
+# Main and shared nets have their tracks left of the rows and the replica's right of them, so
+# no replica lane runs beside or across a main one. Each list starts with the track nearest the
+# rows. Signal tracks are Metal5, with a Metal4 track between two of them.
+set left_tracks {
+    in 0.5 m5  vbn 0.3 m4  o1 0.4 m5  vbg 0.3 m4  x 0.3 m5  vbp 0.3 m4  g1 0.3 m5  vbp7 0.3 m4
+    y 0.5 m5  vbgf 0.3 m4  g5 0.3 m5  sense 0.3 m4  hold 0.3 m4  enb 0.3 m4  en 0.3 m4
+    vss 2.0 m4  vdd 2.0 m4
+}
+set right_tracks {
+    inr 0.3 m5  vbp7r 0.3 m4  o1r 0.3 m5  renb 0.3 m4  xr 0.3 m5  ren 0.3 m4  yr 0.3 m5
+    g1r 0.3 m4  g5r 0.3 m5
+}
+set track_space 0.5
+set track [dict create]
 set x 0.3
-foreach {net width} $tracks {
-    set spacing [expr {$net in {g5r g5 g1r g1 yr y xr x o1r o1 inr in} ? 0.6 : 0.4}]
-    dict set trackx $net [expr {$x + $width / 2.0}]
-    dict set trackw $net $width
-    set x [expr {$x + $width + $spacing}]
+for {set index [expr {[llength $left_tracks] - 3}]} {$index >= 0} {incr index -3} {
+    lassign [lrange $left_tracks $index [expr {$index + 2}]] net width layer
+    dict set track $net [dict create x [expr {$x + $width / 2.0}] width $width layer $layer side left]
+    set x [expr {$x + $width + $track_space}]
 }
-set rowx [expr {$x + 1.0}]
+set rowx [expr {$x + 0.7}]
+set rowright [expr {$rowx + 47.55}]
 set reach [dict create]
+set lanes {}
+set bodies {}
 set marks [open tia_front_marks.tcl w]
 set dummies 0
 set rowend 0.0
 
-proc track_touch {net y} {
-    global reach
-    dict lappend reach $net $y
-}
-
-# metal3 lane from the net's track to its last tap, or between its taps for a net of one row
-proc lane {net y xstart xend} {
-    global trackx
-    if {![dict exists $trackx $net]} {
-        rect m3 [expr {$xstart - 0.15}] [expr {$y - 0.15}] [expr {$xend + 0.15}] [expr {$y + 0.15}]
-        return
-    }
-    set tx [dict get $trackx $net]
-    rect m3 [expr {$tx - 0.15}] [expr {$y - 0.15}] [expr {$xend + 0.15}] [expr {$y + 0.15}]
-    rect via3 [expr {$tx - 0.15}] [expr {$y - 0.15}] [expr {$tx + 0.15}] [expr {$y + 0.15}]
-    if {[track_layer $net] eq "m5"} {
-        rect m4 [expr {$tx - 0.15}] [expr {$y - 0.15}] [expr {$tx + 0.15}] [expr {$y + 0.55}]
-        rect via4 [expr {$tx - 0.15}] [expr {$y + 0.25}] [expr {$tx + 0.15}] [expr {$y + 0.55}]
-    }
-    track_touch $net $y
-}
-
-# Signal tracks run in Metal5 and the replica's in Metal4 between them, so the nearest signal
-# track on the same layer is two pitches away. The via to Metal5 sits above the lane, along the
-# track, to keep the vias unstacked.
-proc track_layer {net} {
-    expr {$net in {g5 g1 y x o1 in} ? "m5" : "m4"}
-}
-
 # metal1 strip of a tie to its supply track, through offset vias
 proc tie_lane {net y x2} {
-    global trackx
-    set tx [dict get $trackx $net]
+    global track reach
+    set tx [dict get $track $net x]
     rect m1 [expr {$tx - 0.55}] [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
     rect via1 [expr {$tx - 0.55}] [expr {$y - 0.15}] [expr {$tx - 0.25}] [expr {$y + 0.15}]
     rect m2 [expr {$tx - 0.55}] [expr {$y - 0.15}] [expr {$tx + 0.15}] [expr {$y + 0.15}]
     rect via2 [expr {$tx - 0.15}] [expr {$y - 0.15}] [expr {$tx + 0.15}] [expr {$y + 0.15}]
     rect m3 [expr {$tx - 0.15}] [expr {$y - 0.15}] [expr {$tx + 0.55}] [expr {$y + 0.15}]
     rect via3 [expr {$tx + 0.25}] [expr {$y - 0.15}] [expr {$tx + 0.55}] [expr {$y + 0.15}]
-    track_touch $net $y
+    dict lappend reach $net [list [expr {$y - 0.3}] [expr {$y + 0.3}]]
 }
 
 # DEVICES
@@ -116,18 +109,30 @@ proc mos {kind name w l nf x y} {
 
 # Magic writes rppd without its EXTBlock, so each body is listed for layout/gds_finish.tcl.
 proc resistor {kind name w l x y} {
-    global marks
+    global bodies
     box values 0 0 0 0
     magic::gencell sg13g2::$kind $name w $w l $l bar 0 guard 0
     set width [place $name 0 0 0]
-    set cx [expr {$x + $width / 2.0}]
-    place $name 0 $cx $y
-    if {$kind eq "rppd"} {
-        set dx [expr {$w / 2.0 + 0.18}]
-        set dy [expr {$l / 2.0 + 0.43 + 0.18}]
-        puts $marks "extblock [grid [expr {$cx - $dx}]] [grid [expr {$y - $dy}]] [grid [expr {$cx + $dx}]] [grid [expr {$y + $dy}]]"
-    }
+    place $name 0 [expr {$x + $width / 2.0}] $y
+    if {$kind eq "rppd"} {lappend bodies [list $name $w $l]}
     return $width
+}
+
+# EXTBlock over a body as finally placed, 0.185 um past its poly, since a placed body can sit
+# half a grid step off the centre asked for
+proc extblocks {} {
+    global bodies marks
+    foreach body $bodies {
+        lassign $body name w l
+        select cell $name
+        lassign [box values] llx lly urx ury
+        select clear
+        set cx [expr {($llx + $urx) / 2.0}]
+        set cy [expr {($lly + $ury) / 2.0}]
+        set dx [expr {$w / 2.0 + 0.185}]
+        set dy [expr {$l / 2.0 + 0.43 + 0.185}]
+        puts $marks "extblock [grid [expr {$cx - $dx}]] [grid [expr {$cy - $dy}]] [grid [expr {$cx + $dx}]] [grid [expr {$cy + $dy}]]"
+    }
 }
 
 proc capacitor {name w x y} {
@@ -152,7 +157,11 @@ proc strip_span {w} {
 
 # ROWS
 # A unit is a device with its terminals: sources, drains and lower plates drop to the lanes below
-# the row, gates and upper plates rise to the lanes above it. Matched rows end in shorted dummies.
+# the row, gates and upper plates rise to the lanes above it. A bar (|) splits a row into its
+# main half and its replica half, each ending in shorted dummies.
+# A lane slot holds one net, or a main net and a replica net end to end. A slot named - is left
+# empty, to space two signal lanes apart. Lanes are 0.3 um wide unless the row's widths say
+# otherwise, and its cuts give the cuts in a line where a lane meets a Metal5 track.
 proc unit_extent {unit} {
     lassign $unit type name w l
     switch $type {
@@ -162,54 +171,99 @@ proc unit_extent {unit} {
     }
 }
 
-proc tapped {net x} {
+proc tapped {side net x} {
     upvar lanestart lanestart lanend lanend
-    if {![dict exists $lanend $net] || [dict get $lanend $net] < $x} {dict set lanend $net $x}
-    if {![dict exists $lanestart $net] || [dict get $lanestart $net] > $x} {dict set lanestart $net $x}
+    set key [list $side $net]
+    if {![dict exists $lanend $key] || [dict get $lanend $key] < $x} {dict set lanend $key $x}
+    if {![dict exists $lanestart $key] || [dict get $lanestart $key] > $x} {dict set lanestart $key $x}
 }
 
-proc row {kind top units toplanes bottomlanes} {
-    global rowx
+proc slot_width {slot widths} {
+    set width 0.3
+    foreach net $slot {
+        if {[dict exists $widths $net]} {set width [expr {max($width, [dict get $widths $net])}]}
+    }
+    return $width
+}
+
+# centres of a row's slots, from the first one outwards
+proc slot_offsets {slots widths} {
+    set offsets {}
+    set offset 0.0
+    set previous {}
+    foreach slot $slots {
+        set width [slot_width $slot $widths]
+        if {$previous ne ""} {set offset [expr {$offset + $previous / 2.0 + 0.5 + $width / 2.0}]}
+        lappend offsets $offset
+        set previous $width
+    }
+    return $offsets
+}
+
+proc row {kind top units toplanes bottomlanes {widths {}} {cuts {}}} {
+    global rowx lanes
     set supply [expr {$kind eq "n" ? "vss" : "vdd"}]
     set above 0.0
     set below 0.0
     foreach unit $units {
+        if {$unit eq "|"} continue
         lassign [unit_extent $unit] up down
         set above [expr {max($above, $up)}]
         set below [expr {max($below, $down)}]
     }
-    set nbottom [llength $bottomlanes]
-    set yc [expr {$top - 0.4 - 1.4 - 0.8 * ([llength $toplanes] - 1) - $above}]
-    # a lane named - is left empty, to space two signal lanes apart
-    foreach net $toplanes index [lsearch -all $toplanes *] {
-        dict set laney $net [expr {$yc + $above + 1.4 + 0.8 * $index}]
+    set topoffsets [slot_offsets $toplanes $widths]
+    set bottomoffsets [slot_offsets $bottomlanes $widths]
+    set lastwidth [slot_width [lindex $toplanes end] $widths]
+    set yc [expr {$top - 0.25 - $lastwidth / 2.0 - [lindex $topoffsets end] - 1.4 - $above}]
+    set laney [dict create]
+    set bottomy [dict create]
+    foreach slot $toplanes offset $topoffsets {
+        foreach net $slot {
+            if {$net ne "-"} {dict set laney $net [expr {$yc + $above + 1.4 + $offset}]}
+        }
     }
-    foreach net $bottomlanes index [lsearch -all $bottomlanes *] {
-        dict set bottomy $net [expr {$yc - $below - 1.1 - 0.8 * $index}]
+    foreach slot $bottomlanes offset $bottomoffsets {
+        foreach net $slot {
+            if {$net ne "-"} {dict set bottomy $net [expr {$yc - $below - 1.1 - $offset}]}
+        }
     }
-    set toplanes [lsearch -all -inline -not -exact $toplanes -]
-    set bottomlanes [lsearch -all -inline -not -exact $bottomlanes -]
-    set tiey [expr {$yc - $below - 1.1 - 0.8 * ($nbottom - 1) - 1.0}]
+    set lastwidth [slot_width [lindex $bottomlanes end] $widths]
+    set tiey [expr {$yc - $below - 1.1 - [lindex $bottomoffsets end] - $lastwidth / 2.0 - 0.85}]
     set lanestart [dict create]
     set lanend [dict create]
 
     set x $rowx
+    set split {}
+    set cells {}
     foreach unit $units {
+        if {$unit eq "|"} {
+            set x [expr {$x + 2.0}]
+            set split $x
+            set cells {}
+            set mainstart $lanestart
+            set mainend $lanend
+            set lanestart [dict create]
+            set lanend [dict create]
+            continue
+        }
         set type [lindex $unit 0]
         if {$type eq "res"} {
             lassign $unit type name w l model upper lower
             set width [resistor $model $name $w $l $x $yc]
+            lappend cells $name
             set cx [expr {$x + $width / 2.0}]
             set half_pad [expr {$w / 2.0 - 0.07}]
             set pad_top [expr {$l / 2.0 + ($model eq "rsil" ? 0.345 : 0.425)}]
             set ytop [dict get $laney $upper]
             rect m2 [expr {$cx - $half_pad}] [expr {$yc + $pad_top - 0.2}] [expr {$cx + $half_pad}] [expr {$ytop + 0.15}]
             rect via2 [expr {$cx - $half_pad}] [expr {$ytop - 0.15}] [expr {$cx + $half_pad}] [expr {$ytop + 0.15}]
-            tapped $upper [expr {$cx + $half_pad}]
+            tapped top $upper [expr {$cx - $half_pad}]
+            tapped top $upper [expr {$cx + $half_pad}]
             set ybottom [dict get $bottomy $lower]
             rect m2 [expr {$cx - $half_pad}] [expr {$ybottom - 0.15}] [expr {$cx + $half_pad}] [expr {$yc - $pad_top + 0.2}]
             rect via2 [expr {$cx - $half_pad}] [expr {$ybottom - 0.15}] [expr {$cx + $half_pad}] [expr {$ybottom + 0.15}]
-            tapped $lower [expr {$cx + $half_pad}]
+            tapped bottom $lower [expr {$cx - $half_pad}]
+            tapped bottom $lower [expr {$cx + $half_pad}]
             set x [expr {$x + $width + 0.8}]
             continue
         }
@@ -217,6 +271,7 @@ proc row {kind top units toplanes bottomlanes} {
             # upper plate through TopMetal1 and TopVia1, both plates to their lanes in metal4
             lassign $unit type name w upper lower
             set width [capacitor $name $w $x $yc]
+            lappend cells $name
             set cx [expr {$x + $width / 2.0}]
             set half [expr {$w / 2.0 + 0.6}]
             set yvia [expr {$yc + $half + 1.2}]
@@ -227,13 +282,15 @@ proc row {kind top units toplanes bottomlanes} {
             set ytop [dict get $laney $upper]
             rect m4 [expr {$cx + 1.15}] [expr {$yvia - 0.15}] [expr {$cx + 1.45}] [expr {$ytop + 0.15}]
             rect via3 [expr {$cx + 1.15}] [expr {$ytop - 0.15}] [expr {$cx + 1.45}] [expr {$ytop + 0.15}]
-            tapped $upper [expr {$cx + 1.45}]
+            tapped top $upper [expr {$cx + 1.15}]
+            tapped top $upper [expr {$cx + 1.45}]
             set ybottom [dict get $bottomy $lower]
             rect m5 [expr {$cx - 0.4}] [expr {$yc - $half - 1.0}] [expr {$cx + 0.4}] [expr {$yc - $half + 0.1}]
             rect via4 [expr {$cx - 0.15}] [expr {$yc - $half - 0.9}] [expr {$cx + 0.15}] [expr {$yc - $half - 0.6}]
             rect m4 [expr {$cx - 0.15}] [expr {$ybottom - 0.15}] [expr {$cx + 0.15}] [expr {$yc - $half - 0.6}]
             rect via3 [expr {$cx - 0.15}] [expr {$ybottom - 0.15}] [expr {$cx + 0.15}] [expr {$ybottom + 0.15}]
-            tapped $lower [expr {$cx + 0.15}]
+            tapped bottom $lower [expr {$cx - 0.15}]
+            tapped bottom $lower [expr {$cx + 0.15}]
             set x [expr {$x + $width + 2.0}]
             continue
         }
@@ -246,6 +303,7 @@ proc row {kind top units toplanes bottomlanes} {
             set drain $supply
         }
         set width [mos $kind $name $w $l $nf $x $yc]
+        lappend cells $name
         set cx [expr {$x + $width / 2.0}]
         set p [pitch $w $l]
         set dtop [expr {$yc + $w / 2.0}]
@@ -266,7 +324,8 @@ proc row {kind top units toplanes bottomlanes} {
                 rect m2 [expr {$sx - 0.1}] [expr {$ylane - 0.15}] [expr {$sx + 0.1}] [expr {$yc + $slo + 0.3}]
             }
             rect via2 [expr {$sx - 0.1}] [expr {$ylane - 0.15}] [expr {$sx + 0.1}] [expr {$ylane + 0.15}]
-            tapped $net [expr {$sx + 0.1}]
+            tapped bottom $net [expr {$sx - 0.1}]
+            tapped bottom $net [expr {$sx + 0.1}]
         }
 
         # gate contacts joined, or tied to the strips in a dummy
@@ -289,23 +348,59 @@ proc row {kind top units toplanes bottomlanes} {
             set ylane [dict get $laney $gate]
             rect m2 [expr {$cx - 0.15}] [expr {$dtop + 0.6}] [expr {$cx + 0.15}] [expr {$ylane + 0.15}]
             rect via2 [expr {$cx - 0.15}] [expr {$ylane - 0.15}] [expr {$cx + 0.15}] [expr {$ylane + 0.15}]
-            tapped $gate [expr {$cx + 0.15}]
+            tapped top $gate [expr {$cx - 0.15}]
+            tapped top $gate [expr {$cx + 0.15}]
         }
         set x [expr {$x + $width + 0.8}]
     }
 
-    foreach net [concat $toplanes $bottomlanes] {
-        if {![dict exists $lanend $net]} {
-            puts "row at $top: no tap on lane $net, left out"
+    # replica half moved against the right channel
+    global rowright
+    puts "row at $top: natural [format %.2f [expr {$x - 0.8 - $rowx}]]"
+    if {$x - 0.8 > $rowright + 1e-6} {
+        puts "row at $top: [format %.2f [expr {$x - 0.8 - $rowx}]] um wide, past the right channel"
+    }
+    if {$split ne ""} {
+        set shift [grid [expr {$rowright - ($x - 0.8)}]]
+        set ylow [expr {$tiey + 0.5}]
+        box values [grid [expr {$split - 0.4}]]um [grid $ylow]um [grid $x]um [grid $top]um
+        select area
+        move e ${shift}um
+        select clear
+        # select area leaves the generators' cells behind
+        foreach name $cells {
+            select cell $name
+            move e ${shift}um
+            select clear
         }
+        foreach extent {lanestart lanend} main {mainstart mainend} {
+            set shifted [dict create]
+            dict for {key value} [set $extent] {dict set shifted $key [expr {$value + $shift}]}
+            set $extent $shifted
+            dict for {key value} [set $main] {
+                if {![dict exists [set $extent] $key]} {
+                    dict set $extent $key $value
+                } elseif {$extent eq "lanestart"} {
+                    dict set $extent $key [expr {min($value, [dict get [set $extent] $key])}]
+                } else {
+                    dict set $extent $key [expr {max($value, [dict get [set $extent] $key])}]
+                }
+            }
+        }
+        set x [expr {$rowright + 0.8}]
     }
-    foreach net $toplanes {
-        if {![dict exists $lanend $net]} continue
-        lane $net [dict get $laney $net] [dict get $lanestart $net] [dict get $lanend $net]
-    }
-    foreach net $bottomlanes {
-        if {![dict exists $lanend $net]} continue
-        lane $net [dict get $bottomy $net] [dict get $lanestart $net] [dict get $lanend $net]
+
+    foreach side {top bottom} lanesy [list $laney $bottomy] {
+        dict for {net y} $lanesy {
+            set key [list $side $net]
+            if {![dict exists $lanend $key]} {
+                puts "row at $top: no tap on lane $net, left out"
+                continue
+            }
+            set width [expr {[dict exists $widths $net] ? [dict get $widths $net] : 0.3}]
+            set count [expr {[dict exists $cuts $net] ? [dict get $cuts $net] : 1}]
+            lappend lanes [list $net $y [dict get $lanestart $key] [dict get $lanend $key] $width $count $top]
+        }
     }
     tap [expr {$kind eq "n" ? "p" : "n"}] [expr {$rowx - 0.5}] [expr {$tiey - 0.43}] [expr {$x - 0.3}] [expr {$tiey + 0.43}]
     tie_lane $supply $tiey [expr {$x - 0.3}]
@@ -328,47 +423,55 @@ foreach suffix {0 1 2} {
     set y [row p $y [list \
         {dummy D 5 1} \
         [list mos M7A$suffix 5 1 4 vdd y vbp7] \
-        [list mos M7R$suffix 5 1 4 vdd yr vbp7r] \
         [list mos M7B$suffix 5 1 4 vdd y vbp7] \
-        {dummy D 5 1}] {vbp7 vbp7r} {yr vdd - y}]
+        {dummy D 5 1} | {dummy D 5 1} \
+        [list mos M7R$suffix 5 1 4 vdd yr vbp7r] \
+        {dummy D 5 1}] {{vbp7 vbp7r}} {{y yr} vdd}]
 }
 
-# booster with its compensation and clamps
+# booster with its compensation and clamps, the replica's half mirrored
 set y [row n $y {
     {dummy D 3 0.13}
     {mos M3A 3 0.13 2 vss y x}
-    {mos M3R 3 0.13 2 vss yr xr}
     {mos M3B 3 0.13 2 vss y x}
     {dummy D 3 0.13}
     {mos M12 4 0.13 1 vss y enb}
+    {mos M11 2 0.13 1 vss x enb}
     {res R1 1 1 rsil g1 y}
     {res R3 0.5 3.9 rppd y cz}
     {cap C1 8.0 x cz}
-    {mos M11 2 0.13 1 vss x enb}
-    {mos M12R 0.5 0.13 1 vss yr renb}
-    {res R1R 1 1 rsil g1r yr}
-    {res R3R 0.5 6 rppd yr czr}
+    |
     {cap C1R 6.0 xr czr}
-    {mos M11R 0.5 0.13 1 vss xr renb}} {x enb y xr renb yr g1 - g1r} {y vss x cz yr czr xr}]
+    {res R3R 0.5 6 rppd yr czr}
+    {res R1R 1 1 rsil g1r yr}
+    {mos M11R 0.5 0.13 1 vss xr renb}
+    {mos M12R 0.5 0.13 1 vss yr renb}
+    {dummy D 3 0.13}
+    {mos M3R 3 0.13 2 vss yr xr}
+    {dummy D 3 0.13}} {{x xr} {enb renb} {y yr} {g1 g1r}} {{y yr} vss {x xr} {cz czr}} \
+    {y 0.45 vss 0.7} {y 2 yr 2}]
 
 # booster current source
 set y [row p $y {
     {dummy D 3.5 1}
     {mos M6A 3.5 1 4 vdd x vbp}
-    {mos M6R 3.5 1 4 vdd xr vbp}
     {mos M6B 3.5 1 4 vdd x vbp}
-    {dummy D 3.5 1}} {vbp} {x vdd xr}]
+    {dummy D 3.5 1} | {dummy D 3.5 1}
+    {mos M6R 3.5 1 4 vdd xr vbp}
+    {dummy D 3.5 1}} {vbp} {{x xr} vdd}]
 
 # booster input and the input clamps
 foreach suffix {0 1} {
-    set extra [expr {$suffix == 0 ? {{mos M14 2 0.13 1 vss in hold} {mos M14R 1 0.13 1 vss inr renb}} : {}}]
-    set lanes [expr {$suffix == 0 ? {vbgf hold renb} : {vbgf}}]
-    set y [row n $y [concat [list \
-        {dummy D 1 0.25} \
-        [list mos M2A$suffix 1 0.25 4 in x vbgf] \
-        [list mos M2R$suffix 1 0.25 4 inr xr vbgf] \
-        [list mos M2B$suffix 1 0.25 4 in x vbgf] \
-        {dummy D 1 0.25}] $extra] $lanes {x vss in xr inr}]
+    set main [list {dummy D 1 0.25} [list mos M2A$suffix 1 0.25 4 in x vbgf] [list mos M2B$suffix 1 0.25 4 in x vbgf] {dummy D 1 0.25}]
+    set replica [list {dummy D 1 0.25} [list mos M2R$suffix 1 0.25 4 inr xr vbgf] {dummy D 1 0.25}]
+    if {$suffix == 0} {
+        lappend main {mos M14 2 0.13 1 vss in hold}
+        set replica [linsert $replica 0 {mos M14R 1 0.13 1 vss inr renb}]
+        set gates {vbgf {hold renb}}
+    } else {
+        set gates {vbgf}
+    }
+    set y [row n $y [concat $main | $replica] $gates {{in inr} - {x xr} vss}]
 }
 
 # input bias sinks
@@ -376,47 +479,54 @@ foreach suffix {0 1} {
     set y [row n $y [list \
         {dummy D 2 1} \
         [list mos M4A$suffix 2 1 8 vss in vbn] \
-        [list mos M4R$suffix 2 1 8 vss inr vbn] \
         [list mos M4B$suffix 2 1 8 vss in vbn] \
-        {dummy D 2 1}] {vbn} {in vss inr}]
+        {dummy D 2 1} | {dummy D 2 1} \
+        [list mos M4R$suffix 2 1 8 vss inr vbn] \
+        {dummy D 2 1}] {vbn} {{in inr} vss} {vss 0.5} {in 2}]
 }
 
-# common-gate input device and its replica in common centroid, each row led by one AI gate resistor
-foreach suffix {0 1} resistor {{res R8 2 0.5 rppd g5 o1} {res R8R 2 1.28 rppd g5r o1r}} {
-    set y [row n $y [list \
-        $resistor \
-        {dummy D 5 0.25} \
-        [list mos M1A$suffix 5 0.25 2 in o1 g1] \
-        [list mos M1R$suffix 5 0.25 2 inr o1r g1r] \
-        [list mos M1B$suffix 5 0.25 2 in o1 g1] \
-        {dummy D 5 0.25}] [list [lindex $resistor 5] - g1 - g1r] {o1 vss in o1r inr}]
+# common-gate input device and its replica, each led or ended by an active-inductor gate resistor
+foreach suffix {0 1} {
+    set main [list {dummy D 5 0.25} [list mos M1A$suffix 5 0.25 2 in o1 g1] [list mos M1B$suffix 5 0.25 2 in o1 g1] {dummy D 5 0.25}]
+    set replica [list {dummy D 5 0.25} [list mos M1R$suffix 5 0.25 2 inr o1r g1r] {dummy D 5 0.25}]
+    if {$suffix == 0} {
+        set main [linsert $main 0 {res R8 2 0.5 rppd g5 o1}]
+        set gates {{g1 g1r} - g5}
+    } else {
+        lappend replica {res R8R 2 1.28 rppd g5r o1r}
+        set gates {{g1 g1r} - g5r}
+    }
+    set y [row n $y [concat $main | $replica] $gates {{o1 o1r} vss {in inr}}]
 }
 
 # active-inductor load and the output clamps
 set y [row p $y {
+    {mos M13 1 0.13 1 vdd o1 en}
     {dummy D 4 0.13}
     {mos M5A 4 0.13 2 vdd o1 g5}
-    {mos M5R 4 0.13 2 vdd o1r g5r}
     {mos M5B 4 0.13 2 vdd o1 g5}
+    {dummy D 4 0.13} | {dummy D 4 0.13}
+    {mos M5R 4 0.13 2 vdd o1r g5r}
     {dummy D 4 0.13}
-    {mos M13 1 0.13 1 vdd o1 en}
-    {mos M13R 1 0.13 1 vdd o1r ren}} {g5 - g5r en ren} {o1 vdd - o1r}]
+    {mos M13R 1 0.13 1 vdd o1r ren}} {{g5 g5r} {en ren}} {{o1 o1r} vdd} {o1 0.4 vdd 0.6} {o1 2}]
 
 # enables and the hold pull-up
 set y [row p $y {
     {dummy D 1 0.13}
     {mos M9 0.5 0.13 1 vdd enb en}
-    {mos M9R 0.5 0.13 1 vdd renb ren}
     {mos M18 1 0.13 1 vdd hold en}
     {mos M15 0.15 4 1 vdd hold vss}
-    {dummy D 1 0.13}} {en ren vss} {vdd enb renb hold}]
+    {dummy D 1 0.13} | {dummy D 1 0.13}
+    {mos M9R 0.5 0.13 1 vdd renb ren}
+    {dummy D 1 0.13}} {{en ren} vss} {vdd {enb renb} hold}]
 set y [row n $y {
     {dummy D 1 0.13}
     {mos M10 0.3 0.13 1 vss enb en}
-    {mos M10R 0.3 0.13 1 vss renb ren}
     {mos M16 1 1 1 sense hold vbn}
     {mos M17 1 0.13 1 vss sense en}
-    {dummy D 1 0.13}} {en ren vbn} {vss enb renb hold sense}]
+    {dummy D 1 0.13} | {dummy D 1 0.13}
+    {mos M10R 0.3 0.13 1 vss renb ren}
+    {dummy D 1 0.13}} {{en ren} vbn} {vss {enb renb} hold sense}]
 
 # bias line filters, the matched R7 pair between shorted dummies
 set y [row n $y {
@@ -427,8 +537,71 @@ set y [row n $y {
     {res RD1 0.5 19.4 rppd vss vss}
     {cap C2 10.0 vbgf vss}} {vss vbp vbg vbgf} {vbp7 vbp7r vbgf vss}]
 
+# RIGHT CHANNEL
+set x [expr {$rowend + 0.7}]
+foreach {net width layer} $right_tracks {
+    dict set track $net [dict create x [expr {$x + $width / 2.0}] width $width layer $layer side right]
+    set x [expr {$x + $width + $track_space}]
+}
+set right [expr {$x + 0.2}]
+
+# LANES
+# A lane runs from its net's track to the far end of its taps, or between its taps for a net
+# of one row. Where it meets a Metal5 track the via to Metal5 sits above the lane, along the
+# track, to keep the vias unstacked. More cuts than the track's width holds are set in a line
+# along the lane, on a local widening of the track, so the junction stays within the lane's
+# own slot.
+set drawn {}
+foreach lane $lanes {
+    lassign $lane net ylane xlo xhi width count row
+    set half [expr {$width / 2.0}]
+    if {![dict exists $track $net]} {
+        rect m3 [expr {$xlo - 0.15}] [expr {$ylane - $half}] [expr {$xhi + 0.15}] [expr {$ylane + $half}]
+        continue
+    }
+    set tx [dict get $track $net x]
+    set tw [dict get $track $net width]
+    set layer [dict get $track $net layer]
+    set vx [expr {$layer eq "m4" ? max(0.3, $tw - 0.1) / 2.0 : max($tw, [via_span $count]) / 2.0}]
+    set reachx [expr {max($vx, $tw / 2.0)}]
+    if {[dict get $track $net side] eq "left"} {
+        set extent [list [expr {$tx - $reachx}] [expr {$xhi + 0.15}]]
+    } else {
+        set extent [list [expr {$xlo - 0.15}] [expr {$tx + $reachx}]]
+    }
+    lassign $extent x1 x2
+    rect m3 $x1 [expr {$ylane - $half}] $x2 [expr {$ylane + $half}]
+    foreach {other span} $drawn {
+        lassign $span oy o1 o2 ohalf
+        if {[lindex $other 0] ne $net && abs($oy - $ylane) < $half + $ohalf + 0.21 && $x1 < $o2 + 0.21 && $o1 < $x2 + 0.21} {
+            puts "lane $net at [format %.2f $ylane] runs into lane [lindex $other 0]"
+        }
+    }
+    lappend drawn [list $net $ylane] [list $ylane $x1 $x2 $half]
+    if {$layer eq "m4"} {
+        set vy [expr {max(0.3, $width) / 2.0}]
+        rect via3 [expr {$tx - $vx}] [expr {$ylane - $vy}] [expr {$tx + $vx}] [expr {$ylane + $vy}]
+        set via [cuts [expr {2 * $vx}] [expr {2 * $vy}]]
+        set ytop [expr {$ylane + $vy}]
+        set ybottom [expr {$ylane - $vy}]
+    } else {
+        set span [expr {max(0.3, $width)}]
+        set y3 [expr {$ylane - $span / 2.0}]
+        set y4 [expr {$y3 + $span + 0.1}]
+        rect via3 [expr {$tx - $vx}] $y3 [expr {$tx + $vx}] [expr {$y3 + $span}]
+        rect m4 [expr {$tx - $vx}] $y3 [expr {$tx + $vx}] [expr {$y4 + $span}]
+        rect via4 [expr {$tx - $vx}] $y4 [expr {$tx + $vx}] [expr {$y4 + $span}]
+        rect m5 [expr {$tx - $vx}] $y4 [expr {$tx + $vx}] [expr {$y4 + $span}]
+        set via [cuts [expr {2 * $vx}] $span]
+        set ytop [expr {$y4 + $span}]
+        set ybottom $y3
+    }
+    dict lappend reach $net [list $ybottom $ytop]
+    puts "junction $net row [format %.2f $row] lane [format %.2f $width] um cuts $via"
+}
+
 # SUBSTRATE RING
-set ring [list -1.2 [expr {$y - 0.6}] [expr {$rowend + 1.5}] 1.6]
+set ring [list -1.2 [expr {$y - 0.6}] [expr {$right + 1.5}] 1.6]
 lassign $ring left lower right upper
 tap p $left $lower [expr {$left + 0.6}] $upper
 tap p [expr {$right - 0.6}] $lower $right $upper
@@ -437,20 +610,24 @@ tap p $left $lower $right [expr {$lower + 0.6}]
 tie_lane vss [expr {$lower + 0.3}] $right
 
 # TRACKS AND PORTS
-foreach {net width} $tracks {
-    set ys [dict get $reach $net]
-    set tx [dict get $trackx $net]
-    set ylo [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
-    set yhi [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
-    set layer [track_layer $net]
-    if {$layer eq "m5"} {set yhi [expr {$yhi + 0.4}]}
-    rect $layer [expr {$tx - $width / 2.0}] $ylo [expr {$tx + $width / 2.0}] $yhi
+dict for {net spec} $track {
+    if {![dict exists $reach $net]} {
+        puts "track $net: no lane, left out"
+        continue
+    }
+    set ylo [tcl::mathfunc::min {*}[lmap span [dict get $reach $net] {lindex $span 0}]]
+    set yhi [tcl::mathfunc::max {*}[lmap span [dict get $reach $net] {lindex $span 1}]]
+    set tx [dict get $spec x]
+    set width [dict get $spec width]
+    set layer [dict get $spec layer]
+    rect $layer [expr {$tx - $width / 2.0}] [expr {$ylo - 0.1}] [expr {$tx + $width / 2.0}] [expr {$yhi + 0.1}]
     if {$net in {vdd vss in o1 o1r vbn vbp vbg en ren}} {
-        set pin [list [grid [expr {$tx - 0.15}]] [grid [expr {$yhi - 0.6}]] [grid [expr {$tx + 0.15}]] [grid [expr {$yhi - 0.3}]]]
+        set pin [list [grid [expr {$tx - 0.15}]] [grid [expr {$yhi - 0.5}]] [grid [expr {$tx + 0.15}]] [grid [expr {$yhi - 0.2}]]]
         puts $marks "port $net [string map {m4 MET4 m5 MET5} $layer] $pin"
     }
 }
 
+extblocks
 close $marks
 select top cell
 puts "tia_front_drawn bbox [box values]"
