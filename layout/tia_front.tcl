@@ -7,7 +7,8 @@ proc grid {value} {
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    box values [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
+        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
     paint $layer
 }
 
@@ -39,8 +40,8 @@ proc via_span {n} {
 # no replica lane runs beside or across a main one. Each list starts with the track nearest the
 # rows. Signal tracks are Metal5, with a Metal4 track between two of them.
 set left_tracks {
-    in 0.5 m5  vbn 0.3 m4  o1 0.4 m5  vbg 0.3 m4  x 0.3 m5  vbp 0.3 m4  g1 0.3 m5  vbp7 0.3 m4
-    y 0.5 m5  vbgf 0.3 m4  g5 0.3 m5  sense 0.3 m4  hold 0.3 m4  enb 0.3 m4  en 0.3 m4
+    in 1.12 m5  vbn 0.3 m4  o1 0.71 m5  vbg 0.3 m4  x 0.3 m5  vbp 0.3 m4  g1 0.3 m5  vbp7 0.3 m4
+    y 0.71 m5  vbgf 0.3 m4  g5 0.3 m5  sense 0.3 m4  hold 0.3 m4  enb 0.3 m4  en 0.3 m4
     vss 2.0 m4  vdd 2.0 m4
 }
 set right_tracks {
@@ -62,7 +63,6 @@ set lanes {}
 set bodies {}
 set marks [open tia_front_marks.tcl w]
 set dummies 0
-set rowend 0.0
 
 # metal1 strip of a tie to its supply track, through offset vias
 proc tie_lane {net y x2} {
@@ -94,7 +94,7 @@ proc place {name yshift x y} {
 # out through a contact of our own further up.
 # From 0.56 um up the strips get no Metal2 of the generator's: one via at the strip's lower end
 # takes it down, so no Metal2 runs beside the neighbouring strip over the channel.
-proc mos {kind name w l nf x y} {
+proc mos {kind name w l nf x y {flip 1}} {
     box values 0 0 0 0
     set contact [expr {$w < 0.3 ? 0 : 1}]
     set vias [expr {$w < 0.56 ? 100 : 0}]
@@ -104,6 +104,12 @@ proc mos {kind name w l nf x y} {
     if {$w < 0.3} {set yshift 0.0}
     set width [place $name $yshift 0 0]
     place $name $yshift [expr {$x + $width / 2.0}] $y
+    if {$flip < 0} {
+        select cell $name
+        upsidedown
+        if {$yshift != 0} {move s [grid [expr {2.0 * $yshift}]]um}
+        select clear
+    }
     return $width
 }
 
@@ -156,12 +162,15 @@ proc strip_span {w} {
 }
 
 # ROWS
-# A unit is a device with its terminals: sources, drains and lower plates drop to the lanes below
-# the row, gates and upper plates rise to the lanes above it. A bar (|) splits a row into its
-# main half and its replica half, each ending in shorted dummies.
+# A unit is a device with its terminals: sources, drains and lower plates go to the lanes on one
+# side of the row, gates and upper plates to the lanes on the other. A bar (|) splits a row into
+# its main half, placed from the left channel, and its replica half, placed against the right
+# one, each ending in shorted dummies.
 # A lane slot holds one net, or a main net and a replica net end to end. A slot named - is left
 # empty, to space two signal lanes apart. Lanes are 0.3 um wide unless the row's widths say
 # otherwise, and its cuts give the cuts in a line where a lane meets a Metal5 track.
+# Two rows can face each other across one set of source and drain lanes: the first keeps its
+# gates on top and has no tap, the second is mirrored, with its gates and its tap below.
 proc unit_extent {unit} {
     lassign $unit type name w l
     switch $type {
@@ -169,6 +178,33 @@ proc unit_extent {unit} {
         cap {return [list [expr {$w / 2.0 + 2.5}] [expr {$w / 2.0 + 1.6}]]}
         default {return [list [expr {$w / 2.0}] [expr {$w / 2.0}]]}
     }
+}
+
+proc mos_parameters {w l nf} {
+    set contact [expr {$w < 0.3 ? 0 : 1}]
+    set vias [expr {$w < 0.56 ? 100 : 0}]
+    list w $w l $l nf $nf guard 0 topc $contact botc 0 viagate 0 viasrc $vias viadrn $vias
+}
+
+# width of a unit's device, from a probe instance that is deleted again
+proc unit_width {kind unit} {
+    lassign $unit type name w l
+    box values 0 0 0 0
+    switch $type {
+        res {magic::gencell sg13g2::[lindex $unit 4] probe w $w l $l bar 0 guard 0}
+        cap {magic::gencell sg13g2::cap_cmim probe w $w l $w}
+        dummy {magic::gencell sg13g2::sg13_lv_${kind}mos probe {*}[mos_parameters $w $l 1]}
+        default {magic::gencell sg13g2::sg13_lv_${kind}mos probe {*}[mos_parameters $w $l [lindex $unit 4]]}
+    }
+    select cell probe
+    lassign [box values] llx lly urx ury
+    delete
+    select clear
+    expr {$urx - $llx}
+}
+
+proc unit_gap {unit} {
+    expr {[lindex $unit 0] eq "cap" ? 2.0 : 0.8}
 }
 
 proc tapped {side net x} {
@@ -200,8 +236,18 @@ proc slot_offsets {slots widths} {
     return $offsets
 }
 
-proc row {kind top units toplanes bottomlanes {widths {}} {cuts {}}} {
-    global rowx lanes
+# y of a point dy from the device centre, towards the gates
+proc at {dy} {
+    upvar yc yc dir dir
+    expr {$yc + $dir * $dy}
+}
+
+proc row {kind top units gateslots sdslots {options {}}} {
+    global rowx rowright lanes shared dummies
+    set widths [expr {[dict exists $options widths] ? [dict get $options widths] : {}}]
+    set cuts [expr {[dict exists $options cuts] ? [dict get $options cuts] : {}}]
+    set pair [expr {[dict exists $options pair] ? [dict get $options pair] : ""}]
+    set rise [expr {[dict exists $options up] ? [dict get $options up] : {}}]
     set supply [expr {$kind eq "n" ? "vss" : "vdd"}]
     set above 0.0
     set below 0.0
@@ -211,67 +257,87 @@ proc row {kind top units toplanes bottomlanes {widths {}} {cuts {}}} {
         set above [expr {max($above, $up)}]
         set below [expr {max($below, $down)}]
     }
-    set topoffsets [slot_offsets $toplanes $widths]
-    set bottomoffsets [slot_offsets $bottomlanes $widths]
-    set lastwidth [slot_width [lindex $toplanes end] $widths]
-    set yc [expr {$top - 0.25 - $lastwidth / 2.0 - [lindex $topoffsets end] - 1.4 - $above}]
-    set laney [dict create]
-    set bottomy [dict create]
-    foreach slot $toplanes offset $topoffsets {
-        foreach net $slot {
-            if {$net ne "-"} {dict set laney $net [expr {$yc + $above + 1.4 + $offset}]}
+    set gateoffsets [slot_offsets $gateslots $widths]
+    set gatey [dict create]
+    set sdy [dict create]
+
+    if {$pair eq "second"} {
+        set dir -1
+        set sdslots [dict get $shared slots]
+        set sdy [dict get $shared lanes]
+        set yc [expr {[dict get $shared nearest] - 1.1 - $below}]
+        set rowtop [dict get $shared edge]
+    } else {
+        set dir 1
+        set lastwidth [slot_width [lindex $gateslots end] $widths]
+        set yc [expr {$top - 0.25 - $lastwidth / 2.0 - [lindex $gateoffsets end] - 1.4 - $above}]
+        set rowtop $top
+        foreach slot $sdslots offset [slot_offsets $sdslots $widths] {
+            foreach net $slot {
+                if {$net ne "-"} {dict set sdy $net [expr {$yc - $below - 1.1 - $offset}]}
+            }
         }
     }
-    foreach slot $bottomlanes offset $bottomoffsets {
+    foreach slot $gateslots offset $gateoffsets {
         foreach net $slot {
-            if {$net ne "-"} {dict set bottomy $net [expr {$yc - $below - 1.1 - $offset}]}
+            if {$net ne "-"} {dict set gatey $net [expr {$yc + $dir * ($above + 1.4 + $offset)}]}
         }
     }
-    set lastwidth [slot_width [lindex $bottomlanes end] $widths]
-    set tiey [expr {$yc - $below - 1.1 - [lindex $bottomoffsets end] - $lastwidth / 2.0 - 0.85}]
+    set sdoffsets [slot_offsets $sdslots $widths]
+    set sdfar [expr {$yc - $below - 1.1 - [lindex $sdoffsets end] - [slot_width [lindex $sdslots end] $widths] / 2.0}]
+    if {$pair eq "second"} {
+        set lastwidth [slot_width [lindex $gateslots end] $widths]
+        set tiey [expr {[at [expr {$above + 1.4 + [lindex $gateoffsets end]}]] - $lastwidth / 2.0 - 0.85}]
+    } else {
+        set tiey [expr {$sdfar - 0.85}]
+    }
     set lanestart [dict create]
     set lanend [dict create]
 
+    # replica half against the right channel
+    set split [lsearch -exact $units |]
+    if {$split >= 0} {
+        set replica 0.0
+        foreach unit [lrange $units [expr {$split + 1}] end] {
+            set replica [expr {$replica + [unit_width $kind $unit] + [unit_gap $unit]}]
+        }
+        set replicastart [expr {$rowright - ($replica - [unit_gap [lindex $units end]])}]
+    }
+
     set x $rowx
-    set split {}
-    set cells {}
     foreach unit $units {
         if {$unit eq "|"} {
-            set x [expr {$x + 2.0}]
-            set split $x
-            set cells {}
-            set mainstart $lanestart
-            set mainend $lanend
-            set lanestart [dict create]
-            set lanend [dict create]
+            if {$x + 2.0 > $replicastart + 1e-6} {
+                puts "row at $top: the halves overlap by [format %.2f [expr {$x + 2.0 - $replicastart}]] um"
+            }
+            set x [expr {max($x + 2.0, $replicastart)}]
             continue
         }
         set type [lindex $unit 0]
         if {$type eq "res"} {
             lassign $unit type name w l model upper lower
             set width [resistor $model $name $w $l $x $yc]
-            lappend cells $name
             set cx [expr {$x + $width / 2.0}]
             set half_pad [expr {$w / 2.0 - 0.07}]
-            set pad_top [expr {$l / 2.0 + ($model eq "rsil" ? 0.345 : 0.425)}]
-            set ytop [dict get $laney $upper]
-            rect m2 [expr {$cx - $half_pad}] [expr {$yc + $pad_top - 0.2}] [expr {$cx + $half_pad}] [expr {$ytop + 0.15}]
+            set pad [expr {$l / 2.0 + ($model eq "rsil" ? 0.345 : 0.425)}]
+            set ytop [dict get $gatey $upper]
+            rect m2 [expr {$cx - $half_pad}] [at [expr {$pad - 0.2}]] [expr {$cx + $half_pad}] [expr {$ytop + $dir * 0.15}]
             rect via2 [expr {$cx - $half_pad}] [expr {$ytop - 0.15}] [expr {$cx + $half_pad}] [expr {$ytop + 0.15}]
-            tapped top $upper [expr {$cx - $half_pad}]
-            tapped top $upper [expr {$cx + $half_pad}]
-            set ybottom [dict get $bottomy $lower]
-            rect m2 [expr {$cx - $half_pad}] [expr {$ybottom - 0.15}] [expr {$cx + $half_pad}] [expr {$yc - $pad_top + 0.2}]
+            tapped gate $upper [expr {$cx - $half_pad}]
+            tapped gate $upper [expr {$cx + $half_pad}]
+            set ybottom [dict get $sdy $lower]
+            rect m2 [expr {$cx - $half_pad}] [expr {$ybottom - $dir * 0.15}] [expr {$cx + $half_pad}] [at [expr {0.2 - $pad}]]
             rect via2 [expr {$cx - $half_pad}] [expr {$ybottom - 0.15}] [expr {$cx + $half_pad}] [expr {$ybottom + 0.15}]
-            tapped bottom $lower [expr {$cx - $half_pad}]
-            tapped bottom $lower [expr {$cx + $half_pad}]
+            tapped sd $lower [expr {$cx - $half_pad}]
+            tapped sd $lower [expr {$cx + $half_pad}]
             set x [expr {$x + $width + 0.8}]
             continue
         }
         if {$type eq "cap"} {
             # upper plate through TopMetal1 and TopVia1, both plates to their lanes in metal4
+            if {$dir < 0} {error "row at $top: a capacitor in a mirrored row"}
             lassign $unit type name w upper lower
             set width [capacitor $name $w $x $yc]
-            lappend cells $name
             set cx [expr {$x + $width / 2.0}]
             set half [expr {$w / 2.0 + 0.6}]
             set yvia [expr {$yc + $half + 1.2}]
@@ -279,122 +345,100 @@ proc row {kind top units toplanes bottomlanes {widths {}} {cuts {}}} {
             rect via5 [expr {$cx - 0.6}] [expr {$yvia - 0.6}] [expr {$cx + 0.6}] [expr {$yvia + 0.6}]
             rect m5 [expr {$cx + 0.6}] [expr {$yvia - 0.3}] [expr {$cx + 1.6}] [expr {$yvia + 0.3}]
             rect via4 [expr {$cx + 1.15}] [expr {$yvia - 0.15}] [expr {$cx + 1.45}] [expr {$yvia + 0.15}]
-            set ytop [dict get $laney $upper]
+            set ytop [dict get $gatey $upper]
             rect m4 [expr {$cx + 1.15}] [expr {$yvia - 0.15}] [expr {$cx + 1.45}] [expr {$ytop + 0.15}]
             rect via3 [expr {$cx + 1.15}] [expr {$ytop - 0.15}] [expr {$cx + 1.45}] [expr {$ytop + 0.15}]
-            tapped top $upper [expr {$cx + 1.15}]
-            tapped top $upper [expr {$cx + 1.45}]
-            set ybottom [dict get $bottomy $lower]
+            tapped gate $upper [expr {$cx + 1.15}]
+            tapped gate $upper [expr {$cx + 1.45}]
+            set ybottom [dict get $sdy $lower]
             rect m5 [expr {$cx - 0.4}] [expr {$yc - $half - 1.0}] [expr {$cx + 0.4}] [expr {$yc - $half + 0.1}]
             rect via4 [expr {$cx - 0.15}] [expr {$yc - $half - 0.9}] [expr {$cx + 0.15}] [expr {$yc - $half - 0.6}]
             rect m4 [expr {$cx - 0.15}] [expr {$ybottom - 0.15}] [expr {$cx + 0.15}] [expr {$yc - $half - 0.6}]
             rect via3 [expr {$cx - 0.15}] [expr {$ybottom - 0.15}] [expr {$cx + 0.15}] [expr {$ybottom + 0.15}]
-            tapped bottom $lower [expr {$cx - 0.15}]
-            tapped bottom $lower [expr {$cx + 0.15}]
+            tapped sd $lower [expr {$cx - 0.15}]
+            tapped sd $lower [expr {$cx + 0.15}]
             set x [expr {$x + $width + 2.0}]
             continue
         }
         lassign $unit type name w l nf source drain gate
         if {$type eq "dummy"} {
-            global dummies
             set name D[incr dummies]
             set nf 1
             set source $supply
             set drain $supply
         }
-        set width [mos $kind $name $w $l $nf $x $yc]
-        lappend cells $name
+        set width [mos $kind $name $w $l $nf $x $yc $dir]
         set cx [expr {$x + $width / 2.0}]
         set p [pitch $w $l]
-        set dtop [expr {$yc + $w / 2.0}]
-        if {$w < 0.3} {set dtop [expr {$yc + 0.075}]}
+        set dtop [expr {$w < 0.3 ? 0.075 : $w / 2.0}]
         lassign [strip_span $w] slo shi
 
-        # sources and drains
+        # sources and drains, those of the row's up nets to the gate side
+        set rising 0
         for {set k 0} {$k <= $nf} {incr k} {
             set sx [expr {$cx + ($k - $nf / 2.0) * $p}]
             set net [expr {$k % 2 == 0 ? $source : $drain}]
-            set ylane [dict get $bottomy $net]
+            if {$net in $rise && $w >= 0.56} {
+                set ylane [dict get $gatey $net]
+                rect m1 [expr {$sx - 0.13}] [at [expr {$shi - 0.35}]] [expr {$sx + 0.13}] [at [expr {$shi + 0.05}]]
+                rect via1 [expr {$sx - 0.1}] [at [expr {$shi - 0.3}]] [expr {$sx + 0.1}] [at $shi]
+                rect m2 [expr {$sx - 0.1}] [at [expr {$shi - 0.3}]] [expr {$sx + 0.1}] [expr {$ylane + $dir * 0.15}]
+                rect via2 [expr {$sx - 0.1}] [expr {$ylane - 0.15}] [expr {$sx + 0.1}] [expr {$ylane + 0.15}]
+                tapped gate $net [expr {$sx - 0.1}]
+                tapped gate $net [expr {$sx + 0.1}]
+                set rising 1
+                continue
+            }
+            set ylane [dict get $sdy $net]
             if {$w < 0.56} {
-                rect m2 [expr {$sx - 0.1}] [expr {$ylane - 0.15}] [expr {$sx + 0.1}] [expr {$yc + $slo + 0.1}]
-                rect m1 [expr {$sx - 0.15}] [expr {$yc + $slo - 0.3}] [expr {$sx + 0.15}] [expr {$yc + $slo + 0.1}]
+                rect m2 [expr {$sx - 0.1}] [expr {$ylane - $dir * 0.15}] [expr {$sx + 0.1}] [at [expr {$slo + 0.1}]]
+                rect m1 [expr {$sx - 0.15}] [at [expr {$slo - 0.3}]] [expr {$sx + 0.15}] [at [expr {$slo + 0.1}]]
             } else {
-                rect m1 [expr {$sx - 0.13}] [expr {$yc + $slo - 0.05}] [expr {$sx + 0.13}] [expr {$yc + $slo + 0.35}]
-                rect via1 [expr {$sx - 0.1}] [expr {$yc + $slo}] [expr {$sx + 0.1}] [expr {$yc + $slo + 0.3}]
-                rect m2 [expr {$sx - 0.1}] [expr {$ylane - 0.15}] [expr {$sx + 0.1}] [expr {$yc + $slo + 0.3}]
+                rect m1 [expr {$sx - 0.13}] [at [expr {$slo - 0.05}]] [expr {$sx + 0.13}] [at [expr {$slo + 0.35}]]
+                rect via1 [expr {$sx - 0.1}] [at $slo] [expr {$sx + 0.1}] [at [expr {$slo + 0.3}]]
+                rect m2 [expr {$sx - 0.1}] [expr {$ylane - $dir * 0.15}] [expr {$sx + 0.1}] [at [expr {$slo + 0.3}]]
             }
             rect via2 [expr {$sx - 0.1}] [expr {$ylane - 0.15}] [expr {$sx + 0.1}] [expr {$ylane + 0.15}]
-            tapped bottom $net [expr {$sx - 0.1}]
-            tapped bottom $net [expr {$sx + 0.1}]
+            tapped sd $net [expr {$sx - 0.1}]
+            tapped sd $net [expr {$sx + 0.1}]
         }
 
-        # gate contacts joined, or tied to the strips in a dummy
+        # gate contacts joined, or tied to the strips in a dummy. Where strips rise, the gate is
+        # taken out past the first strip.
         set first [expr {$cx + (0.5 - $nf / 2.0) * $p}]
         set last [expr {$cx + ($nf - 0.5 - $nf / 2.0) * $p}]
+        set gx [expr {$rising ? $cx - $nf / 2.0 * $p - 0.5 : $cx}]
         if {$type eq "dummy"} {
-            rect m1 [expr {$cx - $p / 2.0 - 0.1}] [expr {$dtop - 0.3}] [expr {$cx + $p / 2.0 + 0.1}] [expr {$dtop + 0.325}]
+            rect m1 [expr {$cx - $p / 2.0 - 0.1}] [at [expr {$dtop - 0.3}]] [expr {$cx + $p / 2.0 + 0.1}] [at [expr {$dtop + 0.325}]]
         } else {
             if {$w < 0.3} {
-                rect poly [expr {$cx - 0.5}] $dtop [expr {$cx + 0.5}] [expr {$dtop + 1.0}]
-                rect pc [expr {$cx - 0.18}] [expr {$dtop + 0.5}] [expr {$cx + 0.18}] [expr {$dtop + 0.86}]
-                rect m1 [expr {$cx - 0.25}] [expr {$dtop + 0.45}] [expr {$cx + 0.25}] [expr {$dtop + 0.91}]
+                rect poly [expr {$cx - 0.5}] [at $dtop] [expr {$cx + 0.5}] [at [expr {$dtop + 1.0}]]
+                rect pc [expr {$cx - 0.18}] [at [expr {$dtop + 0.5}]] [expr {$cx + 0.18}] [at [expr {$dtop + 0.86}]]
+                rect m1 [expr {$cx - 0.25}] [at [expr {$dtop + 0.45}]] [expr {$cx + 0.25}] [at [expr {$dtop + 0.91}]]
             } else {
-                if {$nf > 1} {
-                    rect m1 [expr {$first - 0.1}] [expr {$dtop + 0.115}] [expr {$last + 0.1}] [expr {$dtop + 0.325}]
+                if {$nf > 1 || $rising} {
+                    rect m1 [expr {min($first, $gx) - 0.1}] [at [expr {$dtop + 0.115}]] [expr {$last + 0.1}] [at [expr {$dtop + 0.325}]]
                 }
-                rect m1 [expr {$cx - 0.15}] [expr {$dtop + 0.2}] [expr {$cx + 0.15}] [expr {$dtop + 0.9}]
+                rect m1 [expr {$gx - 0.15}] [at [expr {$dtop + 0.2}]] [expr {$gx + 0.15}] [at [expr {$dtop + 0.9}]]
             }
-            rect via1 [expr {$cx - 0.15}] [expr {$dtop + 0.6}] [expr {$cx + 0.15}] [expr {$dtop + 0.9}]
-            set ylane [dict get $laney $gate]
-            rect m2 [expr {$cx - 0.15}] [expr {$dtop + 0.6}] [expr {$cx + 0.15}] [expr {$ylane + 0.15}]
-            rect via2 [expr {$cx - 0.15}] [expr {$ylane - 0.15}] [expr {$cx + 0.15}] [expr {$ylane + 0.15}]
-            tapped top $gate [expr {$cx - 0.15}]
-            tapped top $gate [expr {$cx + 0.15}]
+            rect via1 [expr {$gx - 0.15}] [at [expr {$dtop + 0.6}]] [expr {$gx + 0.15}] [at [expr {$dtop + 0.9}]]
+            set ylane [dict get $gatey $gate]
+            rect m2 [expr {$gx - 0.15}] [at [expr {$dtop + 0.6}]] [expr {$gx + 0.15}] [expr {$ylane + $dir * 0.15}]
+            rect via2 [expr {$gx - 0.15}] [expr {$ylane - 0.15}] [expr {$gx + 0.15}] [expr {$ylane + 0.15}]
+            tapped gate $gate [expr {$gx - 0.15}]
+            tapped gate $gate [expr {$gx + 0.15}]
         }
         set x [expr {$x + $width + 0.8}]
     }
-
-    # replica half moved against the right channel
-    global rowright
-    puts "row at $top: natural [format %.2f [expr {$x - 0.8 - $rowx}]]"
     if {$x - 0.8 > $rowright + 1e-6} {
         puts "row at $top: [format %.2f [expr {$x - 0.8 - $rowx}]] um wide, past the right channel"
     }
-    if {$split ne ""} {
-        set shift [grid [expr {$rowright - ($x - 0.8)}]]
-        set ylow [expr {$tiey + 0.5}]
-        box values [grid [expr {$split - 0.4}]]um [grid $ylow]um [grid $x]um [grid $top]um
-        select area
-        move e ${shift}um
-        select clear
-        # select area leaves the generators' cells behind
-        foreach name $cells {
-            select cell $name
-            move e ${shift}um
-            select clear
-        }
-        foreach extent {lanestart lanend} main {mainstart mainend} {
-            set shifted [dict create]
-            dict for {key value} [set $extent] {dict set shifted $key [expr {$value + $shift}]}
-            set $extent $shifted
-            dict for {key value} [set $main] {
-                if {![dict exists [set $extent] $key]} {
-                    dict set $extent $key $value
-                } elseif {$extent eq "lanestart"} {
-                    dict set $extent $key [expr {min($value, [dict get [set $extent] $key])}]
-                } else {
-                    dict set $extent $key [expr {max($value, [dict get [set $extent] $key])}]
-                }
-            }
-        }
-        set x [expr {$rowright + 0.8}]
-    }
 
-    foreach side {top bottom} lanesy [list $laney $bottomy] {
+    foreach side {gate sd} lanesy [list $gatey $sdy] {
         dict for {net y} $lanesy {
             set key [list $side $net]
             if {![dict exists $lanend $key]} {
-                puts "row at $top: no tap on lane $net, left out"
+                if {$pair eq ""} {puts "row at $top: no tap on lane $net, left out"}
                 continue
             }
             set width [expr {[dict exists $widths $net] ? [dict get $widths $net] : 0.3}]
@@ -402,14 +446,20 @@ proc row {kind top units toplanes bottomlanes {widths {}} {cuts {}}} {
             lappend lanes [list $net $y [dict get $lanestart $key] [dict get $lanend $key] $width $count $top]
         }
     }
-    tap [expr {$kind eq "n" ? "p" : "n"}] [expr {$rowx - 0.5}] [expr {$tiey - 0.43}] [expr {$x - 0.3}] [expr {$tiey + 0.43}]
-    tie_lane $supply $tiey [expr {$x - 0.3}]
-    global rowend
-    set rowend [expr {max($rowend, $x)}]
-    set bottom [expr {$tiey - 0.9}]
-    if {$kind eq "p"} {
-        rect nwell [expr {$rowx - 1.0}] $bottom [expr {$x + 0.2}] $top
+    set right [expr {$split >= 0 ? $rowright : $x - 0.8}]
+    if {$pair eq "first"} {
+        set shared [dict create slots $sdslots lanes $sdy edge $sdfar \
+            nearest [expr {$yc - $below - 1.1 - [lindex $sdoffsets end]}]]
+        set bottom $sdfar
+    } else {
+        tap [expr {$kind eq "n" ? "p" : "n"}] [expr {$rowx - 0.5}] [expr {$tiey - 0.43}] [expr {$right + 0.5}] [expr {$tiey + 0.43}]
+        tie_lane $supply $tiey [expr {$right + 0.5}]
+        set bottom [expr {$tiey - 0.9}]
     }
+    if {$kind eq "p"} {
+        rect nwell [expr {$rowx - 1.0}] $bottom [expr {$right + 1.0}] $rowtop
+    }
+    if {$pair eq "first"} {return $bottom}
     return [expr {$bottom - 1.0}]
 }
 
@@ -418,15 +468,16 @@ load tia_front_drawn
 box values 0 0 0 0
 set y 0.0
 
-# active load of the booster
-foreach suffix {0 1 2} {
+# active load of the booster, two rows facing each other and one alone
+foreach suffix {0 1 2} pair {first second {}} {
     set y [row p $y [list \
         {dummy D 5 1} \
         [list mos M7A$suffix 5 1 4 vdd y vbp7] \
         [list mos M7B$suffix 5 1 4 vdd y vbp7] \
         {dummy D 5 1} | {dummy D 5 1} \
         [list mos M7R$suffix 5 1 4 vdd yr vbp7r] \
-        {dummy D 5 1}] {{vbp7 vbp7r}} {{y yr} vdd}]
+        {dummy D 5 1}] {{vbp7 vbp7r} vdd} {{y yr}} \
+        [dict create pair $pair up vdd cuts {y 2}]]
 }
 
 # booster with its compensation and clamps, the replica's half mirrored
@@ -449,7 +500,7 @@ set y [row n $y {
     {dummy D 3 0.13}
     {mos M3R 3 0.13 2 vss yr xr}
     {dummy D 3 0.13}} {{x xr} {enb renb} {y yr} {g1 g1r}} {{y yr} vss {x xr} {cz czr}} \
-    {y 0.45 vss 0.7} {y 2 yr 2}]
+    {widths {y 0.45 vss 0.7} cuts {y 2 yr 2}}]
 
 # booster current source
 set y [row p $y {
@@ -460,44 +511,46 @@ set y [row p $y {
     {mos M6R 3.5 1 4 vdd xr vbp}
     {dummy D 3.5 1}} {vbp} {{x xr} vdd}]
 
-# booster input and the input clamps
-foreach suffix {0 1} {
+# booster input and the input clamps, facing each other across the input lane
+foreach suffix {0 1} pair {first second} {
     set main [list {dummy D 1 0.25} [list mos M2A$suffix 1 0.25 4 in x vbgf] [list mos M2B$suffix 1 0.25 4 in x vbgf] {dummy D 1 0.25}]
     set replica [list {dummy D 1 0.25} [list mos M2R$suffix 1 0.25 4 inr xr vbgf] {dummy D 1 0.25}]
+    set gates {vbgf {x xr} vss}
     if {$suffix == 0} {
         lappend main {mos M14 2 0.13 1 vss in hold}
         set replica [linsert $replica 0 {mos M14R 1 0.13 1 vss inr renb}]
-        set gates {vbgf {hold renb}}
-    } else {
-        set gates {vbgf}
+        lappend gates {hold renb}
     }
-    set y [row n $y [concat $main | $replica] $gates {{in inr} - {x xr} vss}]
+    set y [row n $y [concat $main | $replica] $gates {{in inr}} [dict create pair $pair up {x xr vss}]]
 }
 
-# input bias sinks
-foreach suffix {0 1} {
+# input bias sinks, facing each other across the input lane
+foreach suffix {0 1} pair {first second} {
     set y [row n $y [list \
         {dummy D 2 1} \
         [list mos M4A$suffix 2 1 8 vss in vbn] \
         [list mos M4B$suffix 2 1 8 vss in vbn] \
         {dummy D 2 1} | {dummy D 2 1} \
         [list mos M4R$suffix 2 1 8 vss inr vbn] \
-        {dummy D 2 1}] {vbn} {{in inr} vss} {vss 0.5} {in 2}]
+        {dummy D 2 1}] {vbn vss} {{in inr}} \
+        [dict create pair $pair up vss widths {vss 0.4 in 0.45} cuts {in 3}]]
 }
 
-# common-gate input device and its replica, each led or ended by an active-inductor gate resistor
-foreach suffix {0 1} {
-    set main [list {dummy D 5 0.25} [list mos M1A$suffix 5 0.25 2 in o1 g1] [list mos M1B$suffix 5 0.25 2 in o1 g1] {dummy D 5 0.25}]
-    set replica [list {dummy D 5 0.25} [list mos M1R$suffix 5 0.25 2 inr o1r g1r] {dummy D 5 0.25}]
-    if {$suffix == 0} {
-        set main [linsert $main 0 {res R8 2 0.5 rppd g5 o1}]
-        set gates {{g1 g1r} - g5}
-    } else {
-        lappend replica {res R8R 2 1.28 rppd g5r o1r}
-        set gates {{g1 g1r} - g5r}
-    }
-    set y [row n $y [concat $main | $replica] $gates {{o1 o1r} vss {in inr}}]
+# common-gate input device and its replica, facing each other
+foreach suffix {0 1} pair {first second} {
+    set y [row n $y [list \
+        {dummy D 5 0.25} \
+        [list mos M1A$suffix 5 0.25 2 in o1 g1] \
+        [list mos M1B$suffix 5 0.25 2 in o1 g1] \
+        {dummy D 5 0.25} | {dummy D 5 0.25} \
+        [list mos M1R$suffix 5 0.25 2 inr o1r g1r] \
+        {dummy D 5 0.25}] {{g1 g1r} vss} {{o1 o1r} {in inr}} \
+        [dict create pair $pair up vss widths {o1 0.35} cuts {o1 2 in 2}]]
 }
+
+# gate resistors of the active inductors
+set y [row n $y {
+    {res R8 2 0.5 rppd g5 o1} | {res R8R 2 1.28 rppd g5r o1r}} {{g5 g5r}} {{o1 o1r}}]
 
 # active-inductor load and the output clamps
 set y [row p $y {
@@ -508,7 +561,8 @@ set y [row p $y {
     {dummy D 4 0.13} | {dummy D 4 0.13}
     {mos M5R 4 0.13 2 vdd o1r g5r}
     {dummy D 4 0.13}
-    {mos M13R 1 0.13 1 vdd o1r ren}} {{g5 g5r} {en ren}} {{o1 o1r} vdd} {o1 0.4 vdd 0.6} {o1 2}]
+    {mos M13R 1 0.13 1 vdd o1r ren}} {{g5 g5r} {en ren}} {{o1 o1r} vdd} \
+    {widths {o1 0.4 vdd 0.6} cuts {o1 2}}]
 
 # enables and the hold pull-up
 set y [row p $y {
@@ -538,12 +592,26 @@ set y [row n $y {
     {cap C2 10.0 vbgf vss}} {vss vbp vbg vbgf} {vbp7 vbp7r vbgf vss}]
 
 # RIGHT CHANNEL
-set x [expr {$rowend + 0.7}]
+set x [expr {$rowright + 1.5}]
 foreach {net width layer} $right_tracks {
     dict set track $net [dict create x [expr {$x + $width / 2.0}] width $width layer $layer side right]
     set x [expr {$x + $width + $track_space}]
 }
 set right [expr {$x + 0.2}]
+
+# lanes of two facing rows merged
+set merged [dict create]
+foreach lane $lanes {
+    lassign $lane net ylane xlo xhi width count row
+    set key [list $net [format %.3f $ylane]]
+    if {[dict exists $merged $key]} {
+        lassign [dict get $merged $key] net ylane olo ohi owidth ocount orow
+        set lane [list $net $ylane [expr {min($xlo, $olo)}] [expr {max($xhi, $ohi)}] \
+            [expr {max($width, $owidth)}] [expr {max($count, $ocount)}] $orow]
+    }
+    dict set merged $key $lane
+}
+set lanes [dict values $merged]
 
 # LANES
 # A lane runs from its net's track to the far end of its taps, or between its taps for a net
@@ -562,12 +630,20 @@ foreach lane $lanes {
     set tx [dict get $track $net x]
     set tw [dict get $track $net width]
     set layer [dict get $track $net layer]
-    set vx [expr {$layer eq "m4" ? max(0.3, $tw - 0.1) / 2.0 : max($tw, [via_span $count]) / 2.0}]
-    set reachx [expr {max($vx, $tw / 2.0)}]
-    if {[dict get $track $net side] eq "left"} {
-        set extent [list [expr {$tx - $reachx}] [expr {$xhi + 0.15}]]
+    set side [dict get $track $net side]
+    if {$layer eq "m4"} {
+        set vx [expr {max(0.3, $tw - 0.1) / 2.0}]
+        set px1 [expr {$tx - $vx}]
+        set px2 [expr {$tx + $vx}]
     } else {
-        set extent [list [expr {$xlo - 0.15}] [expr {$tx + $reachx}]]
+        set padwidth [expr {max($tw, [via_span $count])}]
+        set px1 [expr {$side eq "left" ? $tx - $tw / 2.0 : $tx + $tw / 2.0 - $padwidth}]
+        set px2 [expr {$px1 + $padwidth}]
+    }
+    if {$side eq "left"} {
+        set extent [list [expr {min($px1, $tx - $tw / 2.0)}] [expr {$xhi + 0.15}]]
+    } else {
+        set extent [list [expr {$xlo - 0.15}] [expr {max($px2, $tx + $tw / 2.0)}]]
     }
     lassign $extent x1 x2
     rect m3 $x1 [expr {$ylane - $half}] $x2 [expr {$ylane + $half}]
@@ -580,19 +656,19 @@ foreach lane $lanes {
     lappend drawn [list $net $ylane] [list $ylane $x1 $x2 $half]
     if {$layer eq "m4"} {
         set vy [expr {max(0.3, $width) / 2.0}]
-        rect via3 [expr {$tx - $vx}] [expr {$ylane - $vy}] [expr {$tx + $vx}] [expr {$ylane + $vy}]
-        set via [cuts [expr {2 * $vx}] [expr {2 * $vy}]]
+        rect via3 $px1 [expr {$ylane - $vy}] $px2 [expr {$ylane + $vy}]
+        set via [cuts [expr {$px2 - $px1}] [expr {2 * $vy}]]
         set ytop [expr {$ylane + $vy}]
         set ybottom [expr {$ylane - $vy}]
     } else {
         set span [expr {max(0.3, $width)}]
         set y3 [expr {$ylane - $span / 2.0}]
         set y4 [expr {$y3 + $span + 0.1}]
-        rect via3 [expr {$tx - $vx}] $y3 [expr {$tx + $vx}] [expr {$y3 + $span}]
-        rect m4 [expr {$tx - $vx}] $y3 [expr {$tx + $vx}] [expr {$y4 + $span}]
-        rect via4 [expr {$tx - $vx}] $y4 [expr {$tx + $vx}] [expr {$y4 + $span}]
-        rect m5 [expr {$tx - $vx}] $y4 [expr {$tx + $vx}] [expr {$y4 + $span}]
-        set via [cuts [expr {2 * $vx}] $span]
+        rect via3 $px1 $y3 $px2 [expr {$y3 + $span}]
+        rect m4 $px1 $y3 $px2 [expr {$y4 + $span}]
+        rect via4 $px1 $y4 $px2 [expr {$y4 + $span}]
+        rect m5 $px1 $y4 $px2 [expr {$y4 + $span}]
+        set via [cuts [expr {$px2 - $px1}] $span]
         set ytop [expr {$y4 + $span}]
         set ybottom $y3
     }
