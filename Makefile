@@ -10,7 +10,7 @@ XSCHEM_HOME := $(BUILD)/home
 STIMULUS := $(BUILD)/stim/prbs7.spice
 CONFIG := signoff/tia.toml
 
-.PHONY: all netlists layout layout-plot vvp stimulus model eye-long demo test unit-tests seq-test seq-flow signoff noise-shares datasheet plots sheets clean
+.PHONY: all netlists layout layout-plot antenna vvp stimulus model eye-long demo test unit-tests seq-test seq-flow signoff noise-shares datasheet plots sheets clean
 all: netlists layout vvp stimulus model
 
 # LEAF NETLISTS
@@ -40,6 +40,18 @@ $(LAYOUT): layout/tia_front.tcl layout/gds_finish.tcl
 	cd $(BUILD)/layout && $(MAGIC) -T $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-GDS.tech \
 	  $(abspath layout/gds_finish.tcl) > finish.log 2>&1
 	@test -s $@ || { echo "Magic wrote no top cell, see $(BUILD)/layout/finish.log"; exit 1; }
+
+# ANTENNAS
+# signoff leaves antennas out on drawn blocks, so the kit's antenna deck runs here on every cell
+# that a layout/tia_*.tcl script draws, one thread each. A cell joins with its layout rule above.
+DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/tia_*.tcl))
+
+antenna: $(DRAWN:%=$(BUILD)/layout/%.gds)
+	@failed=0; \
+	for cell in $(DRAWN); do \
+	  tclsh tools/antenna.tcl $(BUILD)/layout/$$cell.gds $$cell $(BUILD)/antenna/$$cell || failed=1; \
+	done; \
+	test $$failed -eq 0
 
 # generates doc/plots/layout_tia_front.png from the drawn cell; the PNG is committed
 layout-plot: $(LAYOUT)
@@ -110,6 +122,7 @@ unit-tests: $(MODEL)
 	tclsh tests/seq_sim.test
 	tclsh tests/seq_flow.test
 	tclsh tests/model_fit.test
+	tclsh tests/antenna.test
 
 # the sign-off's seq_sim bench, run on its own
 seq-test:
@@ -136,7 +149,7 @@ signoff: all
 
 test: all
 	@passed=0; failed=0; \
-	for target in unit-tests seq-test signoff; do \
+	for target in unit-tests seq-test antenna signoff; do \
 	  if $(MAKE) --no-print-directory $$target; then passed=$$((passed + 1)); \
 	  else failed=$$((failed + 1)); echo "test target $$target failed"; fi; \
 	done; \

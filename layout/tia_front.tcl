@@ -533,7 +533,7 @@ foreach suffix {0 1} pair {first second} {
         {dummy D 2 1} | {dummy D 2 1} \
         [list mos M4R$suffix 2 1 8 vss inr vbn] \
         {dummy D 2 1}] {vbn vss} {{in inr}} \
-        [dict create pair $pair up vss widths {vss 0.4 in 0.45} cuts {in 3}]]
+        [dict create pair $pair up vss widths {vss 0.4 in 0.45} cuts {in 3 inr 2}]]
 }
 
 # common-gate input device and its replica, facing each other
@@ -545,7 +545,7 @@ foreach suffix {0 1} pair {first second} {
         {dummy D 5 0.25} | {dummy D 5 0.25} \
         [list mos M1R$suffix 5 0.25 2 inr o1r g1r] \
         {dummy D 5 0.25}] {{g1 g1r} vss} {{o1 o1r} {in inr}} \
-        [dict create pair $pair up vss widths {o1 0.35} cuts {o1 2 in 2}]]
+        [dict create pair $pair up vss widths {o1 0.35 in 0.35} cuts {o1 2 in 2}]]
 }
 
 # gate resistors of the active inductors
