@@ -1,6 +1,6 @@
 # Run from build/layout: magic -dnull -noconsole -T $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-GDS.tech gds_finish.tcl
 # The drawn cell is copied as Magic wrote it. The top cell adds what Magic's own GDS lacks:
-# EXTBlock over each rppd body, grown 0.18 um past its poly, and the port labels.
+# EXTBlock over each rppd body, grown 0.185 um past its poly, and the port labels.
 
 proc extblock {x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um

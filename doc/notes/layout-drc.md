@@ -19,5 +19,19 @@ all in Metal1 and all at the narrow devices, while every matched row was clean.
   1 um and places its own contact 0.5 um above the channel.
 - Single-finger devices get no gate bar, only the stub to the via.
 
-The next draw was clean, and every draw since (`signoff run signoff/tia_front.toml`, DRC on one
-thread, 5 to 8 s).
+The next draw was clean, and so was every draw until the rows were split into halves
+(`signoff run signoff/tia_front.toml`, DRC on one thread, 5 to 12 s).
+
+## Failures of the halved drawing
+
+- M3.b (Metal3 space at least 0.21 um). A junction with two cuts on a 0.3 um Metal5 track stacked
+  its cuts along the track, so its Metal3 pad reached 0.41 um past the lane, 0.09 um from the next
+  lane. Cuts beyond what the track's width holds are now set in a line along the lane.
+- M4.b (Metal4 space at least 0.21 um). That line of cuts, on the `in` and `o1` tracks, widened the
+  Metal4 under the track to 0.19 um from the next Metal4 track. The `in`, `o1` and `y` tracks are
+  now drawn as wide as their cuts (1.12, 0.71 and 0.71 um), and a pad wider than its track grows
+  towards the rows only.
+- M1.b (Metal1 space at least 0.18 um) between the substrate ring and the tap of the last row. The
+  script reused the variable that held the next row's top for the lanes' y, so the ring was drawn
+  from a lane. The lanes have a variable of their own.
+- Rppd.d, in doc/notes/layout-gds.md.

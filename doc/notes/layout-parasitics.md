@@ -1,65 +1,127 @@
-# Wiring of the drawn input stage: bandwidth and booster margin
+# Wiring of the drawn input stage
 
-The input stage is drawn as rows of devices with a channel of vertical tracks on their left, one
-track a net (layout/tia_front.tcl). Sources and drains drop in Metal2 to Metal3 lanes under each
-row, gates rise to lanes above it, and every lane runs to its net's track. Main and replica units
-alternate in every matched row.
+The input stage is drawn as rows of devices between two channels of vertical tracks
+(layout/tia_front.tcl). Main and shared nets have their tracks in the left channel, the
+replica's in the right one. Every row is split into a main half, placed from the left channel,
+and a replica half, placed against the right channel, and each half ends in shorted dummies.
+Each net's lanes run from its own channel to its taps only, so a main lane and a replica lane
+that share a slot meet end to end, at least two dummies and a 2 um gap apart. No replica lane or
+riser runs beside or across a main one, and no shield is drawn between the halves.
+
+The main and replica units are therefore not in common centroid. The A and B units of each
+main device sit side by side in the left half of their rows, and the replica unit sits in the
+right half of the same rows, its centre 25 um (M4) to 42 um (M3) from the centre of the main
+units. Gradients across the block are not cancelled between main and replica. The offset bench
+draws random mismatch only, which gives an untrimmed offset of about 40 mV either way, and does
+not see them.
+
+## Rows
+
+| Rows | Devices | Lanes |
+|---|---|---|
+| 1, 2 (facing) and 3 | M7 | `y` shared between rows 1 and 2, vdd and vbp7 on the gate sides |
+| 4 | M3, M11, M12, R1, R3, C1 and their replicas | `x`, `y`, `g1`, enb, vss, `cz` |
+| 5 | M6 | `x`, vdd, vbp |
+| 6, 7 (facing) | M2, M14 | `in` shared, `x` and vss on the gate sides |
+| 8, 9 (facing) | M4 | `in` shared, vss and vbn on the gate sides |
+| 10, 11 (facing) | M1 | `in` and `o1` shared, vss for the dummies on the gate sides |
+| 12 | R8, R8R | `g5`, `o1` |
+| 13 | M5, M13 | `o1`, vdd, `g5`, en |
+| 14, 15 | M9, M10, M15 to M18 | en, enb, hold, sense |
+| 16 | R2, R7, R7R, C2 | bias lines |
+
+Two facing rows share one set of source and drain lanes. The second row is drawn mirrored,
+with its gates and substrate tap below, so both rows reach the shared lanes with short risers.
+Strips of the nets named as rising (vss in M2 and M4, vdd in M7, `x` in M2) go to the gate side,
+and the gate is then taken out past the unit's first strip. The only lane between M4's facing
+rows, and between M2's, is `in`.
+
+## Extracted capacitance
+
+Total wiring capacitance of each net and the couplings between main and replica nets, from
+`signoff extract signoff/tia_front.toml` (Magic, capacitance only). Before is the drawing at
+commit 7524cc5, after is the drawing at commit 4ade051.
+
+| Net | Before (fF) | After (fF) |
+|---|---|---|
+| `in` | 50.7 | 23.5 |
+| `x` | 37.0 | 28.5 |
+| `y` | 37.5 | 32.1 |
+| `o1` | 20.7 | 17.2 |
+| `g1` | 20.1 | 18.3 |
+| `g5` | 7.4 | 5.6 |
+
+| Coupling | Before (fF) | After (fF) |
+|---|---|---|
+| `in` to `inr` | 4.06 | below 0.01 |
+| `g1` to `g1r` | 3.35 | below 0.01 |
+| `o1` to `o1r` | 0.78 | below 0.01 |
+| `x` to `xr` | 1.49 | 0.16 |
+| `y` to `yr` | 1.20 | below 0.01 |
+| `g5` to `g5r` | 0.85 | below 0.01 |
+| en to ren | 9.38 | below 0.01 |
+| enb to renb | 20.94 | below 0.01 |
+| ren to enb | 3.50 | below 0.01 |
+
+"Below 0.01" means that the extraction writes no capacitor between the two nets. The 0.16 fF
+between `x` and `xr` is between the plates of C1 and C1R, which face each other across the gap
+in the booster row. Of the 23.5 fF on `in`, 8.9 fF go to vss and the substrate, 6.2 fF to
+`o1` (mostly the strips of M1 itself), 4.8 fF to vbn and 1.6 fF to `x`. The `x` to `y`
+coupling, which is Miller capacitance across M3, is 0.79 fF (0.87 fF before).
+
+The drawn cell is 78.9 by 189.2 um, 14948 um2 (tia_front.area_um2 of `signoff run
+signoff/tia_front.toml --only drc,lvs` at commit 4ade051), against 15842 um2 before.
+
+## Enables
+
+en (stage_en) and its complement enb have their tracks in the left channel and lanes in the main
+half; ren (bias_en) and renb in the right channel and the replica half. The extraction writes no
+capacitor between any two of them (9.4 fF between en and ren before). In the wake bench's deck
+at ff_hot, 50 uA and cnt 15, run once in ngspice with bias_en saved, bias_en rose to 1.440 V
+(120 mV above vddd) when stage_en rose at 241 ns with the extraction of commit 7524cc5. With the
+extraction of commit 4ade051 its highest value is 1.321 V, at its own rise, and it does not move
+when stage_en rises (schematic tia_gain, tia_buf, tia_bias in both).
 
 ## Failures
 
-The first draw put every track side by side at 0.7 um pitch in Metal4, ran all the PMOS rows in
-one well above the NMOS rows, and ordered the lanes freely. Its extracted netlist
-(`signoff extract`) loaded the signal nodes far beyond the schematic's wire estimates:
+- The first draw put every track side by side in one channel, ran all PMOS rows in one well and
+  ordered the lanes freely. It loaded `y` with 89.5 fF, `x` 64.2, `in` 70.2 and `o1` 38.5 fF,
+  and the bandwidth at ss_hot fell to 813 MHz at 50 uA. Rows were then ordered by their nets,
+  each PMOS row got its own well and signal tracks went to Metal5 between Metal4 tracks.
+- That drawing interleaved main and replica units in every row, so the replica's risers crossed
+  the main lanes and their tracks ran side by side. It read the couplings in the "before"
+  column above, with 50.7 fF on `in`.
+- Splitting the rows into halves with two channels removed the couplings and took `in` to
+  38.5 fF. Facing the M2, M4 and M1 rows in pairs took it to 33.8 fF, as each strip of a pair
+  then had a riser across the whole shared region, whatever its lane. Sending the strips of the
+  other nets to the gate side left only `in` between the facing rows and took `in` to 23 fF.
+- In the first facing M1 pair, R8 led one row and R8R ended the other, so the units of the two
+  rows were offset and risers of `in`, `o1` and vss ran into each other in the shared region.
+  LVS found `in`, `o1` and `o1r` shorted to vss. The gate resistors now have a row of their
+  own, and the units of facing rows sit at the same x.
+- Drawing M3, M5 and M1 with twice the fingers at half their width, to halve the current of
+  their drain strips, added 5.1 fF to `y`, 3.0 fF to `o1`, 1.5 fF to `g1` and 1.4 fF to `in`.
+  The fingers were kept as they were (doc/notes/layout-current.md).
 
-| Net | Estimate (fF) | First draw (fF) | Largest couplings (fF) |
+## Bandwidth and booster margin
+
+The compensation was left at the sheet's values, C1 8 um (100 fF) with R3 3.9 um and C1R 6 um
+with R3R 6 um, because the lighter `x` and `y` raised both the margin and the bandwidth. With
+the sheet's R8 of 0.9 kohm and R8R of 1.8 kohm drawn, on the extracted core at commit 4ade051
+(`signoff sim`, `--samples 0`, one bench at a time):
+
+| Figure | Corner | Before | After |
 |---|---|---|---|
-| `y` | 6 | 89.5 | vdd 26.8, `x` 18.7, `yr` 17.2 |
-| `x` | 4 | 64.2 | `y` 18.7, `in` 9.9 |
-| `in` | 10 | 70.2 | vss 25.8, `inr` 12.6, `o1` 12.1 |
-| `o1` | 15 | 38.5 | `in` 12.1, vdd 8.5 |
+| Booster phase margin, loop | ff_cold, 5 uA | 47.9 deg | 52.2 deg |
+| Replica phase margin, loop_replica | ff_cold, 5 uA | 59.7 deg | 65.4 deg |
+| Bandwidth, ac | ss_hot, 50 uA | 940 MHz | 1003 MHz |
+| Bandwidth with the 91 uA one level, ac | ss_hot | 818 MHz | 863 MHz |
+| front_bw of tia_front alone | ss_hot, 50 uA | 994 MHz | 1074 MHz |
+| Headroom | ss_cold; ss_hot, 50 uA | 50 mV | 50 mV |
+| Least VDS - VDSAT (M4R) | ss_hot | 29.3 mV | 29.3 mV |
 
-With it the bandwidth at ss_hot read 813 MHz at 50 uA and 732 MHz with the 91 uA one level,
-against 1025 and 887 MHz on the schematic (`signoff sim ... ac --corner ss_hot`, scratch
-configuration with the layout key). Deleting every wire capacitor of one net from that netlist
-showed where the loss sat: 1064 MHz with none at all, 1015 MHz without those of `x`, 1039 MHz
-without `y`, 845 MHz without `in` and 837 MHz without `o1`. The `x` to `y` coupling is Miller
-capacitance across M3, so it also cut the booster's phase margin.
-
-## Fixes to the drawing
-
-- Rows follow the nets: M7 above M3, then M6, M2, M4, M1, M5 with the output clamps, and the
-  enables. Every PMOS row has its own well and tap, so wells no longer decide the order.
-- Each signal track sits between two of the replica's. Signal tracks are Metal5 and replica
-  tracks Metal4, so the nearest signal track on the same layer is two pitches away, and the nets
-  with the most lanes sit nearest the rows.
-- Lanes under a row put a supply or an empty lane between two signal nets, and a net used in one
-  row only (`cz`, `czr`) gets a lane between its own taps with no track.
-- R1, R3 and C1 sit in the booster's row next to M3, and R8 and R8R at the near end of the M1 rows.
-- From 0.56 um up, the strips of a device carry no Metal2 over the channel. One via at each
-  strip's lower end takes it down, which took `in` to `o1` coupling from 9.7 to 5.3 fF.
-- M7 is drawn with 5 um fingers (ng 12 on the sheet), which halves its drain strips on `y`. M4
-  was tried the same way with 4 um fingers, but its current then left the 2 um fingers of the vbn
-  diode and rose, and the least VDS - VDSAT at ss_hot fell from 29.3 to 16.8 mV (M1R). M4 keeps
-  the diode's 2 um fingers.
-
-The drawn signal nodes now carry (`signoff extract` at commit e468a51) 51 fF (`in`), 21 fF (`o1`), 37 fF (`x`), 38 fF (`y`) and
-20 fF (`g1`), and `x` to `y` 0.9 fF.
-
-## Compensation
-
-The drawn load of `x` and `y` still costs booster phase margin. At the schematic's 77 fF Miller
-capacitor the whole sign-off on an intermediate draw read 40.5 degrees at ff_cold, and 52.9
-degrees with every wire capacitor of `x` and `y` deleted from its netlist. Larger C1 buys margin
-and costs bandwidth, and a longer R3 does the reverse, about 7 MHz of the one-level bandwidth for
-each degree either way. On the final draw, at ff_cold (margin) and ss_hot with the one level:
-
-| C1 (um) | R3 (um) | Phase margin (deg) | One-level bandwidth (MHz) |
-|---|---|---|---|
-| 8 | 3.66 | 50.4 | 800 |
-| 8 | 3.8 | 49.0 | 811 |
-| 8 | 3.95 | 47.4 | 822 |
-| 8 | 4.1 | 45.8 | 834 |
-| 7.6 | 3.66 | 47.7 | 817 |
-
-C1 is now 8 um (100 fF) and R3 3.9 um, between the two limits. The replica's C1R is 6 um and R3R
-6 um (59.7 degrees at ff_cold, against 41.2 with 5 um and 7.6 um on the intermediate draw).
+The "before" column is the sign-off run of .ci/run at commit 8c0bb0a, with the earlier R8 of
+about 100 ohm. Before R8 was resized on this drawing (commit e99387d), the loop read 52.4
+degrees and the one-level bandwidth 835 MHz. On the earlier drawing, larger C1 bought margin and
+cost bandwidth and a longer R3 did the reverse, about 7 MHz of the one-level bandwidth for each
+degree either way.
