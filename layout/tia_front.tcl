@@ -93,13 +93,18 @@ proc place {name yshift x y} {
 # Under 0.3 um the generator's gate contact sits too close to the strips, so the gate is brought
 # out through a contact of our own further up.
 # From 0.56 um up the strips get no Metal2 of the generator's: one via at the strip's lower end
-# takes it down, so no Metal2 runs beside the neighbouring strip over the channel.
+# takes it down, so no Metal2 runs beside the neighbouring strip over the channel. The drains of
+# M3 and M5 carry up to 192 uA, more than half of what their Metal1 takes, so they keep the
+# generator's vias and Metal2 along the whole strip.
+set drain_vias {M3A M3B M3R M5A M5B M5R}
 proc mos {kind name w l nf x y {flip 1}} {
     box values 0 0 0 0
     set contact [expr {$w < 0.3 ? 0 : 1}]
     set vias [expr {$w < 0.56 ? 100 : 0}]
+    # the generator calls the outer strips drains, the opposite of the rows here
+    set drainvias [expr {$name in $::drain_vias ? 100 : $vias}]
     magic::gencell sg13g2::sg13_lv_${kind}mos $name w $w l $l nf $nf guard 0 topc $contact botc 0 viagate 0 \
-        viasrc $vias viadrn $vias
+        viasrc $drainvias viadrn $vias
     set yshift [expr {$kind eq "n" ? 0.095 : 0.03}]
     if {$w < 0.3} {set yshift 0.0}
     set width [place $name $yshift 0 0]
@@ -390,7 +395,9 @@ proc row {kind top units gateslots sdslots {options {}}} {
                 continue
             }
             set ylane [dict get $sdy $net]
-            if {$w < 0.56} {
+            if {$w >= 0.56 && $k % 2 == 1 && $name in $::drain_vias} {
+                rect m2 [expr {$sx - 0.1}] [expr {$ylane - $dir * 0.15}] [expr {$sx + 0.1}] [at [expr {$slo + 0.3}]]
+            } elseif {$w < 0.56} {
                 rect m2 [expr {$sx - 0.1}] [expr {$ylane - $dir * 0.15}] [expr {$sx + 0.1}] [at [expr {$slo + 0.1}]]
                 rect m1 [expr {$sx - 0.15}] [at [expr {$slo - 0.3}]] [expr {$sx + 0.15}] [at [expr {$slo + 0.1}]]
             } else {
