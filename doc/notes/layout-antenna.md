@@ -28,6 +28,6 @@ M5 row.
 No diode or jumper was added. In the halved drawing (doc/notes/layout-parasitics.md) the replica
 channel runs beside the replica half, so M10R's `ren` lane is 8 um long, and the enables of
 the main half have their own short lanes in the left channel. `make antenna` passes on
-tia_front at commit 4ade051. To see the remaining margin, a copy of the deck with Ant.b lowered
+tia_front at commit b290c3f. To see the remaining margin, a copy of the deck with Ant.b lowered
 to 20, run once outside the project, listed every gate above that: the largest cumulative ratio
 is 107 (M10R), then 79 (M9R) and 66 (M10).

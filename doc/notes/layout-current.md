@@ -57,19 +57,21 @@ cut each, 1.4 and 1.2 times the cut's limit.
 
 ## Device strips
 
-Each source and drain strip leaves its device through one Via1 cut at the lane's end, a 0.2 um
-Metal2 riser and one Via2 cut. The largest strip current is 192 uA (the drain strip of M3A,
-M3B and M3R), which leaves those 2.1 times their limit. The strips' own Metal1, 0.26 um wide,
-carries the whole strip current at the via end:
+Most source and drain strips leave their device through one Via1 cut at the lane's end, a 0.2 um
+Metal2 riser and one Via2 cut, and the strip's own Metal1 (0.26 um wide) carries the whole
+strip current at that end. That suits every strip up to 81 uA (M1's drains). The drain strips
+of M3 (192 uA) and M5 (162 uA) would load their Metal1 with 0.74 and 0.62 mA/um, 1.4 and 1.6
+times short of the limit, so they keep the generator's vias along the whole strip and a 0.2 um
+Metal2 over it.
 
-| Strip | Current (uA) | Metal1 density (mA/um) | Margin |
-|---|---|---|---|
-| M3 drain (`y`, `yr`) | 192 | 0.74 | 1.4 |
-| M5 drain (`o1`, `o1r`) | 162 | 0.62 | 1.6 |
-| M1 drain (`o1`, `o1r`) | 81 | 0.31 | 3.2 |
-| M4, M7, M6, M2 | at most 52 | at most 0.2 | over 5 |
+| Strip | Current (uA) | Carried by | Limit (mA) | Margin |
+|---|---|---|---|---|
+| M3 drain (`y`, `yr`) | 192 | Metal2 0.2 um, one Via2 cut | 0.4 | 2.1 |
+| M5 drain (`o1`, `o1r`) | 162 | Metal2 0.2 um, one Via2 cut | 0.4 | 2.5 |
+| M1 drain (`o1`, `o1r`) | 81 | Metal1 0.26 um, one Via1 cut | 0.26 | 3.2 |
+| M3, M5, M1 sources | at most 96 | Metal1 0.26 um, one Via1 cut | 0.26 | 2.7 |
+| M4, M7, M6, M2 | at most 52 | Metal1 0.26 um, one Via1 cut | 0.26 | over 5 |
 
-The drain strips of M3 and M5 are inside the LEF's limit but short of the factor of two that
-the lanes keep. Twice the fingers at half the width would halve their current. Drawn that way
-(with M1 as well) it cost 5.1 fF on `y` and 3.0 fF on `o1` (doc/notes/layout-parasitics.md), so
-the strips are left as drawn and stay an open item of the layout.
+Drawing M3, M5 and M1 with twice the fingers at half their width would also have halved the
+strip currents, but it cost 5.1 fF on `y` and 3.0 fF on `o1`; the vias along the strips cost
+0.6 and 0.9 fF (doc/notes/layout-parasitics.md).

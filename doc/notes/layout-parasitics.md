@@ -40,16 +40,16 @@ rows, and between M2's, is `in`.
 
 Total wiring capacitance of each net and the couplings between main and replica nets, from
 `signoff extract signoff/tia_front.toml` (Magic, capacitance only). Before is the drawing at
-commit 7524cc5, after is the drawing at commit 4ade051.
+commit 7524cc5, after is the drawing at commit b290c3f.
 
 | Net | Before (fF) | After (fF) |
 |---|---|---|
 | `in` | 50.7 | 23.5 |
-| `x` | 37.0 | 28.5 |
-| `y` | 37.5 | 32.1 |
-| `o1` | 20.7 | 17.2 |
+| `x` | 37.0 | 28.6 |
+| `y` | 37.5 | 32.7 |
+| `o1` | 20.7 | 18.1 |
 | `g1` | 20.1 | 18.3 |
-| `g5` | 7.4 | 5.6 |
+| `g5` | 7.4 | 5.7 |
 
 | Coupling | Before (fF) | After (fF) |
 |---|---|---|
@@ -67,10 +67,10 @@ commit 7524cc5, after is the drawing at commit 4ade051.
 between `x` and `xr` is between the plates of C1 and C1R, which face each other across the gap
 in the booster row. Of the 23.5 fF on `in`, 8.9 fF go to vss and the substrate, 6.2 fF to
 `o1` (mostly the strips of M1 itself), 4.8 fF to vbn and 1.6 fF to `x`. The `x` to `y`
-coupling, which is Miller capacitance across M3, is 0.79 fF (0.87 fF before).
+coupling, which is Miller capacitance across M3, is 0.85 fF (0.87 fF before).
 
 The drawn cell is 78.9 by 189.2 um, 14948 um2 (tia_front.area_um2 of `signoff run
-signoff/tia_front.toml --only drc,lvs` at commit 4ade051), against 15842 um2 before.
+signoff/tia_front.toml --only drc,lvs` at commit b290c3f), against 15842 um2 before.
 
 ## Enables
 
@@ -101,22 +101,24 @@ when stage_en rises (schematic tia_gain, tia_buf, tia_bias in both).
   own, and the units of facing rows sit at the same x.
 - Drawing M3, M5 and M1 with twice the fingers at half their width, to halve the current of
   their drain strips, added 5.1 fF to `y`, 3.0 fF to `o1`, 1.5 fF to `g1` and 1.4 fF to `in`.
-  The fingers were kept as they were (doc/notes/layout-current.md).
+  The fingers were kept, and the drains of M3 and M5 keep the generator's vias and Metal2 along
+  the strip instead, which added 0.6 fF to `y` and 0.9 fF to `o1`
+  (doc/notes/layout-current.md).
 
 ## Bandwidth and booster margin
 
 The compensation was left at the sheet's values, C1 8 um (100 fF) with R3 3.9 um and C1R 6 um
 with R3R 6 um, because the lighter `x` and `y` raised both the margin and the bandwidth. With
-the sheet's R8 of 0.9 kohm and R8R of 1.8 kohm drawn, on the extracted core at commit 4ade051
+the sheet's R8 of 0.9 kohm and R8R of 1.8 kohm drawn, on the extracted core at commit b290c3f
 (`signoff sim`, `--samples 0`, one bench at a time):
 
 | Figure | Corner | Before | After |
 |---|---|---|---|
 | Booster phase margin, loop | ff_cold, 5 uA | 47.9 deg | 52.2 deg |
 | Replica phase margin, loop_replica | ff_cold, 5 uA | 59.7 deg | 65.4 deg |
-| Bandwidth, ac | ss_hot, 50 uA | 940 MHz | 1003 MHz |
-| Bandwidth with the 91 uA one level, ac | ss_hot | 818 MHz | 863 MHz |
-| front_bw of tia_front alone | ss_hot, 50 uA | 994 MHz | 1074 MHz |
+| Bandwidth, ac | ss_hot, 50 uA | 940 MHz | 1001 MHz |
+| Bandwidth with the 91 uA one level, ac | ss_hot | 818 MHz | 861 MHz |
+| front_bw of tia_front alone | ss_hot, 50 uA | 994 MHz | 1072 MHz |
 | Headroom | ss_cold; ss_hot, 50 uA | 50 mV | 50 mV |
 | Least VDS - VDSAT (M4R) | ss_hot | 29.3 mV | 29.3 mV |
 
