@@ -57,6 +57,7 @@ for {set index [expr {[llength $left_tracks] - 3}]} {$index >= 0} {incr index -3
     set x [expr {$x + $width + $track_space}]
 }
 set rowx [expr {$x + 0.7}]
+# the booster row and the M4 rows fill the width between the channels
 set rowright [expr {$rowx + 47.55}]
 set reach [dict create]
 set lanes {}
@@ -175,7 +176,8 @@ proc strip_span {w} {
 # empty, to space two signal lanes apart. Lanes are 0.3 um wide unless the row's widths say
 # otherwise, and its cuts give the cuts in a line where a lane meets a Metal5 track.
 # Two rows can face each other across one set of source and drain lanes: the first keeps its
-# gates on top and has no tap, the second is mirrored, with its gates and its tap below.
+# gates on top and has no tap, the second is mirrored, with its gates and its tap below. Strips
+# of a row's up nets go to lanes on the gate side, which leaves the shared lanes to the others.
 proc unit_extent {unit} {
     lassign $unit type name w l
     switch $type {
@@ -606,6 +608,13 @@ foreach {net width layer} $right_tracks {
 }
 set right [expr {$x + 0.2}]
 
+# LANES
+# A lane runs from its net's track to the far end of its taps, or between its taps for a net
+# of one row. Where it meets a Metal5 track the via to Metal5 sits above the lane, along the
+# track, to keep the vias unstacked. More cuts than the track's width holds are set in a line
+# along the lane, on a local widening of the track, so the junction stays within the lane's
+# own slot.
+
 # lanes of two facing rows merged
 set merged [dict create]
 foreach lane $lanes {
@@ -620,12 +629,6 @@ foreach lane $lanes {
 }
 set lanes [dict values $merged]
 
-# LANES
-# A lane runs from its net's track to the far end of its taps, or between its taps for a net
-# of one row. Where it meets a Metal5 track the via to Metal5 sits above the lane, along the
-# track, to keep the vias unstacked. More cuts than the track's width holds are set in a line
-# along the lane, on a local widening of the track, so the junction stays within the lane's
-# own slot.
 set drawn {}
 foreach lane $lanes {
     lassign $lane net ylane xlo xhi width count row
