@@ -5,7 +5,7 @@ onto the main booster's `x` lane instead of `xr`. In the halved drawing `x` and 
 slot above the booster row end to end, so the `x` lane then runs on into the replica half and
 meets the `xr` lane: the drawn main and replica booster inputs become one net.
 signoff/tia_front.toml expects LVS to fail with it, and it does (`signoff run
-signoff/tia_front.toml --only faults -v` at commit 5dcba5a: the layout's merged net matches
+signoff/tia_front.toml --only faults -v` at commit d1c64b8: the layout's merged net matches
 neither `x` nor `xr` of the sheet).
 
 ## Failures
