@@ -32,9 +32,9 @@ not see them.
 
 Two facing rows share one set of source and drain lanes. The second row is drawn mirrored,
 with its gates and substrate tap below, so both rows reach the shared lanes with short risers.
-Strips of the nets named as rising (vss in M2 and M4, vdd in M7, `x` in M2) go to the gate side,
-and the gate is then taken out past the unit's first strip. The only lane between M4's facing
-rows, and between M2's, is `in`.
+Strips of the nets named as rising (vdd in M7, `x` and vss in M2, vss in M4 and in M1's dummies)
+go to the gate side, and the gate is then taken out past the unit's first strip. The only lanes
+between M4's facing rows, and between M2's, are `in` and `inr`.
 
 ## Extracted capacitance
 
