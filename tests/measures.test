@@ -597,6 +597,127 @@ test noise-no-gain {an output that does not depend on the light fails} -body {
     list [figures $result in_rms_na] [string match "*does not depend on vlight*" [lindex $result 2]]
 } -result {{} 1}
 
+# LIFT OF A NODE IMPEDANCE
+# 1 A into a known network. The lift is the largest |Z| from 10 MHz to 3 GHz over |Z| at 10 MHz.
+
+# |Z| of r in series with l, shunted by c
+proc rl_c {f r l c} {
+    set w [expr {$::two_pi * $f}]
+    expr {sqrt(($r * $r + $w * $w * $l * $l) / (pow(1 - $w * $w * $l * $c, 2) + pow($w * $r * $c, 2)))}
+}
+
+# |Z| of 1 kohm in series with two parallel tanks of Q 2, r1 at 300 MHz and r2 at 2 GHz
+proc two_tanks {f r1 r2} {
+    set re 1000.0
+    set im 0.0
+    foreach r [list $r1 $r2] f0 {300e6 2e9} {
+        set x [expr {2.0 * ($f / $f0 - $f0 / $f)}]
+        set re [expr {$re + $r / (1 + $x * $x)}]
+        set im [expr {$im - $r * $x / (1 + $x * $x)}]
+    }
+    expr {hypot($re, $im)}
+}
+
+# largest value of a magnitude procedure from 10 MHz to 3 GHz on 20000 points a decade, over its
+# value at 10 MHz, and where it lies
+proc known_lift {magnitude args} {
+    set low [$magnitude 10e6 {*}$args]
+    set peak $low
+    set where 10e6
+    for {set k 0} {$k <= 50000} {incr k} {
+        set f [expr {10e6 * pow(10, $k / 20000.0)}]
+        if {$f > 3e9} break
+        set value [$magnitude $f {*}$args]
+        if {$value > $peak} {
+            set peak $value
+            set where $f
+        }
+    }
+    list [expr {$peak / $low}] [expr {$where / 1e6}]
+}
+
+proc lift {network {replacements {}}} {
+    run_case lift_known.spice [list NETWORK $network {*}$replacements]
+}
+
+set rl_network {rseries node middle R
+lseries middle 0 L
+cnode node 0 C}
+
+proc rl_case {r l c} {
+    lift [string map [list R $r L $l C $c] $::rl_network]
+}
+
+test lift-known {500 ohm and 50 nH shunted by 200 fF: lift 1.468 near 1.37 GHz} -body {
+    lassign [known_lift rl_c 500.0 50e-9 200e-15] expected where
+    set result [rl_case 500 50n 200f]
+    list [near [figure $result lift] $expected [expr {0.003 * $expected}]] \
+        [near [figure $result lift_peak_mhz] $where [expr {0.02 * $where}]] \
+        [near [figure $result lift_low_ohm] 500.0 0.5]
+} -result {1 1 1}
+
+test lift-inductance-doubled {100 nH reads its own, greater lift} -body {
+    lassign [known_lift rl_c 500.0 100e-9 200e-15] expected
+    lassign [known_lift rl_c 500.0 50e-9 200e-15] single
+    set value [figure [rl_case 500 100n 200f] lift]
+    list [near $value $expected [expr {0.003 * $expected}]] [expr {abs($value - $single) > 0.2}]
+} -result {1 1}
+
+test lift-diode-load {a load without inductance falls from 10 MHz on and reads 1} -body {
+    set result [rl_case 500 1p 200f]
+    list [near [figure $result lift] 1.0 1e-6] [near [figure $result lift_peak_mhz] 10.0 1e-6]
+} -result {1 1}
+
+# The resonance at 5 GHz lies above the window, so the lift is the value of the last point at or
+# below 3 GHz, which lies between the values at 2.95 and 3 GHz, far below the peak's 40.
+test lift-above-window {a peak at 5 GHz counts only up to 3 GHz} -body {
+    set low [rl_c 10e6 100.0 20e-9 50e-15]
+    set value [figure [rl_case 100 20n 50f] lift]
+    list [expr {$value >= [rl_c 2.95e9 100.0 20e-9 50e-15] / $low}] [expr {$value <= [rl_c 3e9 100.0 20e-9 50e-15] / $low}] \
+        [expr {[rl_c 5.03e9 100.0 20e-9 50e-15] / $low > 30}]
+} -result {1 1 1}
+
+set tanks_network {rbase node first 1k
+rfirst first second R1
+lfirst first second {R1/(2*6.283185307179586*300e6)}
+cfirst first second {2/(R1*6.283185307179586*300e6)}
+rsecond second 0 R2
+lsecond second 0 {R2/(2*6.283185307179586*2e9)}
+csecond second 0 {2/(R2*6.283185307179586*2e9)}}
+
+proc tanks_case {r1 r2} {
+    lift [string map [list R1 $r1 R2 $r2] $::tanks_network]
+}
+
+test lift-peak-early {the higher of two peaks comes first} -body {
+    lassign [known_lift two_tanks 1000.0 500.0] expected where
+    set result [tanks_case 1000 500]
+    list [near [figure $result lift] $expected [expr {0.003 * $expected}]] \
+        [near [figure $result lift_peak_mhz] $where [expr {0.02 * $where}]] [expr {$where < 400}]
+} -result {1 1 1}
+
+test lift-peak-late {the higher of two peaks comes last} -body {
+    lassign [known_lift two_tanks 500.0 1000.0] expected where
+    set result [tanks_case 500 1000]
+    list [near [figure $result lift] $expected [expr {0.003 * $expected}]] \
+        [near [figure $result lift_peak_mhz] $where [expr {0.02 * $where}]] [expr {$where > 1500}]
+} -result {1 1 1}
+
+test lift-sweep-late {a sweep that starts above 10 MHz prints no lift} -body {
+    set result [lift [string map {R 500 L 50n C 200f} $rl_network] {{ac dec 200 1e6 20e9} {ac dec 200 20e6 20e9}}]
+    list [figures $result lift] [string match "*does not span*" [lindex $result 2]]
+} -result {{} 1}
+
+test lift-sweep-short {a sweep that stops below 3 GHz prints no lift} -body {
+    set result [lift [string map {R 500 L 50n C 200f} $rl_network] {{ac dec 200 1e6 20e9} {ac dec 200 1e6 2e9}}]
+    figures $result lift
+} -result {}
+
+test lift-missing-vector {without the node's vector the measurement fails} -body {
+    set result [run_case lift_no_vector.spice]
+    list [expr {[lindex $result 1] > 0}] [figures $result lift]
+} -result {1 {}}
+
 set failed $tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed != 0}]
