@@ -302,8 +302,8 @@ N 1840 2280 2080 2280 {lab=vss}
 N 1840 2500 1950 2500 {lab=vss}
 N 1920 2715 1920 2960 {lab=vss}
 N 1920 2960 1950 2960 {lab=vss}
-N 1940 180 1960 180 {lab=en}
-N 1940 1340 1960 1340 {lab=ren}
+N 1940 180 1960 180 {lab=holdb}
+N 1940 1340 1960 1340 {lab=renbb}
 N 1950 2500 1950 2960 {lab=vss}
 N 1950 2960 2200 2960 {lab=vss}
 N 2000 0 2000 150 {lab=vdd}
@@ -412,9 +412,10 @@ C {lab_pin.sym} 1860 525 0 1 {name=l17 lab=vss}
 C {lab_wire.sym} 1610 180 0 0 {name=l18 lab=g5}
 C {lab_pin.sym} 1560 525 0 1 {name=l19 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1980 180 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1940 180 0 0 {name=l20 lab=en}
-T {o1 to vdd, M5 and
-gain stage off} 2010 80 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1940 180 0 0 {name=l20 lab=holdb}
+T {o1 to vdd until hold
+falls, so the kick of g1
+at stage_en finds it held} 2010 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 970 0 0 {name=M14 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1560 970 0 0 {name=l21 lab=hold}
 T {in clamp, 100 uA
@@ -460,10 +461,10 @@ T {replica, twice R8} 1655 1492 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1610 1340 0 0 {name=l33 lab=g5r}
 C {lab_pin.sym} 1560 1685 0 1 {name=l34 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1980 1340 0 0 {name=M13R l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1940 1340 0 0 {name=l35 lab=ren}
+C {lab_pin.sym} 1940 1340 0 0 {name=l35 lab=renbb}
 T {replica runs from bias_en,
-so o1r and o1f settle
-during the count} 2010 1230 0 0 0.2 0.2 {}
+so o1r and o1f settle in the
+count; lets go after renb} 2010 1230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2130 0 0 {name=M14R l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1560 2130 0 0 {name=l36 lab=renb}
 T {matches M14; the replica
@@ -518,3 +519,47 @@ C {lab_pin.sym} 1520 2500 0 0 {name=l102 lab=en}
 T {hold pulled up within a ns of
 en falling, before vbn and M4
 let go of in} 1500 2610 0 0 0.2 0.2 {}
+N 2360 2470 2360 2500 {lab=vdd}
+N 2360 2440 2360 2470 {lab=vdd}
+N 2360 2530 2360 2620 {lab=holdb}
+N 2360 2620 2360 2710 {lab=holdb}
+N 2360 2620 2420 2620 {lab=holdb}
+N 2300 2500 2320 2500 {lab=hold}
+N 2300 2500 2300 2620 {lab=hold}
+N 2300 2620 2300 2740 {lab=hold}
+N 2300 2740 2320 2740 {lab=hold}
+N 2260 2620 2300 2620 {lab=hold}
+N 2360 2740 2360 2770 {lab=vss}
+N 2360 2770 2360 2800 {lab=vss}
+N 2660 2470 2660 2500 {lab=vdd}
+N 2660 2440 2660 2470 {lab=vdd}
+N 2660 2530 2660 2620 {lab=renbb}
+N 2660 2620 2660 2710 {lab=renbb}
+N 2660 2620 2720 2620 {lab=renbb}
+N 2600 2500 2620 2500 {lab=renb}
+N 2600 2500 2600 2620 {lab=renb}
+N 2600 2620 2600 2740 {lab=renb}
+N 2600 2740 2620 2740 {lab=renb}
+N 2560 2620 2600 2620 {lab=renb}
+N 2660 2740 2660 2770 {lab=vss}
+N 2660 2770 2660 2800 {lab=vss}
+T {RELEASE} 2260 2350 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2340 2500 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2340 2740 0 0 {name=M23 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {hold inverter:
+M13 lets go of o1
+once the in clamp
+has let go of in} 2380 2540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2360 2440 3 1 {name=l103 lab=vdd}
+C {lab_pin.sym} 2360 2800 1 1 {name=l104 lab=vss}
+C {lab_pin.sym} 2260 2620 0 0 {name=l105 lab=hold}
+C {lab_pin.sym} 2420 2620 0 1 {name=l106 lab=holdb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 2500 0 0 {name=M24 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2640 2740 0 0 {name=M25 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {second replica inverter:
+M13R lets go one gate
+after the y clamp} 2680 2540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2660 2440 3 1 {name=l107 lab=vdd}
+C {lab_pin.sym} 2660 2800 1 1 {name=l108 lab=vss}
+C {lab_pin.sym} 2560 2620 0 0 {name=l109 lab=renb}
+C {lab_pin.sym} 2720 2620 0 1 {name=l110 lab=renbb}
