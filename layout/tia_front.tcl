@@ -41,12 +41,12 @@ proc via_span {n} {
 # rows. Signal tracks are Metal5, with a Metal4 track between two of them.
 set left_tracks {
     in 1.12 m5  vbn 0.3 m4  o1 0.71 m5  vbg 0.3 m4  x 0.3 m5  vbp 0.3 m4  g1 0.3 m5  vbp7 0.3 m4
-    y 0.71 m5  vbgf 0.3 m4  g5 0.3 m5  sense 0.3 m4  hold 0.3 m4  enb 0.3 m4  en 0.3 m4
+    y 0.71 m5  vbgf 0.3 m4  g5 0.3 m5  sense 0.3 m4  hold 0.3 m4  holdb 0.3 m4  enb 0.3 m4  en 0.3 m4
     vss 2.0 m4  vdd 2.0 m4
 }
 set right_tracks {
     inr 0.3 m5  vbp7r 0.3 m4  o1r 0.3 m5  renb 0.3 m4  xr 0.3 m5  ren 0.3 m4  yr 0.3 m5
-    g1r 0.3 m4  g5r 0.3 m5
+    g1r 0.3 m4  g5r 0.3 m5  renbb 0.3 m4
 }
 set track_space 0.5
 set track [dict create]
@@ -563,14 +563,14 @@ set y [row n $y {
 
 # active-inductor load and the output clamps
 set y [row p $y {
-    {mos M13 1 0.13 1 vdd o1 en}
+    {mos M13 1 0.13 1 vdd o1 holdb}
     {dummy D 4 0.13}
     {mos M5A 4 0.13 2 vdd o1 g5}
     {mos M5B 4 0.13 2 vdd o1 g5}
     {dummy D 4 0.13} | {dummy D 4 0.13}
     {mos M5R 4 0.13 2 vdd o1r g5r}
     {dummy D 4 0.13}
-    {mos M13R 1 0.13 1 vdd o1r ren}} {{g5 g5r} {en ren}} {{o1 o1r} vdd} \
+    {mos M13R 1 0.13 1 vdd o1r renbb}} {{g5 g5r} {holdb renbb}} {{o1 o1r} vdd} \
     {widths {o1 0.4 vdd 0.6} cuts {o1 2}}]
 
 # enables and the hold pull-up
@@ -579,17 +579,21 @@ set y [row p $y {
     {mos M9 0.5 0.13 1 vdd enb en}
     {mos M18 1 0.13 1 vdd hold en}
     {mos M15 0.15 4 1 vdd hold vss}
+    {mos M22 0.5 0.13 1 vdd holdb hold}
     {dummy D 1 0.13} | {dummy D 1 0.13}
+    {mos M24 0.5 0.13 1 vdd renbb renb}
     {mos M9R 0.5 0.13 1 vdd renb ren}
-    {dummy D 1 0.13}} {{en ren} vss} {vdd {enb renb} hold}]
+    {dummy D 1 0.13}} {{en ren} vss {hold renb}} {vdd {enb renb} hold {holdb renbb}}]
 set y [row n $y {
     {dummy D 1 0.13}
     {mos M10 0.3 0.13 1 vss enb en}
     {mos M16 1 1 1 sense hold vbn}
     {mos M17 1 0.13 1 vss sense en}
+    {mos M23 0.3 0.13 1 vss holdb hold}
     {dummy D 1 0.13} | {dummy D 1 0.13}
+    {mos M25 0.3 0.13 1 vss renbb renb}
     {mos M10R 0.3 0.13 1 vss renb ren}
-    {dummy D 1 0.13}} {{en ren} vbn} {vss {enb renb} hold sense}]
+    {dummy D 1 0.13}} {{en ren} vbn {hold renb}} {vss {enb renb} hold sense {holdb renbb}}]
 
 # bias line filters, the matched R7 pair between shorted dummies
 set y [row n $y {
