@@ -45,8 +45,8 @@ set left_tracks {
     vss 2.0 m4  vdd 2.0 m4
 }
 set right_tracks {
-    inr 0.3 m5  vbp7r 0.3 m4  o1r 0.3 m5  renb 0.3 m4  xr 0.3 m5  ren 0.3 m4  yr 0.3 m5
-    g1r 0.3 m4  g5r 0.3 m5  renbb 0.3 m4
+    inr 0.3 m5  vbp7r 0.3 m4  o1r 0.3 m5  renb 0.3 m4  renbb 0.3 m4  xr 0.3 m5  ren 0.3 m4
+    yr 0.3 m5  g1r 0.3 m4  g5r 0.3 m5
 }
 set track_space 0.5
 set track [dict create]
@@ -570,7 +570,7 @@ set y [row p $y {
     {dummy D 4 0.13} | {dummy D 4 0.13}
     {mos M5R 4 0.13 2 vdd o1r g5r}
     {dummy D 4 0.13}
-    {mos M13R 1 0.13 1 vdd o1r renbb}} {{g5 g5r} {holdb renbb}} {{o1 o1r} vdd} \
+    {mos M13R 1 0.13 1 vdd o1r renbb}} {{g5 g5r} - {holdb renbb}} {{o1 o1r} vdd} \
     {widths {o1 0.4 vdd 0.6} cuts {o1 2}}]
 
 # enables and the hold pull-up
