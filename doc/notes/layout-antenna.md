@@ -26,8 +26,8 @@ M5 row.
 ## Fix
 
 No diode or jumper was added. In the halved drawing (doc/notes/layout-parasitics.md) the replica
-channel runs beside the replica half, so M10R's `ren` lane is 8 um long, and the enables of
+channel runs beside the replica half, so M10R's `ren` lane is about 8 um long, and the enables of
 the main half have their own short lanes in the left channel. `make antenna` passes on
-tia_front at commit b290c3f. To see the remaining margin, a copy of the deck with Ant.b lowered
+tia_front at commit 462c65b. To see the remaining margin, a copy of the deck with Ant.b lowered
 to 20, run once outside the project, listed every gate above that: the largest cumulative ratio
-is 107 (M10R), then 79 (M9R) and 66 (M10).
+is 117 (M10R), then 87 (M9R) and 63 (M10).

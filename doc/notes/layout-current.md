@@ -12,8 +12,9 @@ prints each junction's cut count to build/layout/draw.log. Magic writes 0.19 um 
 
 Currents are those of the devices at ff_hot and 5 uA (the lowest photocurrent, where M1 and M5
 carry most), from an operating point of the receiver deck of the front bench with tia_front's
-schematic (ngspice, `show all : ids`, working tree at commit 4ade051). The margin is the
-smaller of the lane's and the cuts' limits over the current.
+schematic (ngspice, `show all : ids`, working tree at commit 4ade051; the release inverters M22
+to M25, drawn later, carry no current while awake). The margin is the smaller of the lane's and
+the cuts' limits over the current.
 
 | Lane | Rows | Current (uA) | Width (um) | Cuts | Lane limit (mA) | Cut limit (mA) | Margin |
 |---|---|---|---|---|---|---|---|

@@ -26,8 +26,8 @@ not see them.
 | 8, 9 (facing) | M4 | `in` shared, vss and vbn on the gate sides |
 | 10, 11 (facing) | M1 | `in` and `o1` shared, vss for the dummies on the gate sides |
 | 12 | R8, R8R | `g5`, `o1` |
-| 13 | M5, M13 | `o1`, vdd, `g5`, en |
-| 14, 15 | M9, M10, M15 to M18 | en, enb, hold, sense |
+| 13 | M5, M13 | `o1`, vdd, `g5`, holdb |
+| 14, 15 | M9, M10, M15 to M18, M22 to M25 | en, enb, hold, holdb, sense |
 | 16 | R2, R7, R7R, C2 | bias lines |
 
 Two facing rows share one set of source and drain lanes. The second row is drawn mirrored,
@@ -40,7 +40,7 @@ between M4's facing rows, and between M2's, are `in` and `inr`.
 
 Total wiring capacitance of each net and the couplings between main and replica nets, from
 `signoff extract signoff/tia_front.toml` (Magic, capacitance only). Before is the drawing at
-commit 7524cc5, after is the drawing at commit b290c3f.
+commit 7524cc5, after is the drawing at commit 462c65b.
 
 | Net | Before (fF) | After (fF) |
 |---|---|---|
@@ -49,7 +49,7 @@ commit 7524cc5, after is the drawing at commit b290c3f.
 | `y` | 37.5 | 32.7 |
 | `o1` | 20.7 | 18.1 |
 | `g1` | 20.1 | 18.3 |
-| `g5` | 7.4 | 5.7 |
+| `g5` | 7.4 | 5.2 |
 
 | Coupling | Before (fF) | After (fF) |
 |---|---|---|
@@ -69,18 +69,21 @@ in the booster row. Of the 23.5 fF on `in`, 8.9 fF go to vss and the substrate, 
 `o1` (mostly the strips of M1 itself), 4.8 fF to vbn and 1.6 fF to `x`. The `x` to `y`
 coupling, which is Miller capacitance across M3, is 0.85 fF (0.87 fF before).
 
-The drawn cell is 78.9 by 189.2 um, 14948 um2 (tia_front.area_um2 of `signoff run
-signoff/tia_front.toml --only drc,lvs` at commit b290c3f), against 15842 um2 before.
+The drawn cell is 80.5 by 193.2 um, 15574 um2 (tia_front.area_um2 of `signoff run
+signoff/tia_front.toml --only drc,lvs` at commit 462c65b), against 15842 um2 before.
 
 ## Enables
 
-en (stage_en) and its complement enb have their tracks in the left channel and lanes in the main
-half; ren (bias_en) and renb in the right channel and the replica half. The extraction writes no
-capacitor between any two of them (9.4 fF between en and ren before). In the wake bench's deck
-at ff_hot, 50 uA and cnt 15, run once in ngspice with bias_en saved, bias_en rose to 1.440 V
-(120 mV above vddd) when stage_en rose at 241 ns with the extraction of commit 7524cc5. With the
-extraction of commit 4ade051 its highest value is 1.321 V, at its own rise, and it does not move
-when stage_en rises (schematic tia_gain, tia_buf, tia_bias in both).
+en (stage_en), enb, hold and holdb have their tracks in the left channel and lanes in the main
+half; ren (bias_en), renb and renbb in the right channel and the replica half. The extraction
+writes no capacitor between a main and a replica enable (9.4 fF between en and ren before). The
+release lanes of M13 and M13R (holdb, renbb) are kept one empty slot from the `g5` and `g5r`
+lanes, which leaves 0.45 fF between `g5` and holdb and 0.29 fF between `g5r` and renbb.
+
+In the wake bench's deck at ff_hot, 50 uA and cnt 15, run once in ngspice with bias_en saved,
+bias_en rose to 1.440 V (120 mV above vddd) when stage_en rose at 241 ns with the extraction of
+commit 7524cc5. With the extraction of commit 4ade051 its highest value is 1.321 V, at its own
+rise, and it does not move when stage_en rises (schematic tia_gain, tia_buf, tia_bias in both).
 
 ## Failures
 
@@ -109,16 +112,16 @@ when stage_en rises (schematic tia_gain, tia_buf, tia_bias in both).
 
 The compensation was left at the sheet's values, C1 8 um (100 fF) with R3 3.9 um and C1R 6 um
 with R3R 6 um, because the lighter `x` and `y` raised both the margin and the bandwidth. With
-the sheet's R8 of 0.9 kohm and R8R of 1.8 kohm drawn, on the extracted core at commit b290c3f
-(`signoff sim`, `--samples 0`, one bench at a time):
+the sheet's R8 of 0.9 kohm and R8R of 1.8 kohm drawn, on the extracted core at commit 462c65b
+(`signoff sim` at every corner, `--samples 0`, one bench at a time; the worst corner is shown):
 
 | Figure | Corner | Before | After |
 |---|---|---|---|
 | Booster phase margin, loop | ff_cold, 5 uA | 47.9 deg | 52.2 deg |
-| Replica phase margin, loop_replica | ff_cold, 5 uA | 59.7 deg | 65.4 deg |
-| Bandwidth, ac | ss_hot, 50 uA | 940 MHz | 1001 MHz |
-| Bandwidth with the 91 uA one level, ac | ss_hot | 818 MHz | 861 MHz |
-| front_bw of tia_front alone | ss_hot, 50 uA | 994 MHz | 1072 MHz |
+| Replica phase margin, loop_replica | ff_cold, 5 uA | 59.7 deg | 65.3 deg |
+| Bandwidth, ac | ss_hot, 50 uA | 940 MHz | 1000 MHz |
+| Bandwidth with the 91 uA one level, ac | ss_hot | 818 MHz | 860 MHz |
+| front_bw of tia_front alone | ss_hot, 50 uA | 994 MHz | 1071 MHz |
 | Headroom | ss_cold; ss_hot, 50 uA | 50 mV | 50 mV |
 | Least VDS - VDSAT (M4R) | ss_hot | 29.3 mV | 29.3 mV |
 
@@ -127,3 +130,9 @@ about 100 ohm. Before R8 was resized on this drawing (commit e99387d), the loop 
 degrees and the one-level bandwidth 835 MHz. On the earlier drawing, larger C1 bought margin and
 cost bandwidth and a longer R3 did the reverse, about 7 MHz of the one-level bandwidth for each
 degree either way.
+
+The input noise moves little. The noise bench reads 686 nA at ff_hot and 5 uA and 463 nA at
+ss_cold and 50 uA on the drawing of commit b290c3f, against 687 and 468 nA on the drawing of
+commit 7524cc5 with its R8 and R8R changed to the new sizes in the extracted netlist (scratch
+configuration with that netlist as `extracted`). Both are above the 627 and 440 nA of the
+sign-off at commit 8c0bb0a, because of the larger R8.
