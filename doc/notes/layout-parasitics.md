@@ -82,8 +82,8 @@ lanes, which leaves 0.45 fF between `g5` and holdb and 0.29 fF between `g5r` and
 
 In the wake bench's deck at ff_hot, 50 uA and cnt 15, run once in ngspice with bias_en saved,
 bias_en rose to 1.440 V (120 mV above vddd) when stage_en rose at 241 ns with the extraction of
-commit 7524cc5. With the extraction of commit 4ade051 its highest value is 1.321 V, at its own
-rise, and it does not move when stage_en rises (schematic tia_gain, tia_buf, tia_bias in both).
+commit 7524cc5. With the extraction of commit 462c65b its highest value is 1.325 V, at its own
+rise, and 1.320 V while stage_en rises (schematic tia_gain, tia_buf, tia_bias in both).
 
 ## Failures
 
