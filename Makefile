@@ -100,16 +100,15 @@ eye-long: all
 demo: all
 	signoff sim $(CONFIG) prbs --corner tt --at iavg=5e-6,50e-6
 
+# every tests/*.test, each run even when an earlier one fails
+TESTS := $(wildcard tests/*.test)
+
 unit-tests: $(MODEL)
-	tclsh tests/eye.test
-	tclsh tests/stimulus.test
-	tclsh tests/measures.test
-	tclsh tests/noise_shares.test
-	tclsh tests/vdsat.test
-	tclsh tests/datasheet.test
-	tclsh tests/seq_sim.test
-	tclsh tests/seq_flow.test
-	tclsh tests/model_fit.test
+	@failed=0; \
+	for test in $(TESTS); do \
+	  tclsh $$test || { echo "unit-tests: $$test failed"; failed=1; }; \
+	done; \
+	test $$failed -eq 0
 
 # the sign-off's seq_sim bench, run on its own
 seq-test:
@@ -122,10 +121,14 @@ seq-test:
 seq-flow:
 	tclsh flow/seq_flow.tcl
 
-# only SIGNOFF PASS is signed off; OPEN means that every miss is in signoff/pending
-CONFIGS := signoff/tia_front.toml signoff/tia.toml
+# Every configuration in signoff/ is run, except the files that another one includes (the
+# locked limits), read from their include lines. Only SIGNOFF PASS is signed off, and OPEN
+# means that every miss is in signoff/pending.
+INCLUDED := $(patsubst ./%,%,$(shell sed -n 's/^include *= *//p' signoff/*.toml | grep -o '"[^"]*"' | tr -d '"'))
+CONFIGS := $(filter-out $(INCLUDED),$(wildcard signoff/*.toml))
 
 signoff: all
+	@test -n "$(CONFIGS)" || { echo "signoff: no configuration in signoff/"; exit 1; }
 	@failed=0; \
 	for config in $(CONFIGS); do \
 	  log=$(BUILD)/signoff_$$(basename $$config .toml).log; \
