@@ -9,7 +9,8 @@ set cases [file join $here cases datasheet]
 # tests/cases/datasheet: a configuration that includes its limits, one drawn cell, and values
 # whose worst lies neither first nor last. gain (min 56) is worst at 58.25 dBohm (ss_hot, 5 uA),
 # current (max 5) at 2.5 uA (ff_hot), model_error has no values and is pending, and failures
-# (2) comes from a bench with no corners.
+# (2) comes from a bench with no corners. offset gives the bounds of its 3 sigma statistic over 30
+# samples at tt, and spread three samples at 5 uA and two at 50 uA.
 
 proc text_of {path} {
     set file [open $path r]
@@ -73,6 +74,42 @@ test run_named {the run is named in the header and in the text} -body {
     set text [run_case [copy_case known_run]]
     list [string match "*from the values of trial run; do not edit*" $text] [string match "*Values from trial run.*" $text]
 } -result {1 1}
+
+# MISMATCH IN THE RESULTS TABLE
+
+# the tt cell of one row of results.md
+proc results_tt {folder name} {
+    run_case $folder
+    foreach line [split [text_of [file join $folder results.md]] \n] {
+        if {[string match "| $name |*" $line]} {return [string trim [lindex [split $line |] 3]]}
+    }
+    return ""
+}
+
+test statistic_bounds {a 3 sigma statistic shows its bounds and its 30 samples, not two samples} -body {
+    results_tt [copy_case statistic] offset
+} -result {-43.77 to 40.27 (mean - 3 sigma to mean + 3 sigma of 30 samples)}
+
+test statistic_reversed {the bounds in the other order read the same} -body {
+    results_tt [copy_case statistic_reversed {-43.767776976562935 40.26934118739093 40.26934118739093 -43.767776976562935}] offset
+} -result {-43.77 to 40.27 (mean - 3 sigma to mean + 3 sigma of 30 samples)}
+
+test statistic_mean {a statistic of one value shows that value} -body {
+    results_tt [copy_case statistic_mean {{offset,"tt, 3sigma of 30 samples",-43.767776976562935,mV,schematic} {offset,"tt, mean of 30 samples",-1.75,mV,schematic}
+        {offset,"tt, 3sigma of 30 samples",40.26934118739093,mV,schematic} {}}] offset
+} -result {-1.75 (mean of 30 samples)}
+
+test sample_groups {samples are counted and ranged at each current} -body {
+    results_tt [copy_case samples] spread
+} -result {60.05 to 60.41 (5 uA, 3 samples)<br>61.2 to 61.45 (50 uA, 2 samples)}
+
+test sample_unread {a sample condition of another form fails} -body {
+    run_case [copy_case sample_unread {{3sigma of 30 samples} {3sigma of thirty samples}}]
+} -returnCodes error -match glob -result {*unread sample condition*}
+
+test statistic_unknown {an unknown statistic fails} -body {
+    run_case [copy_case statistic_unknown {{3sigma of 30 samples} {4sigma of 30 samples}}]
+} -returnCodes error -match glob -result {*unknown statistic '4sigma'}
 
 # BOTH ORDERS
 # the same values in reverse order give the same worst

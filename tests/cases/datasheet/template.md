@@ -4,3 +4,4 @@ Values from @run@.
 
 @rows gain current
 @rows model_error failures
+@rows offset spread
