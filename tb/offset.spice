@@ -4,7 +4,6 @@ vlight light 0 0
 
 .control
 op
-let vos_mv = (v(outp) - v(outn)) * 1e3
-print vos_mv
 .endc
+.include $ROOT/tb/measure/offset.control
 .end

@@ -18,18 +18,7 @@ vlight light 0 0
 tran 50p $&tstop 0 100p
 let window_start = window
 let window_stop = tstop - 1n
-
-* The clock-stop case gives no figure unless ready was high when pd rose and the clock had
-* stopped two periods before, so that a deck or rig that ran a different case fails its row.
-if clockstop > 0.5
-  meas tran ready_at_sleep find v(ready) at=$&tsleep
-  let clock_quiet = tsleep - 16e-9
-  meas tran clock_peak max v(clk) from=$&clock_quiet to=$&tstop
-  if ready_at_sleep < half | clock_peak > half
-    echo "clock-stop case did not run as planned: ready $&ready_at_sleep V at pd rising, clock peak $&clock_peak V"
-    let window_start = 1
-  end
-end
 .endc
+.include $ROOT/tb/measure/clock_stop.control
 .include $ROOT/tb/measure/supply_current.control
 .end

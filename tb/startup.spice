@@ -53,14 +53,12 @@ print i_conduct_ua
 alterparam mode=1
 reset
 tran 50p 600n 0 0.1n
-let tenable = -1
-meas tran tenable when v(en)=0.3 rise=1
-let tevent = -1
-meas tran tevent when v(en)=$&op1.halfway rise=1
-let found = (tenable ge 0) * (tevent ge 0)
-if found = 0
-  echo "startup: case 1 found no enable or no end of ramp"
-end
+let enable_voltage = v(en)
+let event_voltage = v(en)
+let event_level = op1.halfway
+.endc
+.include $ROOT/tb/measure/startup_events.control
+.control
 let current = i(vsense)
 let reference = op1.conduct
 let healthy = op1.healthy
@@ -72,14 +70,12 @@ let healthy = op1.healthy
 alterparam mode=2
 reset
 tran 1n 10.7u 0 1n
-let tenable = -1
-meas tran tenable when v(en)=0.3 rise=1
-let tevent = -1
-meas tran tevent when v(vramp)=$&op1.topped rise=1
-let found = (tenable ge 0) * (tevent ge 0)
-if found = 0
-  echo "startup: case 2 found no enable or no end of ramp"
-end
+let enable_voltage = v(en)
+let event_voltage = v(vramp)
+let event_level = op1.topped
+.endc
+.include $ROOT/tb/measure/startup_events.control
+.control
 let current = i(vsense)
 let reference = op1.conduct
 let healthy = op1.healthy
@@ -91,14 +87,12 @@ let healthy = op1.healthy
 alterparam mode=3
 reset
 tran 1n 10.7u 0 1n
-let tenable = -1
-meas tran tenable when v(en)=0.3 rise=1
-let tevent = -1
-meas tran tevent when v(vramp)=$&op1.topped rise=1
-let found = (tenable ge 0) * (tevent ge 0)
-if found = 0
-  echo "startup: case 3 found no enable or no end of ramp"
-end
+let enable_voltage = v(en)
+let event_voltage = v(vramp)
+let event_level = op1.topped
+.endc
+.include $ROOT/tb/measure/startup_events.control
+.control
 let current = i(vsense)
 let reference = op1.conduct
 let healthy = op1.healthy

@@ -572,6 +572,126 @@ test supply-no-source {without the source vdd both measurements fail} -body {
     list [expr {[lindex $result 1] > 0}] [figures $result ipd_ua] [figures $result power_mw]
 } -result {1 {} {}}
 
+# CLOCK-STOP GATE OF THE SLEEP BENCH
+# 400 kohm on 1.2 V draws 3 uA. pd rises at 420 ns; the clock's pulses rise at 1 + 8k ns and fall
+# at 5 + 8k ns, so with 50 pulses it is last high until 397.1 ns, 22.9 ns before pd, and with 51
+# until 405.1 ns, inside the two periods (16 ns) before pd.
+
+proc clock_stop {ready pulses {replacements {}}} {
+    run_case clock_stop_known.spice [list READY $ready CLOCK "pulse(0 1.2 1n 100p 100p 3.9n 8n $pulses)" {*}$replacements]
+}
+
+set ready_up {0 0 100n 0 101n 1.2}
+
+test clock-stop-planned {ready high and the clock stopped after 48 pulses: 3 uA} -body {
+    one_near [figures [clock_stop $ready_up 48] ipd_ua] 3.0 0.001
+} -result 1
+
+test clock-stop-margin {the clock last high 22.9 ns before pd passes} -body {
+    one_near [figures [clock_stop $ready_up 50] ipd_ua] 3.0 0.001
+} -result 1
+
+test clock-stop-late {the clock last high 14.9 ns before pd fails} -body {
+    set result [clock_stop $ready_up 51]
+    list [figures $result ipd_ua] [string match "*did not run as planned*" [lindex $result 2]]
+} -result {{} 1}
+
+test clock-stop-running {a clock that never stops fails} -body {
+    figures [clock_stop $ready_up 0] ipd_ua
+} -result {}
+
+test clock-stop-ready-low {ready low when pd rises fails} -body {
+    set result [clock_stop {0 0 500n 0} 48]
+    list [figures $result ipd_ua] [string match "*did not run as planned*" [lindex $result 2]]
+} -result {{} 1}
+
+test clock-stop-ready-fell {ready high at first and low again before pd rises fails} -body {
+    figures [clock_stop {0 0 100n 0 101n 1.2 400n 1.2 401n 0} 48] ipd_ua
+} -result {}
+
+test clock-stop-other-case {with clockstop 0 the gate is not applied} -body {
+    one_near [figures [clock_stop {0 0 500n 0} 0 {clockstop=1 clockstop=0}] ipd_ua] 3.0 0.001
+} -result 1
+
+test clock-stop-no-clock {without the clk vector no current is printed} -body {
+    figures [clock_stop $ready_up 48 {{vclock clk} {vclock other}}] ipd_ua
+} -result {}
+
+# START-UP EVENTS
+# The enable rises from 0 to 1.2 V over 100 to 101 ns (0.3 V at 100.25 ns); the event voltage rises
+# over 200 to 210 ns (0.6 V at 205 ns).
+
+proc events {enable event {level 0.6}} {
+    run_case startup_events_known.spice [list ENABLE $enable EVENT $event LEVEL $level]
+}
+
+set enable_up {0 0 100n 0 101n 1.2}
+
+test events-known {both events at their crossings, found} -body {
+    set result [events $enable_up {0 0 200n 0 210n 1.2}]
+    list [near [lindex [figures $result tenable] end] 100.25e-9 1e-12] \
+        [near [lindex [figures $result tevent] end] 205e-9 1e-12] [figures $result found]
+} -result {1 1 1.000000e+00}
+
+test events-level {a level of 0.9 V moves the event to 207.5 ns} -body {
+    near [lindex [figures [events $enable_up {0 0 200n 0 210n 1.2} 0.9] tevent] end] 207.5e-9 1e-12
+} -result 1
+
+test events-rise-only {a fall through the level at 155 ns is passed over for the rise at 305 ns} -body {
+    set result [events $enable_up {0 1.2 150n 1.2 160n 0 300n 0 310n 1.2}]
+    list [near [lindex [figures $result tevent] end] 305e-9 1e-12] [figures $result found]
+} -result {1 1.000000e+00}
+
+test events-no-enable {an enable that never rises is not found} -body {
+    set result [events {0 0 500n 0} {0 0 200n 0 210n 1.2}]
+    list [lindex [figures $result tenable] end] [figures $result found] \
+        [string match "*found no enable or no event*" [lindex $result 2]]
+} -result {-1.00000e+00 0.000000e+00 1}
+
+test events-no-event {an event voltage that stops below the level is not found} -body {
+    set result [events $enable_up {0 0 200n 0 210n 0.5}]
+    list [lindex [figures $result tevent] end] [figures $result found]
+} -result {-1.00000e+00 0.000000e+00}
+
+test events-stale {a second measurement that finds no event does not keep the first one's} -body {
+    set result [run_case startup_events_stale.spice]
+    list [near [figure $result first_event] 205e-9 1e-12] [lindex [figures $result tevent] end] [figures $result found]
+} -result {1 -1.00000e+00 0.000000e+00}
+
+test events-no-vector {without the event vector nothing is found and ngspice reports it} -body {
+    set result [run_case startup_events_no_vector.spice]
+    list [expr {[lindex $result 1] > 0}] [figures $result found]
+} -result {1 0.000000e+00}
+
+# OUTPUT OFFSET
+# outp - outn of an operating point in mV.
+
+proc offset {outp outn {replacements {}}} {
+    run_case offset_known.spice [list OUTP $outp OUTN $outn {*}$replacements]
+}
+
+test offset-known {outp 3 mV above outn reads +3 mV} -body {
+    one_near [figures [offset 0.603 0.600] vos_mv] 3.0 1e-6
+} -result 1
+
+test offset-sign {outn 3 mV above outp reads -3 mV} -body {
+    one_near [figures [offset 0.600 0.603] vos_mv] -3.0 1e-6
+} -result 1
+
+test offset-scale {6.5 mV reads 6.5, not a factor off} -body {
+    one_near [figures [offset 0.6065 0.600] vos_mv] 6.5 1e-6
+} -result 1
+
+test offset-transient {a transient instead of an operating point prints nothing} -body {
+    set result [offset 0.603 0.600 [list "op\n.endc" "tran 1n 10n\n.endc"]]
+    list [figures $result vos_mv] [string match "*not an operating point*" [lindex $result 2]]
+} -result {{} 1}
+
+test offset-no-output {without outn the measurement fails} -body {
+    set result [offset 0.603 0.600 {{voutn outn} {voutn other} {rn outn} {rn other}}]
+    list [expr {[lindex $result 1] > 0}] [figures $result vos_mv]
+} -result {1 {}}
+
 # NOISE REFERRED TO THE LIGHT
 # Thermal noise of rnoise at the input, flat transimpedance: in = sqrt(4 k T / R (1 GHz - 10 kHz))
 # at 300.15 K, 40.71 nA for 10 kohm and twice that for 2.5 kohm.
