@@ -7,15 +7,15 @@ source $tool
 
 # SYNTHETIC WAVEFORMS
 
-# NRZ of the two PRBS7 periods: levels +-amplitude/2, linear edges of edge seconds centred
-# delay after each bit boundary. Options: low {n drop} lowers the one at bit n, high {n lift}
-# raises the zero at bit n, first_one_drop lowers every first one after a rising edge,
-# rise_shift and fall_shift move those edges, invert flips the sign.
+# NRZ of count PRBS7 bits (two periods unless set): levels +-amplitude/2, linear edges of edge
+# seconds centred delay after each bit boundary. Options: low {n drop} lowers the one at bit n,
+# high {n lift} raises the zero at bit n, first_one_drop lowers every first one after a rising
+# edge, rise_shift and fall_shift move those edges, invert flips the sign.
 proc nrz {args} {
-    set options [dict merge {amplitude 0.04 delay 200e-12 edge 100e-12 ui 800e-12 tdata 50e-9
+    set options [dict merge {amplitude 0.04 delay 200e-12 edge 100e-12 ui 800e-12 tdata 50e-9 count 254
         low {} high {} first_one_drop 0 rise_shift 0 fall_shift 0 invert 0} $args]
     dict with options {}
-    set bits [prbs::bits 254]
+    set bits [prbs::bits $count]
     set level {}
     set previous 0
     foreach bit $bits n [lsearch -all $bits *] {
@@ -31,7 +31,7 @@ proc nrz {args} {
 
     # each boundary's shift, in UI
     set shifts {0.0}
-    for {set n 1} {$n < 254} {incr n} {
+    for {set n 1} {$n < $count} {incr n} {
         set now [lindex $bits $n]
         set before [lindex $bits [expr {$n - 1}]]
         lappend shifts [expr {$now == $before ? 0.0 : ($now ? $rise_shift : $fall_shift)}]
@@ -39,12 +39,12 @@ proc nrz {args} {
     lappend shifts 0.0
 
     set points [list 0.0 0.0 [expr {$start - $edge / 2.0}] 0.0]
-    for {set n 0} {$n < 254} {incr n} {
+    for {set n 0} {$n < $count} {incr n} {
         set v [expr {$sign * [lindex $level $n]}]
         lappend points [expr {$start + ($n + [lindex $shifts $n]) * $ui + $edge / 2.0}] $v
         lappend points [expr {$start + ($n + 1 + [lindex $shifts [expr {$n + 1}]]) * $ui - $edge / 2.0}] $v
     }
-    lappend points [expr {$start + 254 * $ui + 5e-9}] [expr {$sign * [lindex $level end]}]
+    lappend points [expr {$start + $count * $ui + 5e-9}] [expr {$sign * [lindex $level end]}]
     return $points
 }
 
@@ -75,13 +75,18 @@ proc disturb {points args} {
     return $out
 }
 
-proc write_case {points {iavg 50e-6} {tdata 50e-9} {ui 800e-12}} {
+# A run folder for eye::measure. The stimulus carried bits bits and the run stopped at stop,
+# by default the two periods of nrz and the waveform's end.
+proc write_case {points {iavg 50e-6} {tdata 50e-9} {ui 800e-12} {bits 254} {stop {}}} {
+    if {$stop eq {}} {
+        set stop [lindex $points end-1]
+    }
     set folder [makeDirectory case[incr ::case_count]]
     set file [open [file join $folder eye.txt] w]
     foreach {t v} $points {puts $file [format "%.9e %.9e" $t $v]}
     close $file
     set file [open [file join $folder eye.par] w]
-    puts $file "iavg $iavg\ntdata $tdata\nui $ui"
+    puts $file "iavg $iavg\ntdata $tdata\nui $ui\nbits $bits\nstop $stop"
     close $file
     return $folder
 }
@@ -169,20 +174,104 @@ test garbled-parameter {a parameter that is no number} -body {
     eye::measure [file join $here cases eye_bad_par]
 } -returnCodes error -match glob -result {*cannot read*}
 
-test short-wave {a waveform that stops before the window ends} -body {
+test short-wave {a waveform that stops before the run's stop time} -body {
     set points [nrz]
-    eye::measure [write_case [lrange $points 0 [expr {[llength $points] / 2}]]]
+    set stop [lindex $points end-1]
+    eye::measure [write_case [lrange $points 0 [expr {[llength $points] / 2}]] 50e-6 50e-9 800e-12 254 $stop]
+} -returnCodes error -match glob -result {*before the run's stop*}
+
+test late-start {a waveform that starts after the first judged bit} -body {
+    set points [lrange [nrz] 560 end]
+    eye::measure [write_case $points]
 } -returnCodes error -match glob -result {*does not cover*}
+
+test missing-bits {eye.par without the stimulus' bit count} -body {
+    set folder [write_case [nrz]]
+    set file [open [file join $folder eye.par] w]
+    puts $file "iavg 50e-6\ntdata 50e-9\nui 800e-12\nstop 260e-9"
+    close $file
+    eye::measure $folder
+} -returnCodes error -match glob -result {*has no bits}
+
+test missing-stop {eye.par without the run's stop time} -body {
+    set folder [write_case [nrz]]
+    set file [open [file join $folder eye.par] w]
+    puts $file "iavg 50e-6\ntdata 50e-9\nui 800e-12\nbits 254"
+    close $file
+    eye::measure $folder
+} -returnCodes error -match glob -result {*has no stop}
+
+test one-period {a stimulus of 200 bits leaves less than a period after the first} -body {
+    eye::measure [write_case [nrz count 200] 50e-6 50e-9 800e-12 200]
+} -returnCodes error -match glob -result {*fewer than one whole PRBS7 period*}
+
+test short-run {a run that stops 1.5 periods into the data} -body {
+    set points [nrz]
+    eye::measure [write_case $points 50e-6 50e-9 800e-12 254 [expr {50e-9 + 190 * 800e-12}]]
+} -returnCodes error -match glob -result {*fewer than one whole PRBS7 period*}
 
 test command-fails {the command exits non-zero and prints no figure on bad input} -body {
     set code [catch {exec tclsh $tool [file join $here cases eye_garbled]} output]
     list $code [string match "*eye_pct*" $output]
 } -result {1 0}
 
-test command-prints {the command prints the three figures} -body {
+test command-prints {the command prints the five figures} -body {
     set output [exec tclsh $tool [write_case [nrz amplitude [expr {0.8 * $swing}]]]]
-    regexp -all {(?m)^eye_(pct|ui|mv) = \S+$} $output
-} -result 3
+    list [regexp -all {(?m)^eye_(pct|ui|mv|own_pct|bits) = \S+$} $output] [regexp {(?m)^eye_bits = 127$} $output]
+} -result {5 1}
+
+# LONG RUNS
+# 13 periods (1651 bits) from tdata = 50 ns with a 200 ps delay; the waveform ends 5 ns after the
+# last bit, so bits 127 to 1650 are judged (1524 bits, twelve periods).
+
+set long_bits 1651
+
+# the first one (or zero) of the stimulus at or after bit n
+proc bit_at {n value} {
+    expr {$n + [lsearch -exact [lrange [prbs::bits [expr {$n + 127}]] $n end] $value]}
+}
+
+proc long_case {args} {
+    write_case [nrz count $::long_bits amplitude [expr {0.8 * $::swing}] {*}$args] 50e-6 50e-9 800e-12 $::long_bits
+}
+
+test long-clean {clean NRZ over 13 periods: 80%, twelve periods judged} -body {
+    set result [eye::measure [long_case]]
+    list [near [dict get $result eye_pct] 80.0 0.2] [dict get $result eye_bits]
+} -result {1 1524}
+
+test long-worst-one-early {a low one in the second period} -body {
+    near [pct [long_case low [list [bit_at 140 1] [expr {0.3 * $swing}]]]] 50.0 0.2
+} -result 1
+
+test long-worst-one-late {a low one in the last period} -body {
+    near [pct [long_case low [list [bit_at 1600 1] [expr {0.3 * $swing}]]]] 50.0 0.2
+} -result 1
+
+test long-worst-zero-early {a high zero in the second period} -body {
+    near [pct [long_case high [list [bit_at 140 0] [expr {0.25 * $swing}]]]] 55.0 0.2
+} -result 1
+
+test long-worst-zero-late {a high zero in the last period} -body {
+    near [pct [long_case high [list [bit_at 1600 0] [expr {0.25 * $swing}]]]] 55.0 0.2
+} -result 1
+
+test long-first-period {a bad bit in the first period of a long run is not judged} -body {
+    near [pct [long_case low [list [bit_at 60 1] $swing]]] 80.0 0.2
+} -result 1
+
+test long-beyond-bits {bits after the stimulus' count are not judged} -body {
+    set points [nrz count $long_bits amplitude [expr {0.8 * $swing}] low [list [bit_at 1000 1] $swing]]
+    set result [eye::measure [write_case $points 50e-6 50e-9 800e-12 600]]
+    list [near [dict get $result eye_pct] 80.0 0.2] [dict get $result eye_bits]
+} -result {1 473}
+
+# A stop at 700 UI after tdata leaves bits 127 to 696 whose three sampling UI end by the stop.
+test long-beyond-stop {bits whose sampling phases pass the stop time are not judged} -body {
+    set points [nrz count $long_bits amplitude [expr {0.8 * $swing}] low [list [bit_at 1000 1] $swing]]
+    set result [eye::measure [write_case $points 50e-6 50e-9 800e-12 $long_bits [expr {50e-9 + 700 * 800e-12}]]]
+    list [near [dict get $result eye_pct] 80.0 0.2] [dict get $result eye_bits]
+} -result {1 571}
 
 # OPENING AGAINST THE OWN SWING
 # At the best phase: own swing = mean of the judged ones - mean of the judged zeros. The judged
@@ -273,10 +362,10 @@ test own-flat {an output with no swing fails} -body {
     eye::measure [write_case {0.0 0.0 1e-6 0.0}]
 } -returnCodes error -match glob -result {*same mean level*}
 
-test command-prints-own {the command prints eye_own_pct with the other three} -body {
+test command-prints-own {the command prints eye_own_pct with the other four} -body {
     set output [exec tclsh $tool [write_case [nrz amplitude [expr {0.8 * $swing}]]]]
-    list [regexp -all {(?m)^eye_(pct|ui|mv|own_pct) = \S+$} $output] [regexp {(?m)^eye_own_pct = 100(\.0+)?$} $output]
-} -result {4 1}
+    list [regexp -all {(?m)^eye_(pct|ui|mv|own_pct|bits) = \S+$} $output] [regexp {(?m)^eye_own_pct = 100(\.0+)?$} $output]
+} -result {5 1}
 
 set failed $tcltest::numTests(Failed)
 cleanupTests

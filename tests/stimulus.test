@@ -81,6 +81,26 @@ test file-levels {the source starts at the average and spans 0 to 1} -body {
     list [string match "*pwl(0 0.5 \{tdata-1.25e-10\} 0.5 *" $text] [lsort -unique $levels] [llength [lsearch -all $levels 0.5]]
 } -result {1 {0 0.5 1} 1}
 
+# 13 periods reach 1.3208 us after tdata, past the prbs bench's 1.5 us run from tdata = 260 ns
+test file-bits {the file declares its 1651 bits, and every time point is the edge's to 1 fs} -body {
+    set path [makeFile {} prbs7.spice]
+    exec tclsh $writer $path
+    set file [open $path]
+    set text [read $file]
+    close $file
+    set bits {}
+    for {set p 0} {$p < 13} {incr p} {lappend bits {*}[prbs::bits 127]}
+    set expected [lrange [prbs::pwl $bits 800e-12 150e-12] 2 end]
+    set written [regexp -all -inline {\{tdata\+([^\}]+)\} ([01])} $text]
+    set worst 0.0
+    foreach {all time value} [lrange $written 3 end] {expected_time expected_value} $expected {
+        if {$value != $expected_value} {return "level $value at $time"}
+        set worst [expr {max($worst, abs($time - $expected_time))}]
+    }
+    list [regexp -line {^\.param data_bits=1651$} $text] [expr {[llength $written] / 3 - 1 == [llength $expected] / 2}] \
+        [expr {$worst < 1e-15}]
+} -result {1 1 1}
+
 test file-usage {no output path is an error} -body {
     catch {exec tclsh $writer} message
 } -result 1

@@ -70,21 +70,33 @@ proc eye::read_parameters {path wanted} {
     return $found
 }
 
-# linear interpolation at the given times, each found by bisection
+# linear interpolation at the given times; rising times walk on from the last segment, others
+# are found by bisection
 proc eye::sample {times values at} {
     set first [lindex $times 0]
     set final [lindex $times end]
+    set count [llength $times]
     set out {}
+    set low 0
+    set previous -inf
     foreach time $at {
         if {$time < $first || $time > $final} {
             error "the waveform ([format %.4g $first] to [format %.4g $final] s) does not cover [format %.4g $time] s"
         }
-        set low 0
-        set high [expr {[llength $times] - 1}]
-        while {$high - $low > 1} {
-            set middle [expr {($low + $high) / 2}]
-            if {[lindex $times $middle] <= $time} {set low $middle} else {set high $middle}
+        if {$time < $previous} {
+            set low 0
+            set high [expr {$count - 1}]
+            while {$high - $low > 1} {
+                set middle [expr {($low + $high) / 2}]
+                if {[lindex $times $middle] <= $time} {set low $middle} else {set high $middle}
+            }
+        } else {
+            while {$low < $count - 2 && [lindex $times [expr {$low + 1}]] <= $time} {
+                incr low
+            }
         }
+        set previous $time
+        set high [expr {$low + 1}]
         set t0 [lindex $times $low]
         set t1 [lindex $times $high]
         set v0 [lindex $values $low]
@@ -159,7 +171,9 @@ proc eye::horizontal {times values threshold start stop tdata ui} {
 
 # WHOLE MEASUREMENT
 
-# dict of eye_pct, eye_ui, eye_mv and eye_own_pct for the second PRBS7 period of a run folder
+# dict of eye_pct, eye_ui, eye_mv, eye_own_pct and eye_bits for a run folder. The first PRBS7
+# period carries the end of the wake and is not judged. Every later bit is judged whose sampling
+# phases end by the run's stop time and which the stimulus transmitted.
 proc eye::measure {folder} {
     variable zt56
     foreach name {eye.txt eye.par} {
@@ -168,17 +182,23 @@ proc eye::measure {folder} {
         }
     }
     lassign [read_wave [file join $folder eye.txt]] times values
-    set parameters [read_parameters [file join $folder eye.par] {iavg tdata ui}]
-    set iavg [dict get $parameters iavg]
-    set tdata [dict get $parameters tdata]
-    set ui [dict get $parameters ui]
+    set parameters [read_parameters [file join $folder eye.par] {iavg tdata ui bits stop}]
+    foreach name {iavg tdata ui bits stop} {
+        set $name [dict get $parameters $name]
+    }
     if {$iavg <= 0 || $ui <= 0} {
         error "iavg and ui must be positive"
     }
+    if {[lindex $times end] < $stop - 1e-12} {
+        error "the waveform ends at [format %.4g [lindex $times end]] s, before the run's stop at [format %.4g $stop] s"
+    }
 
-    set bits [prbs::bits 254]
     set first 127
-    set last 253
+    set last [expr {min(int($bits) - 1, int(floor(($stop - $tdata) / $ui)) - 3)}]
+    if {$last - $first + 1 < 127} {
+        error "fewer than one whole PRBS7 period after the first: bits $first to $last"
+    }
+    set bits [prbs::bits [expr {$last + 1}]]
     lassign [vertical $times $values $bits $first $last $tdata $ui] opening phase ones zeros
 
     set one_level [expr {[tcl::mathop::+ {*}$ones] / [llength $ones]}]
@@ -189,8 +209,8 @@ proc eye::measure {folder} {
         error "the judged ones and zeros have the same mean level"
     }
     set start [expr {$tdata + $first * $ui + $phase - 0.5 * $ui}]
-    set stop [expr {$tdata + ($last + 1) * $ui + $phase - 0.5 * $ui}]
-    set width [horizontal $times $values $threshold $start $stop $tdata $ui]
+    set end [expr {$tdata + ($last + 1) * $ui + $phase - 0.5 * $ui}]
+    set width [horizontal $times $values $threshold $start $end $tdata $ui]
 
     # one and zero levels are 20/11 and 2/11 of the average at 10 dB extinction
     set swing [expr {$zt56 * $iavg * 18.0 / 11.0}]
@@ -198,7 +218,7 @@ proc eye::measure {folder} {
     # Excess gain can hide a closed eye from the 56 dBohm swing, so the opening is also taken
     # against the judged bits' own swing. Its magnitude keeps inverted data negative.
     return [dict create eye_pct [expr {100.0 * $opening / $swing}] eye_ui $width eye_mv [expr {1e3 * $opening}] \
-        eye_own_pct [expr {100.0 * $opening / abs($own_swing)}]]
+        eye_own_pct [expr {100.0 * $opening / abs($own_swing)}] eye_bits [expr {$last - $first + 1}]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
