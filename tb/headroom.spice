@@ -11,59 +11,43 @@ op
 show all : vds vdss > vdsat_show.txt
 .endc
 
+* SEARCH
+* the reference and at most 13 drops: 8 steps of 25 mV and 5 of bisection
 .control
 let nominal = v(vdd)
 set nominal = "$&nominal"
-set last_drop_mv = 100
+set hr_steps = 14
+set hr_phase = 0
+set hr_swept = 0
+set hr_printed = 0
 .endc
-
-* REFERENCE AT THE CORNER'S VDD
-.control
-set drop_mv = 0
-let supply = $nominal - $drop_mv / 1000
-alter vdd dc = supply
-ac dec 50 10e6 20e9
-.endc
+.include $ROOT/tb/measure/headroom.control
 .include $ROOT/tb/measure/response.control
 .include $ROOT/tb/measure/headroom.control
-
-* 25 MV BELOW
-.control
-set drop_mv = 25
-let supply = $nominal - $drop_mv / 1000
-alter vdd dc = supply
-ac dec 50 10e6 20e9
-.endc
 .include $ROOT/tb/measure/response.control
 .include $ROOT/tb/measure/headroom.control
-
-* 50 MV BELOW
-.control
-set drop_mv = 50
-let supply = $nominal - $drop_mv / 1000
-alter vdd dc = supply
-ac dec 50 10e6 20e9
-.endc
 .include $ROOT/tb/measure/response.control
 .include $ROOT/tb/measure/headroom.control
-
-* 75 MV BELOW
-.control
-set drop_mv = 75
-let supply = $nominal - $drop_mv / 1000
-alter vdd dc = supply
-ac dec 50 10e6 20e9
-.endc
 .include $ROOT/tb/measure/response.control
 .include $ROOT/tb/measure/headroom.control
-
-* 100 MV BELOW
-.control
-set drop_mv = 100
-let supply = $nominal - $drop_mv / 1000
-alter vdd dc = supply
-ac dec 50 10e6 20e9
-.endc
+.include $ROOT/tb/measure/response.control
+.include $ROOT/tb/measure/headroom.control
+.include $ROOT/tb/measure/response.control
+.include $ROOT/tb/measure/headroom.control
+.include $ROOT/tb/measure/response.control
+.include $ROOT/tb/measure/headroom.control
+.include $ROOT/tb/measure/response.control
+.include $ROOT/tb/measure/headroom.control
+.include $ROOT/tb/measure/response.control
+.include $ROOT/tb/measure/headroom.control
+.include $ROOT/tb/measure/response.control
+.include $ROOT/tb/measure/headroom.control
+.include $ROOT/tb/measure/response.control
+.include $ROOT/tb/measure/headroom.control
+.include $ROOT/tb/measure/response.control
+.include $ROOT/tb/measure/headroom.control
+.include $ROOT/tb/measure/response.control
+.include $ROOT/tb/measure/headroom.control
 .include $ROOT/tb/measure/response.control
 .include $ROOT/tb/measure/headroom.control
 .end

@@ -419,57 +419,66 @@ test front-missing-vector {without o1 the measurement fails} -body {
     list [expr {[lindex $result 1] > 0}] [figures $result front_zt_dbohm] [figures $result front_bw_mhz]
 } -result {1 {} {}}
 
-# HEADROOM STEPS
-# Two poles, 1 kohm, f0 = 1 GHz, Q 0.6 (-3 dB at 830 MHz), changed while vdd lies in a window.
-# Steps at 1.2, 1.175, 1.15, 1.125 and 1.1 V. A step holds within 1 dB of zt, 10% of the -3 dB
-# point and 0.5 dB of peaking, and only while every smaller drop held.
+# HEADROOM SEARCH
+# Two poles, 1 kohm, f0 = 1 GHz, Q 0.6 (-3 dB at 830 MHz) from vdd = 1.2 V, changed while vdd lies
+# in a window whose edges sit half a millivolt off the search's grid. A drop holds within 1 dB of
+# zt, 10% of the -3 dB point and 0.5 dB of peaking. Steps of 25 mV run to the first that fails, then
+# bisection finds the last held drop to 1 mV; 200 mV is the top.
 
-proc headroom {{below 0} {above 0} {gain 1} {pole 1} {bump 0}} {
+proc headroom {{below 0} {above 0} {gain 1} {pole 1} {bump 0} {replacements {}}} {
     run_case headroom_known.spice [list {changed_below=0 changed_above=0 gain=1 pole=1 bump=0} \
-        "changed_below=$below changed_above=$above gain=$gain pole=$pole bump=$bump"]
+        "changed_below=$below changed_above=$above gain=$gain pole=$pole bump=$bump" {*}$replacements]
 }
 
 proc margin {args} {figures [headroom {*}$args] margin_mv}
 
-test headroom-unchanged {a response that never changes holds to 100 mV} -body {
-    one_near [margin] 100 0
+set low_zt [expr {pow(10, -1.5 / 20)}]
+
+test headroom-unchanged {a response that never changes holds to the top, 200 mV} -body {
+    set result [headroom]
+    list [one_near [figures $result margin_mv] 200 0] [string match "*at least 200 mV*" [lindex $result 2]]
+} -result {1 1}
+
+test headroom-zt-step {zt 1.5 dB lower from a 60 mV drop: 59 mV} -body {
+    set result [headroom 0 1.1405 $low_zt]
+    list [one_near [figures $result margin_mv] 59 0] [string match "*bracket 50 to 75 mV*" [lindex $result 2]]
+} -result {1 1}
+
+test headroom-zt-step-other {the same change from a 73 mV drop: 72 mV} -body {
+    one_near [margin 0 1.1275 $low_zt] 72 0
 } -result 1
 
-test headroom-zt-step {zt 1.5 dB lower below 1.14 V: held to 50 mV} -body {
-    one_near [margin 0 1.14 [expr {pow(10, -1.5 / 20)}]] 50 0
+test headroom-zt-small {zt 0.5 dB lower is within the band} -body {
+    one_near [margin 0 1.1405 [expr {pow(10, -0.5 / 20)}]] 200 0
 } -result 1
 
-test headroom-zt-small {zt 0.5 dB lower below 1.14 V is within the band} -body {
-    one_near [margin 0 1.14 [expr {pow(10, -0.5 / 20)}]] 100 0
-} -result 1
-
-test headroom-bw-step {the pole 15% lower below 1.16 V: held to 25 mV} -body {
-    one_near [margin 0 1.16 1 0.85] 25 0
+test headroom-bw-step {the pole 15% lower from a 40 mV drop: 39 mV} -body {
+    one_near [margin 0 1.1605 1 0.85] 39 0
 } -result 1
 
 test headroom-bw-small {the pole 5% lower is within the band} -body {
-    one_near [margin 0 1.16 1 0.95] 100 0
+    one_near [margin 0 1.1605 1 0.95] 200 0
 } -result 1
 
 # A bump of 0.15 at 300 MHz peaks 0.89 dB and moves the -3 dB point 2.4%; 0.05 peaks 0.11 dB.
-test headroom-peaking-step {a bump of 0.15 below 1.13 V: held to 50 mV} -body {
-    one_near [margin 0 1.13 1 1 0.15] 50 0
+test headroom-peaking-step {a bump of 0.15 from a 70 mV drop: 69 mV} -body {
+    one_near [margin 0 1.1305 1 1 0.15] 69 0
 } -result 1
 
 test headroom-peaking-small {a bump of 0.05 is within the band} -body {
-    one_near [margin 0 1.13 1 1 0.05] 100 0
+    one_near [margin 0 1.1305 1 1 0.05] 200 0
 } -result 1
 
-test headroom-recovery {a change at 50 mV only still ends the margin at 25 mV} -body {
-    one_near [margin 1.14 1.16 [expr {pow(10, -1.5 / 20)}]] 25 0
+test headroom-recovery {a change from 40 to 60 mV only still ends the margin at 39 mV} -body {
+    one_near [margin 1.1395 1.1605 $low_zt] 39 0
 } -result 1
 
-test headroom-late-change {a change at 100 mV only gives 75 mV} -body {
-    one_near [margin 1.09 1.11 [expr {pow(10, -1.5 / 20)}]] 75 0
+test headroom-late-change {a change from 90 to 110 mV only gives 89 mV} -body {
+    one_near [margin 1.0895 1.1105 $low_zt] 89 0
 } -result 1
 
-test headroom-step-unmeasured {no -3 dB point at 75 mV only: that step is not held, 50 mV} -body {
-    one_near [margin 1.11 1.13 1 100] 50 0
+test headroom-step-unmeasured {no -3 dB point from 70 to 100 mV: those drops are not held, 69 mV} -body {
+    one_near [margin 1.0995 1.1305 1 100] 69 0
 } -result 1
 
 test headroom-reference-unmeasured {no -3 dB point at the reference: no margin_mv} -body {
@@ -477,10 +486,16 @@ test headroom-reference-unmeasured {no -3 dB point at the reference: no margin_m
     list [figures $result margin_mv] [string match "*reference step has no measured response*" [lindex $result 2]]
 } -result {{} 1}
 
-test headroom-no-reference {steps without the reference step print no margin_mv} -body {
-    set result [run_case headroom_known.spice {{set drop_mv = 0} {set drop_mv = 10}}]
-    figures $result margin_mv
-} -result {}
+test headroom-too-few-sweeps {a deck with fewer sweeps than the search needs prints no margin_mv} -body {
+    set result [headroom 0 1.1405 $low_zt 1 0 {{set hr_steps = 14} {set hr_steps = 6}}]
+    list [figures $result margin_mv] [string match "*did not end*" [lindex $result 2]]
+} -result {{} 1}
+
+# The search takes the response to change once between two 25 mV steps. A change from 30 to 35 mV
+# only lies between the held steps at 25 and 50 mV and is not seen.
+test headroom-narrow-change {a change narrower than a step between two held steps is not seen} -body {
+    one_near [margin 1.1655 1.1705 $low_zt] 200 0
+} -result 1
 
 # READY AFTER SETTLING
 # pd falls at 100 ns; ready crosses 0.6 V halfway up a 1 ns edge. The output settles 76 ns after pd.

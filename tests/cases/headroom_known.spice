@@ -1,5 +1,5 @@
 * Two-pole transimpedance of 1 kohm (1 GHz, Q 0.6) that takes another gain or pole, or a bump at
-* 300 MHz, while vdd lies between changed_below and changed_above; the bench's five steps follow
+* 300 MHz, while vdd lies between changed_below and changed_above; the bench's search follows
 .param vdd=1.2 changed_below=0 changed_above=0 gain=1 pole=1 bump=0
 .param two_pi=6.283185307179586 f0=1e9 cshunt=1p
 vdd vdd 0 {vdd}
@@ -31,51 +31,38 @@ boutn outn 0 v = -0.5 * (v(normal) * (1 - v(select)) + (v(changed) + bump * v(bu
 op
 let nominal = v(vdd)
 set nominal = "$&nominal"
-set last_drop_mv = 100
+set hr_steps = 14
+set hr_phase = 0
+set hr_swept = 0
+set hr_printed = 0
 .endc
-
-.control
-set drop_mv = 0
-let supply = $nominal - $drop_mv / 1000
-alter vdd dc = supply
-ac dec 50 10e6 20e9
-.endc
+.include $ROOT/tb/measure/headroom.control
 .include $ROOT/tb/measure/response.control
 .include $ROOT/tb/measure/headroom.control
-
-.control
-set drop_mv = 25
-let supply = $nominal - $drop_mv / 1000
-alter vdd dc = supply
-ac dec 50 10e6 20e9
-.endc
 .include $ROOT/tb/measure/response.control
 .include $ROOT/tb/measure/headroom.control
-
-.control
-set drop_mv = 50
-let supply = $nominal - $drop_mv / 1000
-alter vdd dc = supply
-ac dec 50 10e6 20e9
-.endc
 .include $ROOT/tb/measure/response.control
 .include $ROOT/tb/measure/headroom.control
-
-.control
-set drop_mv = 75
-let supply = $nominal - $drop_mv / 1000
-alter vdd dc = supply
-ac dec 50 10e6 20e9
-.endc
 .include $ROOT/tb/measure/response.control
 .include $ROOT/tb/measure/headroom.control
-
-.control
-set drop_mv = 100
-let supply = $nominal - $drop_mv / 1000
-alter vdd dc = supply
-ac dec 50 10e6 20e9
-.endc
+.include $ROOT/tb/measure/response.control
+.include $ROOT/tb/measure/headroom.control
+.include $ROOT/tb/measure/response.control
+.include $ROOT/tb/measure/headroom.control
+.include $ROOT/tb/measure/response.control
+.include $ROOT/tb/measure/headroom.control
+.include $ROOT/tb/measure/response.control
+.include $ROOT/tb/measure/headroom.control
+.include $ROOT/tb/measure/response.control
+.include $ROOT/tb/measure/headroom.control
+.include $ROOT/tb/measure/response.control
+.include $ROOT/tb/measure/headroom.control
+.include $ROOT/tb/measure/response.control
+.include $ROOT/tb/measure/headroom.control
+.include $ROOT/tb/measure/response.control
+.include $ROOT/tb/measure/headroom.control
+.include $ROOT/tb/measure/response.control
+.include $ROOT/tb/measure/headroom.control
 .include $ROOT/tb/measure/response.control
 .include $ROOT/tb/measure/headroom.control
 .end
