@@ -13,7 +13,10 @@ signoff sim crossings/tia_crossings.toml BENCH --corner CORNER [--at iavg=...] [
 
 The benches were ac (5, 50 and 91 uA), headroom (5 and 50 uA), loop (5 and 50 uA), loop_replica,
 startup, sleep (clock running, and `--at clockstop=1 --at cnt=15`), wake (5 and 50 uA, cnt 0 and
-15), entry (50 and 91 uA) and prbs (5 uA). The corners are:
+15), entry (50 and 91 uA) and prbs (5 uA). The configuration has since gained the noise bench
+(its row against 400 nA at 5 and 50 uA) and the offset bench (the offset without mismatch,
+quoted), and its headroom bench now finds the margin to 1 mV. Those were not run at the crossings
+yet, and the figures below are from the run named above. The corners are:
 
 | Corner | Process | Passives (res, cap, hbt) | vdd | vddd | Temperature |
 |---|---|---|---|---|---|
