@@ -10,7 +10,8 @@ set cases [file join $here cases datasheet]
 # whose worst lies neither first nor last. gain (min 56) is worst at 58.25 dBohm (ss_hot, 5 uA),
 # current (max 5) at 2.5 uA (ff_hot), model_error has no values and is pending, and failures
 # (2) comes from a bench with no corners. offset gives the bounds of its 3 sigma statistic over 30
-# samples at tt, and spread three samples at 5 uA and two at 50 uA.
+# samples at tt, and spread three samples at 5 uA and two at 50 uA. The gain row carries an array
+# over several lines, with brackets and a hash inside its strings.
 
 proc text_of {path} {
     set file [open $path r]
@@ -19,11 +20,11 @@ proc text_of {path} {
     return $text
 }
 
-proc copy_case {name {values_map {}} {template_map {}}} {
+proc copy_case {name {values_map {}} {template_map {}} {limits_map {}}} {
     set folder [makeDirectory $name]
     set limits [file join $folder limits.toml]
     set out [open $limits w]
-    puts -nonewline $out [text_of [file join $::cases limits.toml]]
+    puts -nonewline $out [string map $limits_map [text_of [file join $::cases limits.toml]]]
     close $out
     set out [open [file join $folder config.toml] w]
     puts -nonewline $out [string map [list LIMITS $limits] [text_of [file join $::cases config.toml]]]
@@ -131,6 +132,11 @@ test worst_twice_lower {a lower value elsewhere moves the worst} -body {
 } -result 1
 
 # BROKEN INPUTS
+test unclosed_array {an array that is never closed fails} -body {
+    run_case [copy_case unclosed {} {} {{"attempt 2: 55.8 dBohm",   # a comment ] after an entry
+]} {"attempt 2: 55.8 dBohm",}}]
+} -returnCodes error -match glob -result {*limits.toml:*: array not closed}
+
 test missing_values {a missing values file fails} -body {
     set folder [copy_case missing]
     file delete [file join $folder values.csv]

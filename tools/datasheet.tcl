@@ -11,7 +11,34 @@ namespace eval datasheet {
 
 # CONFIGURATION
 # The subset of TOML that the sign-off configurations use: tables, arrays of tables and
-# key = value lines. Inline tables and arrays are kept as their text.
+# key = value lines. Inline tables and arrays are kept as their text, and an array may run over
+# several lines.
+
+# a line without its comment, and the brackets that it opens and does not close, outside strings
+proc datasheet::array_line {line} {
+    set depth 0
+    set quoted 0
+    set escaped 0
+    set kept ""
+    foreach character [split $line ""] {
+        if {$escaped} {
+            set escaped 0
+        } elseif {$quoted && $character eq "\\"} {
+            set escaped 1
+        } elseif {$character eq "\""} {
+            set quoted [expr {!$quoted}]
+        } elseif {!$quoted} {
+            switch -- $character {
+                "#" {break}
+                "\[" {incr depth}
+                "\]" {incr depth -1}
+            }
+        }
+        append kept $character
+    }
+    return [list [string trim $kept] $depth]
+}
+
 proc datasheet::read_toml {path} {
     if {![file readable $path]} {
         error "datasheet: no configuration $path"
@@ -23,9 +50,25 @@ proc datasheet::read_toml {path} {
     set current {}
     set kind ""
     set number 0
+    set pending ""
     foreach line [split $text \n] {
         incr number
         set line [string trim $line]
+        if {$pending ne ""} {
+            lassign [array_line $line] kept opened
+            append pending " " $kept
+            incr depth $opened
+            if {$depth > 0} continue
+            set line $pending
+            set pending ""
+        } elseif {[regexp {^[A-Za-z_0-9]+\s*=\s*\[} $line]} {
+            lassign [array_line $line] kept depth
+            if {$depth > 0} {
+                set pending $kept
+                set start $number
+                continue
+            }
+        }
         if {[regexp {^#} $line] || $line eq ""} continue
         if {[regexp {^\[\[([A-Za-z_.]+)\]\]} $line -> name]} {
             if {$kind ne ""} {lappend tables [list $kind $current]}
@@ -54,6 +97,9 @@ proc datasheet::read_toml {path} {
             continue
         }
         dict set current $key $value
+    }
+    if {$pending ne ""} {
+        error "datasheet: $path:$start: array not closed"
     }
     if {$kind ne ""} {lappend tables [list $kind $current]}
     return $tables

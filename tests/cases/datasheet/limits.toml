@@ -6,6 +6,10 @@ figure = "ac.gain_db"
 min = 56
 unit = "dBohm"
 about = "gain at 100 MHz # not a comment"
+out_of_reach = [
+  "attempt 1, with [brackets] and # inside: 55.5 dBohm",
+  "attempt 2: 55.8 dBohm",   # a comment ] after an entry
+]
 
 [[spec]]
 name = "current"
