@@ -419,57 +419,66 @@ test front-missing-vector {without o1 the measurement fails} -body {
     list [expr {[lindex $result 1] > 0}] [figures $result front_zt_dbohm] [figures $result front_bw_mhz]
 } -result {1 {} {}}
 
-# HEADROOM STEPS
-# Two poles, 1 kohm, f0 = 1 GHz, Q 0.6 (-3 dB at 830 MHz), changed while vdd lies in a window.
-# Steps at 1.2, 1.175, 1.15, 1.125 and 1.1 V. A step holds within 1 dB of zt, 10% of the -3 dB
-# point and 0.5 dB of peaking, and only while every smaller drop held.
+# HEADROOM SEARCH
+# Two poles, 1 kohm, f0 = 1 GHz, Q 0.6 (-3 dB at 830 MHz) from vdd = 1.2 V, changed while vdd lies
+# in a window whose edges sit half a millivolt off the search's grid. A drop holds within 1 dB of
+# zt, 10% of the -3 dB point and 0.5 dB of peaking. Steps of 25 mV run to the first that fails, then
+# bisection finds the last held drop to 1 mV; 200 mV is the top.
 
-proc headroom {{below 0} {above 0} {gain 1} {pole 1} {bump 0}} {
+proc headroom {{below 0} {above 0} {gain 1} {pole 1} {bump 0} {replacements {}}} {
     run_case headroom_known.spice [list {changed_below=0 changed_above=0 gain=1 pole=1 bump=0} \
-        "changed_below=$below changed_above=$above gain=$gain pole=$pole bump=$bump"]
+        "changed_below=$below changed_above=$above gain=$gain pole=$pole bump=$bump" {*}$replacements]
 }
 
 proc margin {args} {figures [headroom {*}$args] margin_mv}
 
-test headroom-unchanged {a response that never changes holds to 100 mV} -body {
-    one_near [margin] 100 0
+set low_zt [expr {pow(10, -1.5 / 20)}]
+
+test headroom-unchanged {a response that never changes holds to the top, 200 mV} -body {
+    set result [headroom]
+    list [one_near [figures $result margin_mv] 200 0] [string match "*at least 200 mV*" [lindex $result 2]]
+} -result {1 1}
+
+test headroom-zt-step {zt 1.5 dB lower from a 60 mV drop: 59 mV} -body {
+    set result [headroom 0 1.1405 $low_zt]
+    list [one_near [figures $result margin_mv] 59 0] [string match "*bracket 50 to 75 mV*" [lindex $result 2]]
+} -result {1 1}
+
+test headroom-zt-step-other {the same change from a 73 mV drop: 72 mV} -body {
+    one_near [margin 0 1.1275 $low_zt] 72 0
 } -result 1
 
-test headroom-zt-step {zt 1.5 dB lower below 1.14 V: held to 50 mV} -body {
-    one_near [margin 0 1.14 [expr {pow(10, -1.5 / 20)}]] 50 0
+test headroom-zt-small {zt 0.5 dB lower is within the band} -body {
+    one_near [margin 0 1.1405 [expr {pow(10, -0.5 / 20)}]] 200 0
 } -result 1
 
-test headroom-zt-small {zt 0.5 dB lower below 1.14 V is within the band} -body {
-    one_near [margin 0 1.14 [expr {pow(10, -0.5 / 20)}]] 100 0
-} -result 1
-
-test headroom-bw-step {the pole 15% lower below 1.16 V: held to 25 mV} -body {
-    one_near [margin 0 1.16 1 0.85] 25 0
+test headroom-bw-step {the pole 15% lower from a 40 mV drop: 39 mV} -body {
+    one_near [margin 0 1.1605 1 0.85] 39 0
 } -result 1
 
 test headroom-bw-small {the pole 5% lower is within the band} -body {
-    one_near [margin 0 1.16 1 0.95] 100 0
+    one_near [margin 0 1.1605 1 0.95] 200 0
 } -result 1
 
 # A bump of 0.15 at 300 MHz peaks 0.89 dB and moves the -3 dB point 2.4%; 0.05 peaks 0.11 dB.
-test headroom-peaking-step {a bump of 0.15 below 1.13 V: held to 50 mV} -body {
-    one_near [margin 0 1.13 1 1 0.15] 50 0
+test headroom-peaking-step {a bump of 0.15 from a 70 mV drop: 69 mV} -body {
+    one_near [margin 0 1.1305 1 1 0.15] 69 0
 } -result 1
 
 test headroom-peaking-small {a bump of 0.05 is within the band} -body {
-    one_near [margin 0 1.13 1 1 0.05] 100 0
+    one_near [margin 0 1.1305 1 1 0.05] 200 0
 } -result 1
 
-test headroom-recovery {a change at 50 mV only still ends the margin at 25 mV} -body {
-    one_near [margin 1.14 1.16 [expr {pow(10, -1.5 / 20)}]] 25 0
+test headroom-recovery {a change from 40 to 60 mV only still ends the margin at 39 mV} -body {
+    one_near [margin 1.1395 1.1605 $low_zt] 39 0
 } -result 1
 
-test headroom-late-change {a change at 100 mV only gives 75 mV} -body {
-    one_near [margin 1.09 1.11 [expr {pow(10, -1.5 / 20)}]] 75 0
+test headroom-late-change {a change from 90 to 110 mV only gives 89 mV} -body {
+    one_near [margin 1.0895 1.1105 $low_zt] 89 0
 } -result 1
 
-test headroom-step-unmeasured {no -3 dB point at 75 mV only: that step is not held, 50 mV} -body {
-    one_near [margin 1.11 1.13 1 100] 50 0
+test headroom-step-unmeasured {no -3 dB point from 70 to 100 mV: those drops are not held, 69 mV} -body {
+    one_near [margin 1.0995 1.1305 1 100] 69 0
 } -result 1
 
 test headroom-reference-unmeasured {no -3 dB point at the reference: no margin_mv} -body {
@@ -477,10 +486,16 @@ test headroom-reference-unmeasured {no -3 dB point at the reference: no margin_m
     list [figures $result margin_mv] [string match "*reference step has no measured response*" [lindex $result 2]]
 } -result {{} 1}
 
-test headroom-no-reference {steps without the reference step print no margin_mv} -body {
-    set result [run_case headroom_known.spice {{set drop_mv = 0} {set drop_mv = 10}}]
-    figures $result margin_mv
-} -result {}
+test headroom-too-few-sweeps {a deck with fewer sweeps than the search needs prints no margin_mv} -body {
+    set result [headroom 0 1.1405 $low_zt 1 0 {{set hr_steps = 14} {set hr_steps = 6}}]
+    list [figures $result margin_mv] [string match "*did not end*" [lindex $result 2]]
+} -result {{} 1}
+
+# The search takes the response to change once between two 25 mV steps. A change from 30 to 35 mV
+# only lies between the held steps at 25 and 50 mV and is not seen.
+test headroom-narrow-change {a change narrower than a step between two held steps is not seen} -body {
+    one_near [margin 1.1655 1.1705 $low_zt] 200 0
+} -result 1
 
 # READY AFTER SETTLING
 # pd falls at 100 ns; ready crosses 0.6 V halfway up a 1 ns edge. The output settles 76 ns after pd.
@@ -571,6 +586,126 @@ test supply-no-source {without the source vdd both measurements fail} -body {
     set result [run_case supply_no_source.spice]
     list [expr {[lindex $result 1] > 0}] [figures $result ipd_ua] [figures $result power_mw]
 } -result {1 {} {}}
+
+# CLOCK-STOP GATE OF THE SLEEP BENCH
+# 400 kohm on 1.2 V draws 3 uA. pd rises at 420 ns; the clock's pulses rise at 1 + 8k ns and fall
+# at 5 + 8k ns, so with 50 pulses it is last high until 397.1 ns, 22.9 ns before pd, and with 51
+# until 405.1 ns, inside the two periods (16 ns) before pd.
+
+proc clock_stop {ready pulses {replacements {}}} {
+    run_case clock_stop_known.spice [list READY $ready CLOCK "pulse(0 1.2 1n 100p 100p 3.9n 8n $pulses)" {*}$replacements]
+}
+
+set ready_up {0 0 100n 0 101n 1.2}
+
+test clock-stop-planned {ready high and the clock stopped after 48 pulses: 3 uA} -body {
+    one_near [figures [clock_stop $ready_up 48] ipd_ua] 3.0 0.001
+} -result 1
+
+test clock-stop-margin {the clock last high 22.9 ns before pd passes} -body {
+    one_near [figures [clock_stop $ready_up 50] ipd_ua] 3.0 0.001
+} -result 1
+
+test clock-stop-late {the clock last high 14.9 ns before pd fails} -body {
+    set result [clock_stop $ready_up 51]
+    list [figures $result ipd_ua] [string match "*did not run as planned*" [lindex $result 2]]
+} -result {{} 1}
+
+test clock-stop-running {a clock that never stops fails} -body {
+    figures [clock_stop $ready_up 0] ipd_ua
+} -result {}
+
+test clock-stop-ready-low {ready low when pd rises fails} -body {
+    set result [clock_stop {0 0 500n 0} 48]
+    list [figures $result ipd_ua] [string match "*did not run as planned*" [lindex $result 2]]
+} -result {{} 1}
+
+test clock-stop-ready-fell {ready high at first and low again before pd rises fails} -body {
+    figures [clock_stop {0 0 100n 0 101n 1.2 400n 1.2 401n 0} 48] ipd_ua
+} -result {}
+
+test clock-stop-other-case {with clockstop 0 the gate is not applied} -body {
+    one_near [figures [clock_stop {0 0 500n 0} 0 {clockstop=1 clockstop=0}] ipd_ua] 3.0 0.001
+} -result 1
+
+test clock-stop-no-clock {without the clk vector no current is printed} -body {
+    figures [clock_stop $ready_up 48 {{vclock clk} {vclock other}}] ipd_ua
+} -result {}
+
+# START-UP EVENTS
+# The enable rises from 0 to 1.2 V over 100 to 101 ns (0.3 V at 100.25 ns); the event voltage rises
+# over 200 to 210 ns (0.6 V at 205 ns).
+
+proc events {enable event {level 0.6}} {
+    run_case startup_events_known.spice [list ENABLE $enable EVENT $event LEVEL $level]
+}
+
+set enable_up {0 0 100n 0 101n 1.2}
+
+test events-known {both events at their crossings, found} -body {
+    set result [events $enable_up {0 0 200n 0 210n 1.2}]
+    list [near [lindex [figures $result tenable] end] 100.25e-9 1e-12] \
+        [near [lindex [figures $result tevent] end] 205e-9 1e-12] [figures $result found]
+} -result {1 1 1.000000e+00}
+
+test events-level {a level of 0.9 V moves the event to 207.5 ns} -body {
+    near [lindex [figures [events $enable_up {0 0 200n 0 210n 1.2} 0.9] tevent] end] 207.5e-9 1e-12
+} -result 1
+
+test events-rise-only {a fall through the level at 155 ns is passed over for the rise at 305 ns} -body {
+    set result [events $enable_up {0 1.2 150n 1.2 160n 0 300n 0 310n 1.2}]
+    list [near [lindex [figures $result tevent] end] 305e-9 1e-12] [figures $result found]
+} -result {1 1.000000e+00}
+
+test events-no-enable {an enable that never rises is not found} -body {
+    set result [events {0 0 500n 0} {0 0 200n 0 210n 1.2}]
+    list [lindex [figures $result tenable] end] [figures $result found] \
+        [string match "*found no enable or no event*" [lindex $result 2]]
+} -result {-1.00000e+00 0.000000e+00 1}
+
+test events-no-event {an event voltage that stops below the level is not found} -body {
+    set result [events $enable_up {0 0 200n 0 210n 0.5}]
+    list [lindex [figures $result tevent] end] [figures $result found]
+} -result {-1.00000e+00 0.000000e+00}
+
+test events-stale {a second measurement that finds no event does not keep the first one's} -body {
+    set result [run_case startup_events_stale.spice]
+    list [near [figure $result first_event] 205e-9 1e-12] [lindex [figures $result tevent] end] [figures $result found]
+} -result {1 -1.00000e+00 0.000000e+00}
+
+test events-no-vector {without the event vector nothing is found and ngspice reports it} -body {
+    set result [run_case startup_events_no_vector.spice]
+    list [expr {[lindex $result 1] > 0}] [figures $result found]
+} -result {1 0.000000e+00}
+
+# OUTPUT OFFSET
+# outp - outn of an operating point in mV.
+
+proc offset {outp outn {replacements {}}} {
+    run_case offset_known.spice [list OUTP $outp OUTN $outn {*}$replacements]
+}
+
+test offset-known {outp 3 mV above outn reads +3 mV} -body {
+    one_near [figures [offset 0.603 0.600] vos_mv] 3.0 1e-6
+} -result 1
+
+test offset-sign {outn 3 mV above outp reads -3 mV} -body {
+    one_near [figures [offset 0.600 0.603] vos_mv] -3.0 1e-6
+} -result 1
+
+test offset-scale {6.5 mV reads 6.5, not a factor off} -body {
+    one_near [figures [offset 0.6065 0.600] vos_mv] 6.5 1e-6
+} -result 1
+
+test offset-transient {a transient instead of an operating point prints nothing} -body {
+    set result [offset 0.603 0.600 [list "op\n.endc" "tran 1n 10n\n.endc"]]
+    list [figures $result vos_mv] [string match "*not an operating point*" [lindex $result 2]]
+} -result {{} 1}
+
+test offset-no-output {without outn the measurement fails} -body {
+    set result [offset 0.603 0.600 {{voutn outn} {voutn other} {rn outn} {rn other}}]
+    list [expr {[lindex $result 1] > 0}] [figures $result vos_mv]
+} -result {1 {}}
 
 # NOISE REFERRED TO THE LIGHT
 # Thermal noise of rnoise at the input, flat transimpedance: in = sqrt(4 k T / R (1 GHz - 10 kHz))
