@@ -7,7 +7,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set corners {tt ss_cold ss_hot ff_cold ff_hot}
 set currents {5ua 5 50ua 50}
 set limit 70.0
-set prbs_run_ns 470.0   ;# tran length of tb/prbs.spice
+set prbs_run_ns 1500.0  ;# tran length of tb/prbs.spice (tstop)
 
 proc figures {path} {
     if {![file readable $path]} {error "no $path"}
