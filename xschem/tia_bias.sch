@@ -86,7 +86,7 @@ N 460 670 460 920 {lab=vss}
 N 460 920 660 920 {lab=vss}
 N 480 -350 480 -280 {lab=ngate}
 N 480 -280 560 -280 {lab=ngate}
-N 480 1180 520 1180 {lab=pgate}
+N 480 1180 520 1180 {lab=bgate}
 N 480 1780 480 1870 {lab=vdd}
 N 480 1870 480 1900 {lab=vdd}
 N 480 1930 480 1980 {lab=vbg}
@@ -389,7 +389,7 @@ C {lab_wire.sym} 400 2200 0 0 {name=l23 lab=level}
 C {lab_pin.sym} 340 1280 0 1 {name=l101 lab=boost_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 540 1180 0 0 {name=MP7B w=48u l=1u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 1380 0 0 {name=MN10B w=24u l=1u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 1180 0 0 {name=l102 lab=pgate}
+C {lab_pin.sym} 480 1180 0 0 {name=l102 lab=bgate}
 C {lab_wire.sym} 560 1260 0 0 {name=l103 lab=bnode}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 1280 0 0 {name=MS1 w=8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 1280 0 0 {name=l104 lab=boost}
@@ -403,8 +403,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1380 0 0 {name=MN11 w=2u l=0.13u ng=1 m=1 mo
 C {lab_pin.sym} 1400 1380 0 0 {name=l108 lab=en_n}
 C {sg13g2_pr/cap_cpara.sym} 1700 1380 0 0 {name=C3 model=cparasitic C=50f spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1900 1380 0 1 {name=CN model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
-T {boost leg: 3 x MP7, always on,
-so switching it kicks no line} 580 1080 0 0 0.2 0.2 {}
+T {boost leg: 3 x MP7, on while
+fast is high; its gate is
+switched, never its drain} 580 1060 0 0 0.2 0.2 {}
 T {boost diode: 3 x MN10
 at its density, so
 bnode sits at vbn} 575 1440 0 0 0.2 0.2 {}
@@ -428,3 +429,42 @@ C {sg13g2_pr/rsil.sym} 480 2400 0 1 {name=R2S w=0.5e-6 l=97e-6 model=rsil body=v
 C {lab_wire.sym} 480 2340 0 0 {name=l109 lab=level_tail}
 T {rsil share: in sits lower at cold,
 where M1 needs the room} 120 2390 0 0 0.2 0.2 {}
+N 2420 1370 2420 1330 {lab=pgate}
+N 2420 1330 2800 1330 {lab=pgate}
+N 2800 1330 2800 1370 {lab=pgate}
+N 2340 1330 2420 1330 {lab=pgate}
+N 2420 1430 2420 1470 {lab=bgate}
+N 2420 1470 2800 1470 {lab=bgate}
+N 2800 1430 2800 1470 {lab=bgate}
+N 2800 1470 3060 1470 {lab=bgate}
+N 3060 1260 3060 1470 {lab=bgate}
+N 3060 1470 3140 1470 {lab=bgate}
+N 2420 1400 2510 1400 {lab=vss}
+N 2800 1400 2890 1400 {lab=vdd}
+N 2340 1400 2380 1400 {lab=boost}
+N 2700 1400 2760 1400 {lab=boost_n}
+N 3060 1200 3060 1230 {lab=vdd}
+N 3060 1170 3060 1200 {lab=vdd}
+N 3060 1170 3130 1170 {lab=vdd}
+N 2980 1230 3020 1230 {lab=boost}
+T {BOOST GATE} 2340 1090 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1400 0 0 {name=MN16 w=8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2780 1400 0 0 {name=MP12 w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3040 1230 0 0 {name=MP13 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pass while fast is high;
+8u so that MP7B's gate
+keeps up with pgate
+at ss_cold} 2340 1510 0 0 0.2 0.2 {}
+T {pass for pgate
+near vdd} 2720 1510 0 0 0.2 0.2 {}
+T {MP7B off once fast
+falls: no current,
+and nothing on pgate} 3150 1210 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2340 1330 0 0 {name=l110 lab=pgate}
+C {lab_pin.sym} 2510 1400 0 1 {name=l111 lab=vss}
+C {lab_pin.sym} 2890 1400 0 1 {name=l112 lab=vdd}
+C {lab_pin.sym} 2340 1400 0 0 {name=l113 lab=boost}
+C {lab_pin.sym} 2700 1400 0 0 {name=l114 lab=boost_n}
+C {lab_pin.sym} 3130 1170 0 1 {name=l115 lab=vdd}
+C {lab_pin.sym} 2980 1230 0 0 {name=l116 lab=boost}
+C {lab_pin.sym} 3140 1470 0 1 {name=l117 lab=bgate}
