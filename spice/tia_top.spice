@@ -15,15 +15,17 @@ aseqout [dbias_en dstage_en dfast dready] [bias_en_bridge stage_en_bridge fast_b
 .model seq_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=100p t_fall=100p
 
 * ENABLE BUFFERS
-* The kit's cells on vddd, so that their current stays out of the analog supply. Each is the
-* smallest that keeps its 10-90% edge within twice the bridge's 100 ps at ss_hot, into its gates
-* and 10 fF of wire (edges from the wake bench at ss_hot, 50 uA, cnt 0).
-* bias_en: 3.9 um of gate in tia_bias, 170 ps
-xdrive_bias_en bias_en bias_en_bridge vddd vss sg13g2_buf_1
-* stage_en: 6.9 um on rel in tia_bias and 3.8 um on en in tia_front, 137 ps (247 ps with buf_1)
-xdrive_stage_en stage_en stage_en_bridge vddd vss sg13g2_buf_2
-* fast: the 4 um switch and its inverter in tia_gain, 104 ps (193 ps with buf_1, too close)
-xdrive_fast fast fast_bridge vddd vss sg13g2_buf_2
+* The kit's cells on vddd, so that their current stays out of the analog supply. Each keeps its
+* 10-90% edge within 200 ps at ss_hot into its gates and 10 fF of wire (wake bench, ss_hot).
+* bias_en: 9.9 um of gate in tia_bias and 0.8 um on ren in tia_front, 71 ps. buf_8, because
+* stage_en couples into it in the drawn core and a weaker driver lets it rise above vddd.
+xdrive_bias_en bias_en bias_en_bridge vddd vss sg13g2_buf_8
+* stage_en: 2.8 um on en in tia_front, 104 ps
+xdrive_stage_en stage_en stage_en_bridge vddd vss sg13g2_buf_4
+* fast: the boost switches and their inverter in tia_bias and the filter switch and its inverter
+* in tia_gain, 23 um, 126 ps. buf_8 is faster but its output jumps 62 mV above vddd at ss_cold
+* just before it falls.
+xdrive_fast fast fast_bridge vddd vss sg13g2_buf_4
 
 * ROUTING TO THE ENABLES
 * estimated wire loads, about 100 um at 0.1 fF/um
