@@ -718,6 +718,229 @@ test lift-missing-vector {without the node's vector the measurement fails} -body
     list [expr {[lindex $result 1] > 0}] [figures $result lift]
 } -result {1 {}}
 
+# PEAK IN A WINDOW
+# A 0.4 V bump at 50 ns and a 0.25 V bump at 300 ns on a 20 mV floor.
+
+set bumps {0 20m 40n 20m 50n 0.4 60n 20m 290n 20m 300n 0.25 310n 20m 500n 20m}
+
+proc window {wave from to} {
+    run_case window_known.spice [list WAVEFORM $wave FROM $from TO $to]
+}
+
+test window-first {the window to 100 ns holds the 0.4 V bump} -body {
+    one_near [figures [window $bumps 1e-9 100e-9] window_peak] 0.4 1e-4
+} -result 1
+
+test window-second {the window from 100 ns holds only the 0.25 V bump} -body {
+    one_near [figures [window $bumps 100e-9 500e-9] window_peak] 0.25 1e-4
+} -result 1
+
+test window-swapped {the bumps in the other order: 0.25 V first, 0.4 V later} -body {
+    set swapped {0 20m 40n 20m 50n 0.25 60n 20m 290n 20m 300n 0.4 310n 20m 500n 20m}
+    list [one_near [figures [window $swapped 1e-9 100e-9] window_peak] 0.25 1e-4] \
+        [one_near [figures [window $swapped 100e-9 500e-9] window_peak] 0.4 1e-4]
+} -result {1 1}
+
+test window-floor {a window between the bumps reads the floor} -body {
+    one_near [figures [window $bumps 100e-9 250e-9] window_peak] 0.02 1e-4
+} -result 1
+
+test window-outside {a window past the end of the run prints nothing} -body {
+    set result [window $bumps 400e-9 600e-9]
+    list [figures $result window_peak] [string match "*no points*" [lindex $result 2]]
+} -result {{} 1}
+
+test window-reversed {a window that ends before it starts prints nothing} -body {
+    figures [window $bumps 300e-9 100e-9] window_peak
+} -result {}
+
+test window-missing-vector {without the signal the measurement fails} -body {
+    set result [run_case window_no_vector.spice]
+    list [expr {[lindex $result 1] > 0}] [figures $result window_peak]
+} -result {1 {}}
+
+# AWAKE FLOOR
+# Half of 631 ohm times the photocurrent: 15.775 mV at 50 uA, 1.5775 mV at 5 uA. An output settled
+# at 60 mV (76 ns after pd) is awake at 50 uA and not at 200 uA, where the floor is 63.1 mV.
+
+set settled_60mv {0 0 150n 0 160n 70m 200n 60m 500n 60m}
+
+proc awake {iavg} {
+    run_case awake_known.spice [list WAVEFORM $::settled_60mv IAVG $iavg]
+}
+
+test awake-floor {the floor at 50 and 5 uA} -body {
+    list [near [figure [awake 50e-6] awake_floor] 15.775e-3 1e-7] [near [figure [awake 5e-6] awake_floor] 1.5775e-3 1e-8]
+} -result {1 1}
+
+test awake-settled {60 mV at 50 uA is awake and settles 76 ns after pd} -body {
+    near [figure [awake 50e-6] settle_ns] 76.0 0.2
+} -result 1
+
+test awake-too-low {60 mV at 200 uA lies below the floor and fails with the whole run} -body {
+    set result [awake 200e-6]
+    list [near [figure $result awake_floor] 63.1e-3 1e-6] [near [figure $result settle_ns] 400.0 0.2]
+} -result {1 1}
+
+# SLEEP ENTRY
+# pd rises at 360 ns. Awake: ready high from 200 ns, output 30 mV against a 15.8 mV floor.
+# Asleep at the end: ready low from 361 ns, in back at 20 mV.
+
+set entry_ready {0 0 200n 0 201n 1.2 360n 1.2 361n 0 460n 0}
+set entry_output {0 0 200n 0 250n 30m 360n 30m 370n 0 460n 0}
+set entry_in {0 20m 100n 20m 110n 0.8 120n 0.25 360n 0.25 365n 0.32 370n 0.15 380n 0.2 390n 20m 460n 20m}
+
+proc entry {{ready {}} {output {}} {input {}}} {
+    foreach name {ready output input} default [list $::entry_ready $::entry_output $::entry_in] {
+        if {[set $name] eq {}} {set $name $default}
+    }
+    run_case entry_known.spice [list READY $ready OUTPUT $output INPUT $input]
+}
+
+test entry-known {the peak after pd rises is 320 mV, not the 800 mV of the wake} -body {
+    one_near [figures [entry] vin_entry_mv] 320.0 0.5
+} -result 1
+
+test entry-late-peak {the higher of two peaks after pd comes last} -body {
+    set input {0 20m 360n 0.25 365n 0.32 370n 0.15 380n 0.45 390n 20m 460n 20m}
+    one_near [figures [entry {} {} $input] vin_entry_mv] 450.0 0.5
+} -result 1
+
+test entry-not-ready {ready low before pd rises: no figure} -body {
+    set result [entry {0 0 460n 0}]
+    list [figures $result vin_entry_mv] [string match "*not awake*" [lindex $result 2]]
+} -result {{} 1}
+
+test entry-not-awake {an output below the floor before pd rises: no figure} -body {
+    figures [entry {} {0 0 250n 10m 360n 10m 370n 0 460n 0}] vin_entry_mv
+} -result {}
+
+test entry-still-ready {ready still high at the end: no figure} -body {
+    figures [entry {0 0 200n 0 201n 1.2 460n 1.2}] vin_entry_mv
+} -result {}
+
+test entry-unclamped {in left at 0.3 V at the end: no figure} -body {
+    figures [entry {} {} {0 20m 360n 0.25 365n 0.32 370n 0.3 460n 0.3}] vin_entry_mv
+} -result {}
+
+test entry-missing-vector {without the input node the measurement fails} -body {
+    set result [run_case entry_no_vector.spice]
+    list [expr {[lindex $result 1] > 0}] [figures $result vin_entry_mv]
+} -result {1 {}}
+
+# RAILS AND ENABLES THROUGH A WAKE
+# Supply 1.2 V, logic supply 1.1 V, pd at 100 ns. Each node peaks once after 100 ns; o1r also
+# peaks at 1.5 V before it, which must not count.
+
+set rails_base {
+    MAIN    {0 1.2 500n 1.2}
+    REPLICA {0 1.2 50n 1.2 55n 1.5 60n 1.2 500n 1.2}
+    OUTP    {0 0.8 500n 0.8}
+    OUTN    {0 0.4 500n 0.4}
+    BIAS    {0 0 120n 0 121n 1.1 500n 1.1}
+    STAGE   {0 0 180n 0 181n 1.1 500n 1.1}
+    FAST    {0 0 120n 0 121n 1.1 200n 1.1 201n 0 500n 0}
+    SUPPLY 1.2 LOGIC 1.1 EDGE 100e-9
+}
+
+# one waveform replaced, as name and PWL pairs
+proc rails {args} {
+    set values [dict merge $::rails_base $args]
+    set replacements {}
+    dict for {key value} $values {lappend replacements $key $value}
+    run_case rails_known.spice $replacements
+}
+
+test rails-o1 {o1 at 1.23 V: 30 mV above the supply; the early o1r peak does not count} -body {
+    set result [rails MAIN {0 1.2 185n 1.2 186n 1.23 187n 1.2 500n 1.2}]
+    list [one_near [figures $result wake_peak_mv] 30.0 0.01] [one_near [figures $result wake_swing_mv] 400.0 0.01]
+} -result {1 1}
+
+test rails-outn {outn at 1.25 V is the highest: 50 mV} -body {
+    one_near [figures [rails OUTN {0 0.4 186n 0.4 187n 1.25 188n 0.4 500n 0.4}] wake_peak_mv] 50.0 0.01
+} -result 1
+
+test rails-order {o1r at 1.26 V before o1 at 1.22 V, and the other order: 60 mV both ways} -body {
+    set first [rails REPLICA {0 1.2 121n 1.2 122n 1.26 123n 1.2 500n 1.2} MAIN {0 1.2 185n 1.2 186n 1.22 187n 1.2 500n 1.2}]
+    set last [rails REPLICA {0 1.2 185n 1.2 186n 1.26 187n 1.2 500n 1.2} MAIN {0 1.2 121n 1.2 122n 1.22 123n 1.2 500n 1.2}]
+    list [one_near [figures $first wake_peak_mv] 60.0 0.01] [one_near [figures $last wake_peak_mv] 60.0 0.01]
+} -result {1 1}
+
+test rails-inside {outputs under the supply read the closest approach, -400 mV} -body {
+    set result [rails MAIN {0 0.6 500n 0.6} REPLICA {0 0.6 500n 0.6}]
+    one_near [figures $result wake_peak_mv] -400.0 0.01
+} -result 1
+
+test rails-swing-sign {outp below outn by 500 mV reads a swing of 500 mV} -body {
+    one_near [figures [rails OUTP {0 0.8 190n 0.8 191n 0.1 192n 0.8 500n 0.8} OUTN {0 0.6 500n 0.6}] wake_swing_mv] 500.0 0.01
+} -result 1
+
+test rails-enables {bias_en kicked to 1.14 V and fast to 1.12 V: 40 mV is the greatest} -body {
+    set result [rails BIAS {0 0 120n 0 121n 1.1 180n 1.1 181n 1.14 182n 1.1 500n 1.1} \
+        FAST {0 0 120n 0 121n 1.1 200n 1.1 200.5n 1.12 201n 0 500n 0}]
+    list [one_near [figures $result enable_peak_mv] 40.0 0.01] [one_near [figures $result bias_en_peak_mv] 40.0 0.01] \
+        [one_near [figures $result fast_peak_mv] 20.0 0.01] [one_near [figures $result stage_en_peak_mv] 0.0 0.01]
+} -result {1 1 1 1}
+
+test rails-enables-order {stage_en kicked highest, after bias_en: 70 mV} -body {
+    set result [rails BIAS {0 0 120n 0 121n 1.1 122n 1.13 123n 1.1 500n 1.1} \
+        STAGE   {0 0 180n 0 181n 1.1 250n 1.1 251n 1.17 252n 1.1 500n 1.1}]
+    list [one_near [figures $result enable_peak_mv] 70.0 0.01] [one_near [figures $result bias_en_peak_mv] 30.0 0.01]
+} -result {1 1}
+
+test rails-logic-supply {the enables are read against the logic supply, not the analog one} -body {
+    one_near [figures [rails LOGIC 1.0] enable_peak_mv] 100.0 0.01
+} -result 1
+
+test rails-no-edge {pd outside the run prints nothing} -body {
+    set result [rails EDGE 600e-9]
+    list [figures $result wake_peak_mv] [figures $result enable_peak_mv] [string match "*outside the run*" [lindex $result 2]]
+} -result {{} {} 1}
+
+test rails-missing-vector {without o1r the measurement fails} -body {
+    set result [run_case rails_no_vector.spice]
+    list [expr {[lindex $result 1] > 0}] [figures $result wake_peak_mv]
+} -result {1 {}}
+
+# ENABLE EDGES
+# 1.2 V supply, timed after 100 ns. A linear rise over 250 ps takes 200 ps from 10 to 90%.
+
+proc edge {wave} {
+    run_case edge_known.spice [list WAVEFORM $wave]
+}
+
+test edge-known {a 250 ps ramp at 150 ns: 200 ps} -body {
+    one_near [figures [edge {0 0 150n 0 150.25n 1.2 300n 1.2}] edge_rise_ps] 200.0 0.5
+} -result 1
+
+test edge-doubled {a 500 ps ramp: 400 ps} -body {
+    one_near [figures [edge {0 0 150n 0 150.5n 1.2 300n 1.2}] edge_rise_ps] 400.0 0.5
+} -result 1
+
+test edge-before {a fast rise before 100 ns does not count; the later 500 ps ramp does} -body {
+    one_near [figures [edge {0 0 50n 0 50.1n 1.2 60n 1.2 60.1n 0 150n 0 150.5n 1.2 300n 1.2}] edge_rise_ps] 400.0 0.5
+} -result 1
+
+test edge-first {of two rises after 100 ns the first counts, in both orders} -body {
+    set slow_first {0 0 150n 0 150.5n 1.2 160n 1.2 160.1n 0 200n 0 200.25n 1.2 300n 1.2}
+    set fast_first {0 0 150n 0 150.25n 1.2 160n 1.2 160.1n 0 200n 0 200.5n 1.2 300n 1.2}
+    list [one_near [figures [edge $slow_first] edge_rise_ps] 400.0 0.5] [one_near [figures [edge $fast_first] edge_rise_ps] 200.0 0.5]
+} -result {1 1}
+
+test edge-fall {a fall is not a rise: a high enable that falls at 150 ns prints nothing} -body {
+    figures [edge {0 1.2 150n 1.2 150.25n 0 300n 0}] edge_rise_ps
+} -result {}
+
+test edge-short {a rise that stops at 80% prints nothing} -body {
+    set result [edge {0 0 150n 0 150.25n 0.96 300n 0.96}]
+    list [figures $result edge_rise_ps] [string match "*no rise*" [lindex $result 2]]
+} -result {{} 1}
+
+test edge-missing-vector {without the enable the measurement fails} -body {
+    set result [run_case edge_no_vector.spice]
+    list [expr {[lindex $result 1] > 0}] [figures $result edge_rise_ps]
+} -result {1 {}}
+
 set failed $tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed != 0}]
