@@ -10,7 +10,7 @@ XSCHEM_HOME := $(BUILD)/home
 STIMULUS := $(BUILD)/stim/prbs7.spice
 CONFIG := signoff/tia.toml
 
-.PHONY: all netlists layout layout-plot vvp stimulus model eye-long demo test unit-tests seq-test seq-flow signoff noise-shares datasheet plots sheets clean
+.PHONY: all netlists layout layout-plot vvp stimulus model eye-long demo test unit-tests seq-test seq-flow signoff noise-shares wake-phase datasheet plots sheets clean
 all: netlists layout vvp stimulus model
 
 # LEAF NETLISTS
@@ -151,6 +151,18 @@ CORNER ?= tt
 noise-shares: all
 	signoff sim $(CONFIG) noise --corner $(CORNER) --at iavg=5e-6 --samples 0 --schematic
 	tclsh tools/noise_shares.tcl $(BUILD)/signoff/tia.sim.noise/spec/noise/$(CORNER)_iavg_5e-06/noise_shares.txt 30
+
+# WAKE PHASE SWEEP (outside CI)
+# pd falls at 16 phases over one clock period (the wake bench's own is just after the edge at
+# 97.05 ns), at 5 uA and cnt 0 and 15. The table lists the worst settle and ready margin.
+PHASE_CORNERS ?= ss_hot,ss_cold
+PHASES := 97.1e-9,97.6e-9,98.1e-9,98.6e-9,99.1e-9,99.6e-9,100.1e-9,100.6e-9,101.1e-9,101.6e-9,102.1e-9,102.6e-9,103.1e-9,103.6e-9,104.1e-9,104.6e-9
+
+wake-phase: all
+	signoff sim $(CONFIG) wake --corner $(PHASE_CORNERS) --at iavg=5e-6 --at cnt=0,15 \
+	  --at tpd=$(PHASES) --samples 0 -j 2 --out $(BUILD)/wake_phase | tee $(BUILD)/wake_phase.log
+	@! grep -q 'exited with' $(BUILD)/wake_phase.log
+	grep -E '^\| (Row|pd falling|ready rises)' $(BUILD)/wake_phase/spec/table.md
 
 # DATASHEET
 # both read the last sign-off run; RUN names it, for example RUN="the sign-off run of .ci/run at commit 441eee0"
