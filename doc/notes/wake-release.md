@@ -1,0 +1,91 @@
+# Release order of the wake
+
+The sequencer raises bias_en and `fast` together, waits the count, raises stage_en and drops
+`fast` two cycles later. During the count the bias core, the vbn boost and the replica run, and
+the main stage is held: its `x` and `y` clamps keep M1 off, the `in` clamp M14 holds `in`, and M13
+holds `o1` at vdd. The replica's own clamps let go at bias_en, and M13R lets go of `o1r` one gate
+later. At stage_en the main stage's clamps let go, `hold` falls once vbn is up, and M13 lets go of
+`o1` after it.
+
+All figures below come from the wake bench (tb/wake.spice) through a scratch configuration:
+every block from its sheet, and tia_front from the extraction of the drawn core at commit 7524cc5
+with the sizes and devices of this pass edited in (R8, R8R, M13 and M13R gates, M22 to M25). The
+drawn core's own en to ren coupling (9.4 fF) is in those figures.
+
+## Failures
+
+The wake bench at every corner, 5 and 50 uA, cnt 0 and 15, before this pass (working tree with
+the new R8 only, pd just after a clock edge):
+
+| Figure | Worst | Where |
+|---|---|---|
+| highest of `o1`, `o1r`, outp, outn above vdd | 66 mV | ss_cold, `o1` at stage_en |
+| highest enable above vddd | 120 mV | ff_hot, bias_en at stage_en |
+| bias_en 10-90% rise | 422 ps | ss_hot |
+| largest outp - outn | 457 mV | ss_cold, cnt 0, 5 uA |
+
+- `o1` above vdd. At stage_en the booster drives `g1` from 0 to about 0.4 V within a nanosecond,
+  before M1 conducts, and M1's gate-drain capacitance lifts `o1`. M13 let go at the same edge,
+  so nothing held `o1`.
+- `o1r` above vdd at bias_en, by the same mechanism on the replica (up to 42 mV at ff_hot once
+  bias_en's edge was made fast).
+- bias_en above vddd. stage_en couples into ren in the drawn core, and the buf_1 that drove
+  bias_en could not hold it.
+- The differential output swings most during the count, when the replica drives outp to its
+  operating level while `o1` sits at vdd and outn at its floor. At stage_en `o1` undershoots,
+  because the booster overshoots as it starts, and outn overshoots.
+
+## Fixes
+
+- M13's gate is `holdb`, the inverse of the `in` clamp's `hold` (M22, M23), so M13 lets go of
+  `o1` only after M14 has let go of `in`, when M1 already conducts. The kick at stage_en falls
+  from 66 to 19 mV at ss_cold.
+- M13R's gate is `renbb`, renb inverted again (M24, M25), so M13R lets go after the replica's
+  `yr` clamp. The kick at bias_en falls from 42 to 24 mV at ff_hot.
+- The enable buffers are buf_8 on bias_en, buf_4 on stage_en and buf_4 on `fast`. buf_8 on `fast`
+  was faster, but its output rose 62 mV above vddd at ss_cold just before falling, through its
+  own output stage.
+
+Holding `o1` at its operating level during the count with a vbn-biased sink was tried and
+dropped: the main side then settled within the count while the replica at ss_cold still slewed,
+and the swing grew to 507 mV.
+
+## Results
+
+The wake bench at every corner, 5 and 50 uA, cnt 0 and 15, pd just after a clock edge:
+
+| Figure | Row | Worst | Where |
+|---|---|---|---|
+| highest of `o1`, `o1r`, outp, outn above vdd | wake_peak, at most 50 mV | 25.9 mV | ff_cold |
+| highest enable above vddd | enable_peak, at most 50 mV | 40.1 mV | ss_cold (`fast`, the buffer's own step) |
+| bias_en above vddd | | 37.6 mV | ff_hot |
+| largest outp - outn | printed | 416 mV | ff_hot, cnt 15, 5 uA |
+| bias_en, stage_en, `fast` 10-90% rise | | 71, 104, 126 ps | ss_hot |
+| settle at 5 uA | settle_5ua, at most 200 ns | 187.6 ns | ss_hot, cnt 15 |
+| ready after settle | ready_after_settle, at least 0 | 8.6 ns | ss_cold, cnt 0, 5 uA |
+
+The largest outp - outn is the count's own state (about 0.4 V, outp high) at every corner. It
+goes in the datasheet for the limiting amplifier, which sees it until ready rises.
+
+## Phase of pd
+
+Every wake and entry case now lets pd fall at 97.1 ns, just after the clock edge at 97.05 ns, so
+that pd waits almost a full period for the edge that takes it (the edge at 105.05 ns took it at
+the old 100 ns too). This adds 2.9 ns to every settle figure (tt, cnt 0, 5 uA: 114.8 ns at
+100 ns, 117.7 ns at 97.1 ns).
+
+`make wake-phase` sweeps pd over one clock period in 16 steps of 0.5 ns (97.1 to 104.6 ns) at
+5 uA, cnt 0 and 15. It ran once on the design of commit 7967ebc with CONFIG set to the scratch configuration
+above, at ss_hot and ss_cold, the worst corners of settle_5ua:
+
+| Corner, cnt | Settle, best to worst | Worst at | Ready margin |
+|---|---|---|---|
+| ss_hot, 0 | 131.9 to 139.4 ns | 97.1 ns | 20.6 ns |
+| ss_hot, 15 | 180.1 to 187.6 ns | 97.1 ns | 28.4 ns |
+| ss_cold, 0 | 143.9 to 151.4 ns | 97.1 ns | 8.6 ns |
+| ss_cold, 15 | 179.9 to 187.4 ns | 97.1 ns | 28.6 ns |
+
+The settle moves by one step for each step of pd and is worst just after the edge, where the
+bench now sits. The ready margin does not move, because ready and the output both follow the
+edge that first takes pd. A synchroniser that misses that edge would add a period (8 ns) to both
+and leave the margin as it is.
