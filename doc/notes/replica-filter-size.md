@@ -7,7 +7,7 @@ The 1 pF filter's kT/C share was 107 nA at tt (noise bench with a summary, first
 
 ## Second pass
 
-The replica now runs from bias_en (its clamps and M13R take `ren`), so `o1r` and `o1f` reach their
+The replica now runs from bias_en (its clamps take `ren`, and M13R its inverse twice over), so `o1r` and `o1f` reach their
 operating level during the count while the main stage is still held off, and `fast` shorts the
 filter resistor from bias_en on. A 5 pF capacitor then slewed too slowly for the count floor at
 ss_hot (wake bench at 5 uA, scratch copies of the revised netlists: 272 ns at cnt 4 with the
