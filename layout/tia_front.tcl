@@ -559,7 +559,7 @@ foreach suffix {0 1} pair {first second} {
 
 # gate resistors of the active inductors
 set y [row n $y {
-    {res R8 0.5 1.5 rppd g5 o1} | {res R8R 0.5 3.3 rppd g5r o1r}} {{g5 g5r}} {{o1 o1r}}]
+    {res R8 0.5 3.3 rppd g5 o1} | {res R8R 0.5 6.9 rppd g5r o1r}} {{g5 g5r}} {{o1 o1r}}]
 
 # active-inductor load and the output clamps
 set y [row p $y {

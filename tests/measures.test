@@ -838,6 +838,22 @@ test lift-peak-late {the higher of two peaks comes last} -body {
         [near [figure $result lift_peak_mhz] $where [expr {0.02 * $where}]] [expr {$where > 1500}]
 } -result {1 1 1}
 
+# The branch's own impedance, r in series with l, read as the node's voltage over the branch's
+# current: the 200 fF on the node takes the rest of the injected current and must not count.
+proc rl_branch {f r l} {
+    set w [expr {$::two_pi * $f}]
+    expr {hypot($r, $w * $l)}
+}
+
+test lift-branch-known {500 ohm and 30 nH in a sensed branch: lift 1.51 at 3 GHz, the node's capacitance left out} -body {
+    lassign [known_lift rl_branch 500.0 30e-9] expected where
+    set result [run_case lift_branch_known.spice [list NETWORK "rseries branch middle 500\nlseries middle 0 30n"]]
+    lassign [known_lift rl_c 500.0 30e-9 200e-15] node
+    list [near [figure $result lift] $expected [expr {0.003 * $expected}]] \
+        [near [figure $result lift_peak_mhz] $where [expr {0.02 * $where}]] \
+        [near [figure $result lift_low_ohm] 500.0 0.5] [expr {abs($expected - $node) > 0.1}]
+} -result {1 1 1 1}
+
 test lift-sweep-late {a sweep that starts above 10 MHz prints no lift} -body {
     set result [lift [string map {R 500 L 50n C 200f} $rl_network] {{ac dec 200 1e6 20e9} {ac dec 200 20e6 20e9}}]
     list [figures $result lift] [string match "*does not span*" [lindex $result 2]]

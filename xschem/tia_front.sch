@@ -401,9 +401,10 @@ for low gm5 noise} 1530 80 0 0 0.2 0.2 {}
 T {CG input, L 0.25u for low
 Vth and y headroom; 20u a
 unit keeps VDSAT low at ss_hot} 1530 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1640 260 0 0 {name=R8 w=0.5u l=1.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {AI gate resistor, 0.9 kohm,
-twice 1/gm5; more peaks at ff_cold} 1655 332 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1640 260 0 0 {name=R8 w=0.5u l=3.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {AI gate resistor, 1.8 kohm,
+about 3.5/gm5 for a lift of 1.25;
+ff_cold peaking bounds it} 1655 332 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 180 0 0 {name=M5B l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 480 0 0 {name=M1B l=0.25u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {second unit of M5} 1830 96 0 0 0.2 0.2 {}
@@ -456,7 +457,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1540 1340 0 1 {name=M5R l=0.13u w=8u ng=2 m=1 mod
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1640 0 0 {name=M1R l=0.25u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {replica unit, half of M5} 1530 1240 0 0 0.2 0.2 {}
 T {replica unit, half of M1} 1530 1700 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1640 1420 0 0 {name=R8R w=0.5u l=3.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1640 1420 0 0 {name=R8R w=0.5u l=6.9u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {replica, twice R8} 1655 1492 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1610 1340 0 0 {name=l33 lab=g5r}
 C {lab_pin.sym} 1560 1685 0 1 {name=l34 lab=vss}
