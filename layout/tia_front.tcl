@@ -545,16 +545,18 @@ foreach suffix {0 1} pair {first second} {
         [dict create pair $pair up vss widths {vss 0.4 in 0.45} cuts {in 3 inr 2}]]
 }
 
-# common-gate input device and its replica, facing each other
+# common-gate input device and its replica in common centroid, two rows facing each other with
+# the replica unit between the main units in both. The replica's strips rise to lanes of their
+# own on the gate side, nearest the row, so no replica riser crosses a main lane, and a vss lane
+# lies between them and the main gate lane.
 foreach suffix {0 1} pair {first second} {
     set y [row n $y [list \
         {dummy D 5 0.25} \
         [list mos M1A$suffix 5 0.25 2 in o1 g1] \
-        [list mos M1B$suffix 5 0.25 2 in o1 g1] \
-        {dummy D 5 0.25} | {dummy D 5 0.25} \
         [list mos M1R$suffix 5 0.25 2 inr o1r g1r] \
-        {dummy D 5 0.25}] {{g1 g1r} vss} {{o1 o1r} {in inr}} \
-        [dict create pair $pair up vss widths {o1 0.35 in 0.35} cuts {o1 2 in 2}]]
+        [list mos M1B$suffix 5 0.25 2 in o1 g1] \
+        {dummy D 5 0.25}] {g1r o1r inr vss g1} {o1 in} \
+        [dict create pair $pair up {vss inr o1r} widths {o1 0.35 in 0.35} cuts {o1 2 in 2}]]
 }
 
 # gate resistors of the active inductors
