@@ -163,8 +163,11 @@ test: all
 # The extracted core numbers its devices, so the shares are taken on the schematic, where every
 # device keeps its name and group.
 CORNER ?= tt
+# signoff sim exits 1 while the noise row is missed, so its status is not taken; a run that
+# wrote no summary fails in noise_shares.tcl
 noise-shares: all
-	signoff sim $(CONFIG) noise --corner $(CORNER) --at iavg=5e-6 --samples 0 --schematic
+	rm -f $(BUILD)/signoff/tia.sim.noise/spec/noise/$(CORNER)_iavg_5e-06/noise_shares.txt
+	-signoff sim $(CONFIG) noise --corner $(CORNER) --at iavg=5e-6 --samples 0 --schematic
 	tclsh tools/noise_shares.tcl $(BUILD)/signoff/tia.sim.noise/spec/noise/$(CORNER)_iavg_5e-06/noise_shares.txt 30
 
 # WAKE PHASE SWEEP (outside CI)

@@ -42,7 +42,7 @@ proc via_span {n} {
 set left_tracks {
     in 1.12 m5  vbn 0.3 m4  o1 0.71 m5  vbg 0.3 m4  x 0.3 m5  vbp 0.3 m4  g1 0.3 m5  vbp7 0.3 m4
     y 0.71 m5  vbgf 0.3 m4  g5 0.3 m5  sense 0.3 m4  hold 0.3 m4  holdb 0.3 m4  enb 0.3 m4  en 0.3 m4
-    vss 2.0 m4  vdd 2.0 m4
+    vdd_load 1.0 m4  vss 2.0 m4  vdd 2.0 m4
 }
 set right_tracks {
     inr 0.3 m5  vbp7r 0.3 m4  o1r 0.3 m5  renb 0.3 m4  renbb 0.3 m4  xr 0.3 m5  ren 0.3 m4
@@ -58,7 +58,7 @@ for {set index [expr {[llength $left_tracks] - 3}]} {$index >= 0} {incr index -3
 }
 set rowx [expr {$x + 0.7}]
 # the booster row and the M4 rows fill the width between the channels
-set rowright [expr {$rowx + 47.55}]
+set rowright [expr {$rowx + 48.15}]
 set reach [dict create]
 set lanes {}
 set bodies {}
@@ -256,6 +256,7 @@ proc row {kind top units gateslots sdslots {options {}}} {
     set pair [expr {[dict exists $options pair] ? [dict get $options pair] : ""}]
     set rise [expr {[dict exists $options up] ? [dict get $options up] : {}}]
     set supply [expr {$kind eq "n" ? "vss" : "vdd"}]
+    if {[dict exists $options supply]} {set supply [dict get $options supply]}
     set above 0.0
     set below 0.0
     foreach unit $units {
@@ -499,7 +500,7 @@ set y [row n $y {
     {mos M11 2 0.13 1 vss x enb}
     {res R1 1 1 rsil g1 y}
     {res R3 0.5 3.9 rppd y cz}
-    {cap C1 8.0 x cz}
+    {cap C1 9.0 x cz}
     |
     {cap C1R 6.0 xr czr}
     {res R3R 0.5 6 rppd yr czr}
@@ -561,19 +562,19 @@ foreach suffix {0 1} pair {first second} {
 
 # gate resistors of the active inductors
 set y [row n $y {
-    {res R8 0.5 3.3 rppd g5 o1} | {res R8R 0.5 6.9 rppd g5r o1r}} {{g5 g5r}} {{o1 o1r}}]
+    {res R8 0.5 4.0 rppd g5 o1} | {res R8R 0.5 8.3 rppd g5r o1r}} {{g5 g5r}} {{o1 o1r}}]
 
-# active-inductor load and the output clamps
+# active-inductor load and the output clamps, on the load supply with its own well
 set y [row p $y {
-    {mos M13 1 0.13 1 vdd o1 holdb}
+    {mos M13 1 0.13 1 vdd_load o1 holdb}
     {dummy D 4 0.13}
-    {mos M5A 4 0.13 2 vdd o1 g5}
-    {mos M5B 4 0.13 2 vdd o1 g5}
+    {mos M5A 4 0.13 2 vdd_load o1 g5}
+    {mos M5B 4 0.13 2 vdd_load o1 g5}
     {dummy D 4 0.13} | {dummy D 4 0.13}
-    {mos M5R 4 0.13 2 vdd o1r g5r}
+    {mos M5R 4 0.13 2 vdd_load o1r g5r}
     {dummy D 4 0.13}
-    {mos M13R 1 0.13 1 vdd o1r renbb}} {{g5 g5r} - {holdb renbb}} {{o1 o1r} vdd} \
-    {widths {o1 0.4 vdd 0.6} cuts {o1 2}}]
+    {mos M13R 1 0.13 1 vdd_load o1r renbb}} {{g5 g5r} - {holdb renbb}} {{o1 o1r} vdd_load} \
+    {supply vdd_load widths {o1 0.4 vdd_load 0.6} cuts {o1 2}}]
 
 # enables and the hold pull-up
 set y [row p $y {
@@ -713,7 +714,7 @@ dict for {net spec} $track {
     set width [dict get $spec width]
     set layer [dict get $spec layer]
     rect $layer [expr {$tx - $width / 2.0}] [expr {$ylo - 0.1}] [expr {$tx + $width / 2.0}] [expr {$yhi + 0.1}]
-    if {$net in {vdd vss in o1 o1r vbn vbp vbg en ren}} {
+    if {$net in {vdd vss vdd_load in o1 o1r vbn vbp vbg en ren}} {
         set pin [list [grid [expr {$tx - 0.15}]] [grid [expr {$yhi - 0.5}]] [grid [expr {$tx + 0.15}]] [grid [expr {$yhi - 0.2}]]]
         puts $marks "port $net [string map {m4 MET4 m5 MET5} $layer] $pin"
     }

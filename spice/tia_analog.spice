@@ -1,7 +1,7 @@
 * Receiver analog core: bias, input stage with replica, gain stage, output followers
 .subckt tia_analog vdd vss in outp outn bias_en stage_en fast
 xbias vdd vss bias_en fast vbn vbp vbg tia_bias
-xfront vdd vss in o1 o1r vbn vbp vbg stage_en bias_en tia_front
+xfront vdd vss in o1 o1r vbn vbp vbg stage_en bias_en vdd tia_front
 xgain vdd vss o1 o1r fast gp gn tia_gain
 xbuf vdd vss gp gn vbp outp outn tia_buf
 

@@ -3,14 +3,15 @@
 .include $ROOT/tb/photodiode.spice
 
 * RECEIVER
-* The blocks and wire loads of tia_analog, with tia_front on a supply of its own at the same
-* voltage. A current injected into o1 returns through the load M5A/M5B with R8 to that supply,
-* so the load's own impedance is v(o1) over the supply's AC current, with every parasitic of the
-* drawn core and the load's own bias. The node impedance of o1 is printed beside it.
+* The blocks and wire loads of tia_analog, with the load supply of tia_front (M5A, M5B, M5R and
+* their clamps M13, M13R) on a source of its own at vdd. A current injected into o1 returns
+* through the load M5A/M5B with R8 to that source, so the load's own impedance in place is v(o1)
+* over the source's AC current, with the drawn core's parasitics and the load's own bias. The
+* node impedance of o1 is printed beside it.
 vdd vdd 0 {vdd}
-vfront vdd_front 0 {vdd}
+vload vdd_load 0 {vdd}
 xbias vdd 0 bias_en fast vbn vbp vbg tia_bias
-xfront vdd_front 0 in o1 o1r vbn vbp vbg stage_en bias_en tia_front
+xfront vdd 0 in o1 o1r vbn vbp vbg stage_en bias_en vdd_load tia_front
 xgain vdd 0 o1 o1r fast gp gn tia_gain
 xbuf vdd 0 gp gn vbp outp outn tia_buf
 xwire_o1 o1 0 cparasitic C=5f
@@ -38,7 +39,7 @@ iinject_replica 0 o1r dc 0 ac 0
 .control
 op
 ac dec 100 1e6 20e9
-let lift_voltage = v(o1) / i(vfront)
+let lift_voltage = v(o1) / i(vload)
 .endc
 .include $ROOT/tb/measure/lift.control
 .control
@@ -64,7 +65,7 @@ end
 alter @iinject_main[acmag] = 0
 alter @iinject_replica[acmag] = 1
 ac dec 100 1e6 20e9
-let lift_voltage = v(o1r) / i(vfront)
+let lift_voltage = v(o1r) / i(vload)
 .endc
 .include $ROOT/tb/measure/lift.control
 .control

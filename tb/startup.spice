@@ -23,7 +23,7 @@ xdut vdd 0 en en vbn vbp vbg tia_bias
 vcathode cathode 0 {vdd}
 vlight light 0 0
 xphoto in cathode light photodiode
-xfront vramp 0 in o1 o1r vbn vbp vbg 0 en tia_front
+xfront vramp 0 in o1 o1r vbn vbp vbg 0 en vramp tia_front
 xgain vramp 0 o1 o1r en gp gn tia_gain
 xbuf vramp 0 gp gn vbp outp outn tia_buf
 xload_p outp 0 cap_cmim w=8.1u l=8.1u

@@ -13,8 +13,8 @@ namespace eval vdsat {
         M3R  nmos {yr xr vss}
         M4   nmos {in vbn vss}
         M4R  nmos {inr vbn vss}
-        M5   pmos {o1 g5 vdd}
-        M5R  pmos {o1r g5r vdd}
+        M5   pmos {o1 g5 vdd_load}
+        M5R  pmos {o1r g5r vdd_load}
         M6   pmos {x vbp vdd}
         M6R  pmos {xr vbp vdd}
         M7   pmos {y vbp7 vdd}

@@ -130,7 +130,6 @@ N 740 480 740 510 {lab=vss}
 N 740 510 740 820 {lab=vss}
 N 740 820 800 820 {lab=vss}
 N 740 1160 740 1310 {lab=vdd}
-N 740 1160 1520 1160 {lab=vdd}
 N 740 1310 740 1340 {lab=vdd}
 N 740 1370 740 1390 {lab=yr}
 N 740 1390 740 1430 {lab=yr}
@@ -150,7 +149,6 @@ N 870 180 890 180 {lab=vbp7}
 N 870 380 870 480 {lab=x}
 N 870 480 890 480 {lab=x}
 N 930 0 930 150 {lab=vdd}
-N 930 0 1520 0 {lab=vdd}
 N 930 150 930 180 {lab=vdd}
 N 930 210 930 230 {lab=y}
 N 930 230 930 270 {lab=y}
@@ -217,18 +215,18 @@ N 1450 1640 1480 1640 {lab=g1r}
 N 1460 400 1460 480 {lab=g1}
 N 1460 400 1760 400 {lab=g1}
 N 1460 480 1480 480 {lab=g1}
-N 1520 0 1520 150 {lab=vdd}
-N 1520 0 1820 0 {lab=vdd}
-N 1520 150 1520 180 {lab=vdd}
+N 1520 0 1520 150 {lab=vdd_load}
+N 1520 0 1820 0 {lab=vdd_load}
+N 1520 150 1520 180 {lab=vdd_load}
 N 1520 210 1520 320 {lab=o1}
 N 1520 320 1520 450 {lab=o1}
 N 1520 320 1640 320 {lab=o1}
 N 1520 480 1530 480 {lab=vss}
 N 1520 510 1520 860 {lab=in}
 N 1520 860 1620 860 {lab=in}
-N 1520 1160 1520 1310 {lab=vdd}
-N 1520 1160 2000 1160 {lab=vdd}
-N 1520 1310 1520 1340 {lab=vdd}
+N 1520 1160 1520 1310 {lab=vdd_load}
+N 1520 1160 2000 1160 {lab=vdd_load}
+N 1520 1310 1520 1340 {lab=vdd_load}
 N 1520 1370 1520 1480 {lab=o1r}
 N 1520 1480 1520 1610 {lab=o1r}
 N 1520 1480 1640 1480 {lab=o1r}
@@ -287,9 +285,9 @@ N 1800 2850 1800 2960 {lab=vss}
 N 1800 2960 1920 2960 {lab=vss}
 N 1810 2680 1810 2715 {lab=vss}
 N 1810 2715 1920 2715 {lab=vss}
-N 1820 0 1820 150 {lab=vdd}
-N 1820 0 2000 0 {lab=vdd}
-N 1820 150 1820 180 {lab=vdd}
+N 1820 0 1820 150 {lab=vdd_load}
+N 1820 0 2000 0 {lab=vdd_load}
+N 1820 150 1820 180 {lab=vdd_load}
 N 1820 210 1820 320 {lab=o1}
 N 1820 320 1820 350 {lab=o1}
 N 1820 350 1820 450 {lab=o1}
@@ -306,12 +304,12 @@ N 1940 180 1960 180 {lab=holdb}
 N 1940 1340 1960 1340 {lab=renbb}
 N 1950 2500 1950 2960 {lab=vss}
 N 1950 2960 2200 2960 {lab=vss}
-N 2000 0 2000 150 {lab=vdd}
-N 2000 150 2000 180 {lab=vdd}
+N 2000 0 2000 150 {lab=vdd_load}
+N 2000 150 2000 180 {lab=vdd_load}
 N 2000 210 2000 350 {lab=o1}
 N 2000 350 2080 350 {lab=o1}
-N 2000 1160 2000 1310 {lab=vdd}
-N 2000 1310 2000 1340 {lab=vdd}
+N 2000 1160 2000 1310 {lab=vdd_load}
+N 2000 1310 2000 1340 {lab=vdd_load}
 N 2000 1370 2000 1480 {lab=o1r}
 N 2000 1480 2080 1480 {lab=o1r}
 N 2080 350 2140 350 {lab=o1}
@@ -330,6 +328,11 @@ C {iopin.sym} 40 2460 0 1 {name=p187 lab=vbp}
 C {iopin.sym} 40 2740 0 1 {name=p188 lab=vbg}
 C {iopin.sym} 800 2620 0 1 {name=p189 lab=en}
 C {iopin.sym} 1200 2620 0 1 {name=p190 lab=ren}
+C {iopin.sym} 1440 0 0 1 {name=p191 lab=vdd_load}
+N 1440 0 1520 0 {lab=vdd_load}
+C {lab_pin.sym} 1520 1160 0 0 {name=l111 lab=vdd_load}
+T {load supply, its own pin so that the
+loads' current can be read; vdd above} 1250 -70 0 0 0.2 0.2 {}
 T {MAIN STAGE} 40 30 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 180 0 0 {name=M6A l=1u w=14u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 480 0 0 {name=M2A l=0.25u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -363,11 +366,12 @@ C {lab_pin.sym} 460 660 0 0 {name=l10 lab=enb}
 T {x clamp: 2u holds x
 under M6 through
 the count} 530 705 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 580 350 2 1 {name=C1 model=cap_cmim w=8.0e-6 l=8.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 580 350 2 1 {name=C1 model=cap_cmim w=9.0e-6 l=9.0e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 580 260 2 1 {name=R3 w=0.5u l=3.9u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 580 305 0 0 {name=l11 lab=cz}
-T {Miller compensation, 100 fF
-for the drawn x and y loads} 440 300 0 0 0.2 0.2 {}
+T {Miller compensation, 125 fF:
+56 deg at ff_cold, which leaves
+room for the AI peaking} 440 300 0 0 0.2 0.2 {}
 T {nulling 2k, zero near
 the input pole} 440 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 180 0 0 {name=M7A l=1u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -401,9 +405,9 @@ for low gm5 noise} 1530 80 0 0 0.2 0.2 {}
 T {CG input, L 0.25u for low
 Vth and y headroom; 20u a
 unit keeps VDSAT low at ss_hot} 1530 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1640 260 0 0 {name=R8 w=0.5u l=3.3u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {AI gate resistor, 1.8 kohm,
-about 3.5/gm5 for a lift of 1.25;
+C {sg13g2_pr/rppd.sym} 1640 260 0 0 {name=R8 w=0.5u l=4.0u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {AI gate resistor, 2.15 kohm,
+about 4.5/gm5 for a lift of 1.23 at ff;
 ff_cold peaking bounds it} 1655 332 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 180 0 0 {name=M5B l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 480 0 0 {name=M1B l=0.25u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -457,7 +461,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1540 1340 0 1 {name=M5R l=0.13u w=8u ng=2 m=1 mod
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1640 0 0 {name=M1R l=0.25u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {replica unit, half of M5} 1530 1240 0 0 0.2 0.2 {}
 T {replica unit, half of M1} 1530 1700 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1640 1420 0 0 {name=R8R w=0.5u l=6.9u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1640 1420 0 0 {name=R8R w=0.5u l=8.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {replica, twice R8} 1655 1492 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1610 1340 0 0 {name=l33 lab=g5r}
 C {lab_pin.sym} 1560 1685 0 1 {name=l34 lab=vss}

@@ -1,10 +1,10 @@
 * The cells of bench headroom
 * tia_front, extracted by Magic
-.subckt tia_front vdd vss in o1 o1r vbn vbp vbg en ren
+.subckt tia_front vdd vss in o1 o1r vbn vbp vbg en ren vdd_load
 X0 vss vbn in vss sg13_lv_nmos ad=1.36p pd=8.68u as=0.76p ps=4.38u w=4u l=1u pre_layout=0
 X1 y vbp7 vdd vdd sg13_lv_pmos ad=0.95p pd=5.38u as=1.7p ps=10.68u w=5u l=1u pre_layout=0
 X2 vss x y vss sg13_lv_nmos ad=1.02p pd=6.68u as=0.57p ps=3.38u w=3u l=0.13u pre_layout=0
-X3 o1 g5 vdd vdd sg13_lv_pmos ad=0.76p pd=4.38u as=1.36p ps=8.68u w=4u l=0.13u pre_layout=0
+X3 o1 g5 vdd_load vdd_load sg13_lv_pmos ad=0.76p pd=4.38u as=1.36p ps=8.68u w=4u l=0.13u pre_layout=0
 X4 in vbgf x vss sg13_lv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.25u pre_layout=0
 X5 x vbp vdd vdd sg13_lv_pmos ad=0.665p pd=3.88u as=0.665p ps=3.88u w=3.5u l=1u pre_layout=0
 X6 enb en vss vss sg13_lv_nmos ad=0.102p pd=1.28u as=0.102p ps=1.28u w=0.3u l=0.13u pre_layout=0
@@ -14,7 +14,7 @@ X9 inr g1r o1r vss sg13_lv_nmos ad=1.7p pd=10.68u as=0.95p ps=5.38u w=5u l=0.25u
 X10 xr vbgf inr vss sg13_lv_nmos ad=0.19p pd=1.38u as=0.34p ps=2.68u w=1u l=0.25u pre_layout=0
 X11 yr xr vss vss sg13_lv_nmos ad=0.57p pd=3.38u as=1.02p ps=6.68u w=3u l=0.13u pre_layout=0
 X12 inr vbn vss vss sg13_lv_nmos ad=0.76p pd=4.38u as=1.36p ps=8.68u w=4u l=1u pre_layout=0
-X13 vdd g5r o1r vdd sg13_lv_pmos ad=1.36p pd=8.68u as=0.76p ps=4.38u w=4u l=0.13u pre_layout=0
+X13 vdd_load g5r o1r vdd_load sg13_lv_pmos ad=1.36p pd=8.68u as=0.76p ps=4.38u w=4u l=0.13u pre_layout=0
 X14 vdd vbp xr vdd sg13_lv_pmos ad=1.19p pd=7.68u as=0.665p ps=3.88u w=3.5u l=1u pre_layout=0
 X15 yr vbp7r vdd vdd sg13_lv_pmos ad=0.95p pd=5.38u as=1.7p ps=10.68u w=5u l=1u pre_layout=0
 X16 o1 g1 in vss sg13_lv_nmos ad=0.95p pd=5.38u as=1.7p ps=10.68u w=5u l=0.25u pre_layout=0

@@ -2,18 +2,23 @@
 
 The input stage is drawn as rows of devices between two channels of vertical tracks
 (layout/tia_front.tcl). Main and shared nets have their tracks in the left channel, the
-replica's in the right one. Every row is split into a main half, placed from the left channel,
-and a replica half, placed against the right channel, and each half ends in shorted dummies.
-Each net's lanes run from its own channel to its taps only, so a main lane and a replica lane
-that share a slot meet end to end, at least two dummies and a 2 um gap apart. No replica lane or
-riser runs beside or across a main one, and no shield is drawn between the halves.
+replica's in the right one.
 
-The main and replica units are therefore not in common centroid. The A and B units of each
-main device sit side by side in the left half of their rows, and the replica unit sits in the
-right half of the same rows, its centre 25 um (M4) to 42 um (M3) from the centre of the main
-units. Gradients across the block are not cancelled between main and replica. The offset bench
-draws random mismatch only, which gives an untrimmed offset of about 40 mV either way, and does
-not see them.
+The common-gate input device M1 and its replica are in common centroid. They fill two rows that
+face each other, each row drawn as dummy, M1A, M1R, M1B, dummy, so the replica unit sits between
+the two main units in both rows and the centroids of main and replica coincide in both axes.
+The replica's strips rise to lanes of their own on the gate side of each row, nearest the
+devices, and a vss lane lies between them and the main gate lane `g1`. No replica riser crosses
+a main lane. The main gate risers cross the replica lanes once each.
+
+Every other row is split into a main half, placed from the left channel, and a replica half,
+placed against the right channel, each ending in shorted dummies. The units of M2, M3, M4, M5,
+M6 and M7 are matched in size, orientation and surroundings, but the replica unit's centre lies
+25 um (M4) to 42 um (M3) from that of the main units, so a gradient across the block is not
+cancelled between them. Each net's lanes in those rows run from its own channel to its taps
+only, so a main lane and a replica lane that share a slot meet end to end, at least two dummies
+and a 2 um gap apart. The offset bench draws random mismatch only, which gives an untrimmed
+offset of about 40 mV either way, and does not see gradients.
 
 ## Rows
 
@@ -24,7 +29,7 @@ not see them.
 | 5 | M6 | `x`, vdd, vbp |
 | 6, 7 (facing) | M2, M14 | `in` shared, `x` and vss on the gate sides |
 | 8, 9 (facing) | M4 | `in` shared, vss and vbn on the gate sides |
-| 10, 11 (facing) | M1 | `in` and `o1` shared, vss for the dummies on the gate sides |
+| 10, 11 (facing) | M1 with M1R between its units | `in` and `o1` shared; `g1r`, `o1r`, `inr`, vss and `g1` on each gate side |
 | 12 | R8, R8R | `g5`, `o1` |
 | 13 | M5, M13 | `o1`, vdd, `g5`, holdb |
 | 14, 15 | M9, M10, M15 to M18, M22 to M25 | en, enb, hold, holdb, sense |
@@ -40,37 +45,42 @@ between M4's facing rows, and between M2's, are `in` and `inr`.
 
 Total wiring capacitance of each net and the couplings between main and replica nets, from
 `signoff extract signoff/tia_front.toml` (Magic, capacitance only). Before is the drawing at
-commit 7524cc5, after is the drawing at commit 462c65b.
+commit 7524cc5 (main and replica interleaved in every row), split is the drawing at commit
+462c65b (main and replica halves in every row), and now is the drawing at commit 6366705, with
+M1 in common centroid again.
 
-| Net | Before (fF) | After (fF) |
-|---|---|---|
-| `in` | 50.7 | 23.5 |
-| `x` | 37.0 | 28.6 |
-| `y` | 37.5 | 32.7 |
-| `o1` | 20.7 | 18.1 |
-| `g1` | 20.1 | 18.3 |
-| `g5` | 7.4 | 5.2 |
+| Net | Before (fF) | Split (fF) | Now (fF) |
+|---|---|---|---|
+| `in` | 50.7 | 23.5 | 24.8 |
+| `x` | 37.0 | 28.6 | 28.6 |
+| `y` | 37.5 | 32.7 | 32.7 |
+| `o1` | 20.7 | 18.1 | 19.0 |
+| `g1` | 20.1 | 18.3 | 20.9 |
+| `g5` | 7.4 | 5.2 | 5.5 |
 
-| Coupling | Before (fF) | After (fF) |
-|---|---|---|
-| `in` to `inr` | 4.06 | below 0.01 |
-| `g1` to `g1r` | 3.35 | below 0.01 |
-| `o1` to `o1r` | 0.78 | below 0.01 |
-| `x` to `xr` | 1.49 | 0.16 |
-| `y` to `yr` | 1.20 | below 0.01 |
-| `g5` to `g5r` | 0.85 | below 0.01 |
-| en to ren | 9.38 | below 0.01 |
-| enb to renb | 20.94 | below 0.01 |
-| ren to enb | 3.50 | below 0.01 |
+| Coupling | Before (fF) | Split (fF) | Now (fF) |
+|---|---|---|---|
+| `in` to `inr` | 4.06 | below 0.01 | 0.77 |
+| `g1` to `g1r` | 3.35 | below 0.01 | 0.28 |
+| `g1` to `inr` | | below 0.01 | 0.33 |
+| `o1` to `o1r` | 0.78 | below 0.01 | 0.01 |
+| `x` to `xr` | 1.49 | 0.16 | 0.16 |
+| `y` to `yr` | 1.20 | below 0.01 | below 0.01 |
+| `g5` to `g5r` | 0.85 | below 0.01 | below 0.01 |
+| en to ren | 9.38 | below 0.01 | below 0.01 |
+| enb to renb | 20.94 | below 0.01 | below 0.01 |
+| ren to enb | 3.50 | below 0.01 | below 0.01 |
 
-"Below 0.01" means that the extraction writes no capacitor between the two nets. The 0.16 fF
-between `x` and `xr` is between the plates of C1 and C1R, which face each other across the gap
-in the booster row. Of the 23.5 fF on `in`, 8.9 fF go to vss and the substrate, 6.2 fF to
-`o1` (mostly the strips of M1 itself), 4.8 fF to vbn and 1.6 fF to `x`. The `x` to `y`
-coupling, which is Miller capacitance across M3, is 0.85 fF (0.87 fF before).
+"Below 0.01" means that the extraction writes no capacitor between the two nets. The `in` to
+`inr` coupling that is left lies between the outer strips of neighbouring M1 units, and the
+`g1` couplings are the main gate risers crossing the replica lanes. The 0.16 fF between `x` and
+`xr` is between the plates of C1 and C1R, which face each other across the gap in the booster
+row. The `x` to `y` coupling, which is Miller capacitance across M3, is 0.85 fF (0.87 fF
+before). The replica's own nets carry more wiring than in the split drawing (`inr` 27.1 fF,
+`o1r` 29.0 fF, `g1r` 23.5 fF), because their lanes now cross the M1 rows from the right channel.
 
-The drawn cell is 80.5 by 193.2 um, 15574 um2 (tia_front.area_um2 of `signoff run
-signoff/tia_front.toml --only drc,lvs` at commit 462c65b), against 15842 um2 before.
+The drawn cell is 16251 um2 (tia_front.area_um2 of `signoff run signoff/tia_front.toml --only
+drc,lvs,pex` at commit 6366705), against 15574 um2 for the split drawing and 15842 um2 before.
 
 ## Enables
 
