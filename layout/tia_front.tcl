@@ -58,7 +58,7 @@ for {set index [expr {[llength $left_tracks] - 3}]} {$index >= 0} {incr index -3
 }
 set rowx [expr {$x + 0.7}]
 # the booster row and the M4 rows fill the width between the channels
-set rowright [expr {$rowx + 48.15}]
+set rowright [expr {$rowx + 48.75}]
 set reach [dict create]
 set lanes {}
 set bodies {}
@@ -500,7 +500,7 @@ set y [row n $y {
     {mos M11 2 0.13 1 vss x enb}
     {res R1 1 1 rsil g1 y}
     {res R3 0.5 3.9 rppd y cz}
-    {cap C1 9.0 x cz}
+    {cap C1 9.6 x cz}
     |
     {cap C1R 6.0 xr czr}
     {res R3R 0.5 6 rppd yr czr}
@@ -560,9 +560,13 @@ foreach suffix {0 1} pair {first second} {
         [dict create pair $pair up {vss inr o1r} widths {o1 0.35 in 0.35} cuts {o1 2 in 2}]]
 }
 
-# gate resistors of the active inductors
+# gate resistors and gate capacitors of the active inductors
 set y [row n $y {
-    {res R8 0.5 4.0 rppd g5 o1} | {res R8R 0.5 8.3 rppd g5r o1r}} {{g5 g5r}} {{o1 o1r}}]
+    {res R8 0.5 2.0 rppd g5 o1}
+    {cap C5 3.7 g5 vdd_load}
+    |
+    {cap C5R 2.6 g5r vdd_load}
+    {res R8R 0.5 4.2 rppd g5r o1r}} {{g5 g5r}} {{o1 o1r} vdd_load}]
 
 # active-inductor load and the output clamps, on the load supply with its own well
 set y [row p $y {

@@ -261,7 +261,11 @@ N 1620 2160 1620 2280 {lab=vss}
 N 1620 2280 1840 2280 {lab=vss}
 N 1620 2680 1760 2680 {lab=vbn}
 N 1640 180 1640 230 {lab=g5}
-N 1640 180 1780 180 {lab=g5}
+N 1640 180 1710 180 {lab=g5}
+N 1710 180 1780 180 {lab=g5}
+N 1710 180 1710 210 {lab=g5}
+N 1640 1340 1710 1340 {lab=g5r}
+N 1710 1340 1710 1370 {lab=g5r}
 N 1640 290 1640 320 {lab=o1}
 N 1640 320 1820 320 {lab=o1}
 N 1640 1340 1640 1390 {lab=g5r}
@@ -366,11 +370,11 @@ C {lab_pin.sym} 460 660 0 0 {name=l10 lab=enb}
 T {x clamp: 2u holds x
 under M6 through
 the count} 530 705 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 580 350 2 1 {name=C1 model=cap_cmim w=9.0e-6 l=9.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 580 350 2 1 {name=C1 model=cap_cmim w=9.6e-6 l=9.6e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 580 260 2 1 {name=R3 w=0.5u l=3.9u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 580 305 0 0 {name=l11 lab=cz}
-T {Miller compensation, 125 fF:
-56 deg at ff_cold, which leaves
+T {Miller compensation, 140 fF:
+58 deg at ff_cold, which leaves
 room for the AI peaking} 440 300 0 0 0.2 0.2 {}
 T {nulling 2k, zero near
 the input pole} 440 240 0 0 0.2 0.2 {}
@@ -405,10 +409,10 @@ for low gm5 noise} 1530 80 0 0 0.2 0.2 {}
 T {CG input, L 0.25u for low
 Vth and y headroom; 20u a
 unit keeps VDSAT low at ss_hot} 1530 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1640 260 0 0 {name=R8 w=0.5u l=4.0u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {AI gate resistor, 2.15 kohm,
-about 4.5/gm5 for a lift of 1.23 at ff;
-ff_cold peaking bounds it} 1655 332 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1640 260 0 0 {name=R8 w=0.5u l=2.0u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {AI gate resistor, 1.15 kohm with C5:
+lift 1.25 at ff, peaking at ff_cold
+bounds it; a longer R8 costs noise} 1655 332 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 180 0 0 {name=M5B l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 480 0 0 {name=M1B l=0.25u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {second unit of M5} 1830 96 0 0 0.2 0.2 {}
@@ -461,7 +465,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1540 1340 0 1 {name=M5R l=0.13u w=8u ng=2 m=1 mod
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1640 0 0 {name=M1R l=0.25u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {replica unit, half of M5} 1530 1240 0 0 0.2 0.2 {}
 T {replica unit, half of M1} 1530 1700 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1640 1420 0 0 {name=R8R w=0.5u l=8.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1640 1420 0 0 {name=R8R w=0.5u l=4.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {replica, twice R8} 1655 1492 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1610 1340 0 0 {name=l33 lab=g5r}
 C {lab_pin.sym} 1560 1685 0 1 {name=l34 lab=vss}
@@ -568,3 +572,10 @@ C {lab_pin.sym} 2660 2440 3 1 {name=l107 lab=vdd}
 C {lab_pin.sym} 2660 2800 1 1 {name=l108 lab=vss}
 C {lab_pin.sym} 2560 2620 0 0 {name=l109 lab=renb}
 C {lab_pin.sym} 2720 2620 0 1 {name=l110 lab=renbb}
+C {sg13g2_pr/cap_cmim.sym} 1710 240 0 0 {name=C5 model=cap_cmim w=3.7e-6 l=3.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1710 270 0 0 {name=l112 lab=vdd_load}
+T {AI gate cap, about 20 fF: the
+inductance with half the R8 noise} 1735 225 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1710 1400 0 0 {name=C5R model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1710 1430 0 0 {name=l113 lab=vdd_load}
+T {replica, half C5} 1735 1385 0 0 0.2 0.2 {}
