@@ -216,7 +216,10 @@ N 1460 400 1460 480 {lab=g1}
 N 1460 400 1760 400 {lab=g1}
 N 1460 480 1480 480 {lab=g1}
 N 1520 0 1520 150 {lab=vdd_load}
-N 1520 0 1820 0 {lab=vdd_load}
+N 1520 0 1710 0 {lab=vdd_load}
+N 1710 0 1820 0 {lab=vdd_load}
+N 1710 0 1710 80 {lab=vdd_load}
+N 1710 140 1710 180 {lab=g5}
 N 1520 150 1520 180 {lab=vdd_load}
 N 1520 210 1520 320 {lab=o1}
 N 1520 320 1520 450 {lab=o1}
@@ -225,7 +228,10 @@ N 1520 480 1530 480 {lab=vss}
 N 1520 510 1520 860 {lab=in}
 N 1520 860 1620 860 {lab=in}
 N 1520 1160 1520 1310 {lab=vdd_load}
-N 1520 1160 2000 1160 {lab=vdd_load}
+N 1520 1160 1710 1160 {lab=vdd_load}
+N 1710 1160 2000 1160 {lab=vdd_load}
+N 1710 1160 1710 1240 {lab=vdd_load}
+N 1710 1300 1710 1340 {lab=g5r}
 N 1520 1310 1520 1340 {lab=vdd_load}
 N 1520 1370 1520 1480 {lab=o1r}
 N 1520 1480 1520 1610 {lab=o1r}
@@ -263,9 +269,7 @@ N 1620 2680 1760 2680 {lab=vbn}
 N 1640 180 1640 230 {lab=g5}
 N 1640 180 1710 180 {lab=g5}
 N 1710 180 1780 180 {lab=g5}
-N 1710 180 1710 210 {lab=g5}
 N 1640 1340 1710 1340 {lab=g5r}
-N 1710 1340 1710 1370 {lab=g5r}
 N 1640 290 1640 320 {lab=o1}
 N 1640 320 1820 320 {lab=o1}
 N 1640 1340 1640 1390 {lab=g5r}
@@ -572,10 +576,8 @@ C {lab_pin.sym} 2660 2440 3 1 {name=l107 lab=vdd}
 C {lab_pin.sym} 2660 2800 1 1 {name=l108 lab=vss}
 C {lab_pin.sym} 2560 2620 0 0 {name=l109 lab=renb}
 C {lab_pin.sym} 2720 2620 0 1 {name=l110 lab=renbb}
-C {sg13g2_pr/cap_cmim.sym} 1710 240 0 0 {name=C5 model=cap_cmim w=3.7e-6 l=3.7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1710 270 0 0 {name=l112 lab=vdd_load}
+C {sg13g2_pr/cap_cmim.sym} 1710 110 2 0 {name=C5 model=cap_cmim w=3.7e-6 l=3.7e-6 m=1 spiceprefix=X}
 T {AI gate cap, about 20 fF: the
-inductance with half the R8 noise} 1735 225 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1710 1400 0 0 {name=C5R model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1710 1430 0 0 {name=l113 lab=vdd_load}
-T {replica, half C5} 1735 1385 0 0 0.2 0.2 {}
+inductance with half the R8 noise} 1722 12 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1710 1270 2 0 {name=C5R model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
+T {replica, half C5} 1735 1255 0 0 0.2 0.2 {}
