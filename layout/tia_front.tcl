@@ -42,7 +42,7 @@ proc via_span {n} {
 set left_tracks {
     in 1.12 m5  vbn 0.3 m4  o1 0.71 m5  vbg 0.3 m4  x 0.3 m5  vbp 0.3 m4  g1 0.3 m5  vbp7 0.3 m4
     y 0.71 m5  vbgf 0.3 m4  g5 0.3 m5  sense 0.3 m4  hold 0.3 m4  holdb 0.3 m4  enb 0.3 m4  en 0.3 m4
-    vdd_load 1.0 m4  vss 2.0 m4  vdd 2.0 m4
+    vdd_load 2.0 m4  vss 2.0 m4  vdd 2.0 m4
 }
 set right_tracks {
     inr 0.3 m5  vbp7r 0.3 m4  o1r 0.3 m5  renb 0.3 m4  renbb 0.3 m4  xr 0.3 m5  ren 0.3 m4
