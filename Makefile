@@ -176,11 +176,12 @@ noise-shares: all
 # signoff sim exits non-zero here because the vin_sleep row, written for 50 uA, reads a 5 uA
 # figure, so the settle and ready rows are checked for instead.
 PHASE_CORNERS ?= ss_hot,ss_cold
+JOBS ?= 2
 PHASES := 97.1e-9,97.6e-9,98.1e-9,98.6e-9,99.1e-9,99.6e-9,100.1e-9,100.6e-9,101.1e-9,101.6e-9,102.1e-9,102.6e-9,103.1e-9,103.6e-9,104.1e-9,104.6e-9
 
 wake-phase: all
 	signoff sim $(CONFIG) wake --corner $(PHASE_CORNERS) --at iavg=5e-6 --at cnt=0,15 \
-	  --at tpd=$(PHASES) --samples 0 -j 2 --out $(BUILD)/wake_phase | tee $(BUILD)/wake_phase.log || true
+	  --at tpd=$(PHASES) --samples 0 -j $(JOBS) --out $(BUILD)/wake_phase | tee $(BUILD)/wake_phase.log || true
 	@! grep -q 'exited with' $(BUILD)/wake_phase.log
 	@grep -q '^row settle_5ua, met' $(BUILD)/wake_phase.log || { echo "wake-phase: settle_5ua missed or not measured"; exit 1; }
 	@grep -q '^row ready_after_settle, met' $(BUILD)/wake_phase.log || { echo "wake-phase: ready_after_settle missed or not measured"; exit 1; }

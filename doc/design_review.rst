@@ -4,8 +4,11 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases through it step by step and reported only faults that they could show. A second
 reading of the plan added cases 10 to 13. The review of the first cut added 14 to 25, and the
-review of the plan's second pass 26 to 30. Each finding below is fixed in the design, and the
-last column names the row, bench or part that covers it. Rows are those of signoff/tia.toml.
+review of the plan's second pass 26 to 30. The review of the drawn core, the model and the flow
+read and ran the landed design and added 31 to 45, and the review of the offset-cancellation
+loop's plan 46 to 50. Findings 1 to 43 are fixed in the design, and the last column names the
+row, bench or part that covers it. Findings 44 to 50 are not repaired yet: their fix column says
+what is planned and their last column says so. Rows are those of signoff/tia.toml.
 
 .. list-table::
    :header-rows: 1
@@ -220,3 +223,151 @@ last column names the row, bench or part that covers it. Rows are those of signo
      - ``pd`` rising with 50 uA: peak of ``in`` 1.16 V at ss_hot, 1.63 V with the one level held
      - M18 pulls ``hold`` up within a nanosecond of the enable falling, before vbn and M4 let go of ``in``
      - vin_entry row (peak of ``in`` at most 500 mV, 50 and 91 uA)
+   * - 31
+     - The active-inductor load is a diode load
+     - high
+     - R8 was 100 ohm against 1/gm5 of about 520 ohm, so the load's impedance was flat from 10 MHz
+       to 30 GHz at ss_hot, tt and ff_cold
+     - R8 1.15 kohm with a 20 fF gate capacitor C5 (R8R and C5R on the replica), so the load
+       turns inductive below the band edge; the loads sit on a supply pin of their own,
+       vdd_load, so that their current can be read in place; the lift is spent on the one-level
+       bandwidth at ss_hot (722 MHz with R8 shorted, 858 MHz with the load) and the booster's
+       Miller capacitor grew to 140 fF; R8 costs 286 nA of noise at tt in quadrature
+     - ai_lift row (at least 1.2 at every corner, 5 and 50 uA; tb/ai_lift.spice and
+       tests/measures.test); doc/notes/active-inductor.md compares it with R8 shorted
+   * - 32
+     - The drawn enables couple, and bias_en rises above its supply
+     - medium
+     - 9.4 fF between en and ren; at stage_en bias_en jumped to 1.44 V at ff_hot, 120 mV above vddd
+     - en and its complements in the main half and left channel, ren and its complements in the
+       replica half and right channel; the extraction writes no capacitor between them
+     - enable_peak row (each enable's peak over vddd, at most 50 mV, wake bench at every corner);
+       bias_en's own peak printed (2 mV at ff_hot)
+   * - 33
+     - The bias_en buffer is too small
+     - low
+     - 418 ps from 10 to 90% at ss_hot into 11.7 um of gate
+     - the kit's sg13g2_buf_8 on bias_en and sg13g2_buf_4 on stage_en and ``fast``: 54, 79 and
+       127 ps at ss_hot
+     - rise times printed by the wake bench (tb/measure/edge.control, tested); enable_peak row
+   * - 34
+     - Releasing the stages makes a large output transient
+     - medium
+     - at ff_hot outp - outn swung -455 and +413 mV and outn reached 1.24 V; at ss_hot ``o1`` rose
+       38 mV above vdd
+     - M13 lets go of ``o1`` through ``holdb``, after the ``in`` clamp has let go and M1 conducts,
+       and M13R of ``o1r`` through ``renbb``, after the replica's own clamps; the count's own
+       differential state (about 0.4 V, outp high) is left and quoted for the limiting amplifier
+     - wake_peak row (highest of ``o1``, ``o1r``, outp and outn above vdd, at most 50 mV); the
+       largest outp - outn printed beside it
+   * - 35
+     - The vbn boost leg is always on
+     - low
+     - MP7B and MN10B carried 100 uA at ss_hot and 149 uA at ff, 1.08 V, 105 C after ``fast`` fell
+     - MP7B's gate taken from pgate through MN16 and MP12 while ``fast`` is high and pulled to vdd
+       by MP13 after, so no switch carries the leg's current and pgate sees only the switches' charge
+     - power and power_corners rows; settle, settle_5ua and ready_after_settle rows
+   * - 36
+     - Supply lanes of the drawn core through single vias
+     - high
+     - the booster row's vss lane carried 575 uA and the M5 row's vdd lane 487 uA at ff_hot through
+       one Via3 cut each, against 0.4 mA a cut
+     - every lane sized for twice its current at ff_hot in width and cuts, from the kit's tech LEF
+     - the lane table of doc/notes/layout-current.md (operating point at ff_hot, the drawing
+       script's cut counts in its log); there is no automatic current-density check in CI
+   * - 37
+     - Antenna violation on ``ren`` that the sign-off's DRC does not run
+     - medium
+     - the kit's antenna deck failed Ant.b at the M10R gate: ratio 205 against 200
+     - ``ren`` to M10R routed short (worst ratio now 117); the kit's antenna deck runs on every
+       drawn cell as a check of the project's own
+     - ``make antenna`` in ``make test`` (tools/antenna.tcl, tests/antenna.test); the tool_antenna
+       row of signoff/pending
+   * - 38
+     - Wiring on the input node and main-to-replica coupling
+     - medium
+     - ``in`` 50.7 fF, ``x`` 37.0 and ``y`` 37.5 fF; ``in`` to ``inr`` 4.1 fF, ``g1`` to ``g1r`` 3.4 fF
+     - main and replica halves with channels of their own, facing rows sharing their lanes, and M1
+       with its replica in common centroid with the replica's strips on lanes of their own: ``in``
+       24.8 fF, ``in`` to ``inr`` 0.77 fF, ``g1`` to ``g1r`` 0.28 fF
+     - bw, bw_one and front_bw rows; the extracted capacitances in doc/notes/layout-parasitics.md
+   * - 39
+     - The wake is never timed at its worst ``pd`` phase
+     - medium
+     - ``pd`` fell 5 ns before a clock edge in every case
+     - the wake and entry benches let ``pd`` fall just after a clock edge (97.1 ns)
+     - settle, settle_5ua and ready_after_settle rows; ``make wake-phase`` (16 phases over a
+       period, run once, doc/notes/wake-release.md)
+   * - 40
+     - Measures written inline in decks, while this table said they were moved
+     - medium
+     - the vin_sleep and vin_wake windows, vin_entry and its gating, the clock-stop gating of the
+       sleep bench, the start-up events, the offset print and the awake floor
+     - each moved into tb/measure (window, entry, awake, clock_stop, startup_events, offset)
+     - tests/measures.test, on circuits with known answers
+   * - 41
+     - Headroom read in 25 mV steps
+     - low
+     - ss_cold, 5 uA read 50 mV where the steps give about 69 mV
+     - 25 mV steps to the first that fails, then bisection to 1 mV between the last two
+     - headroom and headroom_50ua rows; tests/measures.test; planted fault level_resistor_long
+       still fails the headroom row
+   * - 42
+     - A transient of the whole receiver longer than 500 ns stops
+     - high
+     - "timestep too small" on the logic supply's branch at about 520 ns: a sum of 10 ps steps
+       fell 1.5e-20 s short of a breakpoint, and the forced step did not converge in the kit's
+       standard cells
+     - the prbs bench's largest step is 2^-36 s, which adds without rounding
+       (doc/notes/long-transient-timestep.md)
+     - prbs bench to 1.5 us at every corner, the eye judged on every bit after the first PRBS7
+       period (function, function_tt, eye_own, power and power_corners rows; tests/eye.test)
+   * - 43
+     - A new configuration in signoff/ would not be run by CI
+     - low
+     - the Makefile listed the configurations by name
+     - ``make signoff`` runs every ``signoff/*.toml`` that no other configuration includes
+     - .ci/run (``make test``)
+   * - 44
+     - The model's agreement is partly by construction and its band shape is off
+     - medium
+     - two real poles sit on the fit's bound at every corner, 1.4 dB low at 1.2 GHz at tt and
+       2.0 dB at ff_cold; the wake is fitted at one count only
+     - planned: a complex pole pair, the wake fitted over the counts, every long-eye miss marked
+     - not repaired yet; the model bench prints zt_band_error_db (2.6 dB at ff_cold now)
+   * - 45
+     - The datasheet's source column is inferred, not read
+     - low
+     - a run on other netlists would still be labelled extracted
+     - planned: the source taken from the run's own netlist column
+     - not repaired yet
+   * - 46
+     - A 10 MHz acquisition on live data breaks the settle row
+     - blocker
+     - ss_hot, cnt 15, 5 uA: settling would land at 212 to 264 ns
+     - planned: settle rows judged with the offset loop off, and a wake row of the loop's own on data
+     - the offset-cancellation loop is not built yet
+   * - 47
+     - Precharging ``vdc`` from vbn strands it at the count floor
+     - blocker
+     - ss_cold, cnt 0: ``vdc`` at 0.24 to 0.31 V when ``fast`` falls, M4 off, ``in`` lifted
+     - planned: the integrating capacitor returned to vbn and shorted, so ``vdc`` rides on vbn
+     - the offset-cancellation loop is not built yet
+   * - 48
+     - Taking M4A and M4B off vbn undoes the cancellation of the vbn line's noise
+     - major
+     - about 170 nA added against a 50 nA budget
+     - planned: ``vdc`` is vbn plus the correction
+     - the offset-cancellation loop is not built yet
+   * - 49
+     - The loop's extra sink current leaves M4 and M1 near triode
+     - major
+     - ss_hot, 50 uA: 11 to 16 mV of VDS - VDSAT left
+     - planned: M4 sized for its dark current, 50 uA and the 3-sigma offset current
+     - the offset-cancellation loop is not built yet
+   * - 50
+     - Raising ``dcoc_en`` while awake gets no acquisition
+     - major
+     - 102 mV of offset would take about 13 us at a 30 kHz corner
+     - planned: ``dcoc_en`` a static strap read at each wake
+     - the offset-cancellation loop is not built yet

@@ -24,9 +24,11 @@ and with a 10 ohm link across the injection point.
 
 ## On the drawn core
 
-With the extracted tia_front the Miller network is 100 fF with a 3.9 um R3, and the replica's
-55 fF with 6 um (doc/notes/layout-parasitics.md). The sign-off run of .ci/run at commit e468a51
-reads 47.9 degrees at ff_cold and the replica 59.7 degrees, also at ff_cold.
+With the extracted tia_front the Miller network is now C1 9.6 um (about 140 fF) with a 3.9 um R3,
+and the replica's 6 um with 6 um (doc/notes/layout-parasitics.md). The loop bench reads 57.9
+degrees at ff_cold and the replica 61.5 degrees, also at ff_cold (`signoff sim signoff/tia.toml
+loop loop_replica` at every corner, commit 422e135). The sign-off run of .ci/run at commit e468a51
+read 47.9 and 59.7 degrees on the first drawing.
 
 At ss_cold and 5 uA the loop bench's operating point converges only through ngspice's transient
 fallback (gmin and source stepping fail with the injection source across R1), and signoff notes

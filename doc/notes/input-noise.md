@@ -1,8 +1,10 @@
 # Input noise above 400 nA
 
 The noise row (at most 400 nA rms from 10 kHz to 1 GHz, a .noise estimate, at every corner) is
-still missed after the revised design. Its best figures are 447 nA at ss_cold and 621 nA at ff_hot
-(5 uA, schematic). It stays in signoff/pending with the shares that limit it.
+still missed after the revised design. Its best figures there were 447 nA at ss_cold and 621 nA
+at ff_hot (5 uA, schematic). The active-inductor load has since added its gate resistor, and the
+extracted core now reads 473 to 708 nA (below). The row stays in signoff/pending with the shares
+that limit it.
 
 All figures below come from the noise bench (tb/noise.spice) on the schematic. The bench now asks
 ngspice for one summary a run, so `make noise-shares CORNER=tt` lists each device's share
@@ -110,3 +112,24 @@ ss_hot, the bandwidth with the one level, or power at ff_hot, as the attempts sh
 noisier. 400 nA at every corner is not reachable in this topology within the specified supply,
 temperature and bandwidth; the lever that remains is a one level that no longer takes M1's
 current, which the offset-cancellation loop after this IP would bring.
+
+## With the active-inductor load
+
+The gate resistor that makes the load inductive adds its own thermal noise at `o1`, about
+sqrt(4kT R8) gm5 referred to the input, up to the gate's pole. R8 is 1.15 kohm with a 20 fF gate
+capacitor C5, which gives the lift that the ai_lift row asks with half the resistance of a bare
+resistor (doc/notes/active-inductor.md). From `make noise-shares` on the sheets (5 uA, working
+tree at commit 422e135), R8 gives 286 nA at tt and 342 nA at ff_hot, R8R 73 and 96 nA. The
+noise bench on the extracted core at that commit reads:
+
+| Corner | 5 uA | 50 uA | 5 uA, R8 shorted |
+|---|---|---|---|
+| tt | 596 nA | 565 nA | 528 nA |
+| ss_cold | 505 nA | 473 nA | |
+| ss_hot | 604 nA | 576 nA | 553 nA |
+| ff_cold | 628 nA | 600 nA | 543 nA |
+| ff_hot | 708 nA | 677 nA | |
+
+The shorted column is a scratch configuration with R8 and R8R removed and each gate joined to its
+drain. A bare resistor for the same lift (2.15 kohm) read 653 nA at tt and 777 nA at ff_hot.
+

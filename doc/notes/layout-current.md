@@ -20,7 +20,7 @@ the cuts' limits over the current.
 |---|---|---|---|---|---|---|---|
 | vss | booster (M3) | 575 | 0.7 | 10 | 1.4 | 4.0 | 2.4 |
 | vss | M4, each row | 315 | 0.4 | 5 | 0.8 | 2.0 | 2.5 |
-| vdd | M5 | 487 | 0.6 | 5 | 1.2 | 2.0 | 2.5 |
+| vdd_load | M5 | 487 | 0.6 | 5 | 1.2 | 2.0 | 2.5 |
 | vdd | M7, each row | 192 | 0.3 | 5 | 0.6 | 2.0 | 3.1 |
 | vdd | M6 | 138 | 0.3 | 5 | 0.6 | 2.0 | 4.4 |
 | vdd, vss | enables, hold | 1.7 | 0.3 | 5 | 0.6 | 2.0 | over 100 |
@@ -43,13 +43,15 @@ the cuts' limits over the current.
 Bias lanes (vbn, vbp, vbp7, vbp7r, vbg, vbgf), the enables, `g1`, `g5` and their replicas feed
 gates only, and the substrate ties carry no current; they keep 0.3 um and one cut. Before this
 sizing the booster row's vss lane took 575 uA and the M5 row's vdd lane 487 uA through one Via3
-cut each, 1.4 and 1.2 times the cut's limit.
+cut each, 1.4 and 1.2 times the cut's limit. The M5 row has since moved to the load supply
+vdd_load, whose own track (commit e225532) takes its lane through the same five cuts.
 
 ## Tracks
 
 | Track | Layer, width (um) | Largest current (uA) | Limit (mA) | Margin |
 |---|---|---|---|---|
-| vdd | Metal4, 2.0 | 1201 | 4.0 | 3.3 |
+| vdd | Metal4, 2.0 | 714 (1201 before the load supply was split off) | 4.0 | 5.6 |
+| vdd_load | Metal4, 2.0 | 487 | 4.0 | 8.2 |
 | vss | Metal4, 2.0 | 1206 | 4.0 | 3.3 |
 | `in` | Metal5, 1.12 | 323 | 2.24 | 6.9 |
 | `y` | Metal5, 0.71 | 383 | 1.42 | 3.7 |

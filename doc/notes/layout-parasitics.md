@@ -46,17 +46,17 @@ between M4's facing rows, and between M2's, are `in` and `inr`.
 Total wiring capacitance of each net and the couplings between main and replica nets, from
 `signoff extract signoff/tia_front.toml` (Magic, capacitance only). Before is the drawing at
 commit 7524cc5 (main and replica interleaved in every row), split is the drawing at commit
-462c65b (main and replica halves in every row), and now is the drawing at commit 6366705, with
-M1 in common centroid again.
+462c65b (main and replica halves in every row), and now is the drawing at commit e225532, with
+M1 in common centroid again, the gate capacitors C5 and C5R and the load supply's own track.
 
 | Net | Before (fF) | Split (fF) | Now (fF) |
 |---|---|---|---|
 | `in` | 50.7 | 23.5 | 24.8 |
-| `x` | 37.0 | 28.6 | 28.6 |
-| `y` | 37.5 | 32.7 | 32.7 |
-| `o1` | 20.7 | 18.1 | 19.0 |
-| `g1` | 20.1 | 18.3 | 20.9 |
-| `g5` | 7.4 | 5.2 | 5.5 |
+| `x` | 37.0 | 28.6 | 29.4 |
+| `y` | 37.5 | 32.7 | 33.7 |
+| `o1` | 20.7 | 18.1 | 19.4 |
+| `g1` | 20.1 | 18.3 | 21.2 |
+| `g5` | 7.4 | 5.2 | 7.5 |
 
 | Coupling | Before (fF) | Split (fF) | Now (fF) |
 |---|---|---|---|
@@ -64,7 +64,7 @@ M1 in common centroid again.
 | `g1` to `g1r` | 3.35 | below 0.01 | 0.28 |
 | `g1` to `inr` | | below 0.01 | 0.33 |
 | `o1` to `o1r` | 0.78 | below 0.01 | 0.01 |
-| `x` to `xr` | 1.49 | 0.16 | 0.16 |
+| `x` to `xr` | 1.49 | 0.16 | 0.19 |
 | `y` to `yr` | 1.20 | below 0.01 | below 0.01 |
 | `g5` to `g5r` | 0.85 | below 0.01 | below 0.01 |
 | en to ren | 9.38 | below 0.01 | below 0.01 |
@@ -75,12 +75,14 @@ M1 in common centroid again.
 `inr` coupling that is left lies between the outer strips of neighbouring M1 units, and the
 `g1` couplings are the main gate risers crossing the replica lanes. The 0.16 fF between `x` and
 `xr` is between the plates of C1 and C1R, which face each other across the gap in the booster
-row. The `x` to `y` coupling, which is Miller capacitance across M3, is 0.85 fF (0.87 fF
-before). The replica's own nets carry more wiring than in the split drawing (`inr` 27.1 fF,
-`o1r` 29.0 fF, `g1r` 23.5 fF), because their lanes now cross the M1 rows from the right channel.
+row. The `x` to `y` coupling, which is Miller capacitance across M3, is 0.88 fF (0.87 fF
+before). The replica's own nets carry more wiring than in the split drawing (`inr` 27.4 fF,
+`o1r` 29.5 fF, `g1r` 24.0 fF), because their lanes now cross the M1 rows from the right channel.
 
-The drawn cell is 16251 um2 (tia_front.area_um2 of `signoff run signoff/tia_front.toml --only
-drc,lvs,pex` at commit 6366705), against 15574 um2 for the split drawing and 15842 um2 before.
+The drawn cell is 84.2 by 204.1 um, 17202 um2 (tia_front.area_um2 of `signoff run
+signoff/tia_front.toml --only drc,lvs,pex` at commit e225532), against 15574 um2 for the split
+drawing and 15842 um2 before. The gate capacitors' row, the wider booster row for C1 and the
+load supply's track take the difference.
 
 ## Enables
 
@@ -108,6 +110,10 @@ rise, and 1.320 V while stage_en rises (schematic tia_gain, tia_buf, tia_bias in
   38.5 fF. Facing the M2, M4 and M1 rows in pairs took it to 33.8 fF, as each strip of a pair
   then had a riser across the whole shared region, whatever its lane. Sending the strips of the
   other nets to the gate side left only `in` between the facing rows and took `in` to 23 fF.
+- The split drawing also took M1 and its replica out of common centroid, which the
+  specification asks of the input device. The M1 rows were redrawn with the replica unit between
+  the main units and its strips on gate-side lanes of their own; that costs 1.3 fF on `in` and
+  leaves 0.77 fF from `in` to `inr` and 0.28 fF from `g1` to `g1r`.
 - In the first facing M1 pair, R8 led one row and R8R ended the other, so the units of the two
   rows were offset and risers of `in`, `o1` and vss ran into each other in the shared region.
   LVS found `in`, `o1` and `o1r` shorted to vss. The gate resistors now have a row of their
@@ -120,29 +126,26 @@ rise, and 1.320 V while stage_en rises (schematic tia_gain, tia_buf, tia_bias in
 
 ## Bandwidth and booster margin
 
-The compensation was left at the sheet's values, C1 8 um (100 fF) with R3 3.9 um and C1R 6 um
-with R3R 6 um, because the lighter `x` and `y` raised both the margin and the bandwidth. With
-the sheet's R8 of 0.9 kohm and R8R of 1.8 kohm drawn, on the extracted core at commit 462c65b
-(`signoff sim` at every corner, `--samples 0`, one bench at a time; the worst corner is shown):
+The booster's Miller capacitor C1 is now 9.6 um (about 140 fF) with R3 at 3.9 um, and the
+replica's C1R 6 um with R3R 6 um. The lighter `x` and `y` of the split drawing raised both the
+margin and the bandwidth, and the active inductor's gate network (doc/notes/active-inductor.md)
+then took part of the margin back as peaking at ff_cold, which the larger C1 returns. Figures
+from `signoff sim signoff/tia.toml ... --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` at
+commit 422e135 (extracted tia_front, the other blocks from their sheets; the worst corner is
+shown), against the sign-off run of .ci/run at commit 8c0bb0a:
 
-| Figure | Corner | Before | After |
+| Figure | Corner | Before | Now |
 |---|---|---|---|
-| Booster phase margin, loop | ff_cold, 5 uA | 47.9 deg | 52.2 deg |
-| Replica phase margin, loop_replica | ff_cold, 5 uA | 59.7 deg | 65.3 deg |
-| Bandwidth, ac | ss_hot, 50 uA | 940 MHz | 1000 MHz |
-| Bandwidth with the 91 uA one level, ac | ss_hot | 818 MHz | 860 MHz |
-| front_bw of tia_front alone | ss_hot, 50 uA | 994 MHz | 1071 MHz |
-| Headroom | ss_cold; ss_hot, 50 uA | 50 mV | 50 mV |
+| Booster phase margin, loop | ff_cold, 5 uA | 47.9 deg | 57.9 deg |
+| Replica phase margin, loop_replica | ff_cold, 5 uA | 59.7 deg | 61.5 deg |
+| Bandwidth, ac | ss_hot, 50 uA | 940 MHz | 1039 MHz |
+| Bandwidth with the 91 uA one level, ac | ss_hot | 818 MHz | 858 MHz |
+| Peaking, ac | ff_cold, 5 uA | 0.08 dB | 0.76 dB |
+| Headroom | ss_hot, 5 uA | 50 mV | 54 mV |
 | Least VDS - VDSAT (M4R) | ss_hot | 29.3 mV | 29.3 mV |
 
-The "before" column is the sign-off run of .ci/run at commit 8c0bb0a, with the earlier R8 of
-about 100 ohm. Before R8 was resized on this drawing (commit e99387d), the loop read 52.4
-degrees and the one-level bandwidth 835 MHz. On the earlier drawing, larger C1 bought margin and
-cost bandwidth and a longer R3 did the reverse, about 7 MHz of the one-level bandwidth for each
+The headroom of the earlier run was read in 25 mV steps; it is now found to 1 mV. On the split
+drawing with the first R8 of 0.9 kohm (commit 462c65b) the loop read 52.2 degrees, the bandwidth
+1000 MHz and the one-level bandwidth 860 MHz at ss_hot. Larger C1 buys margin and costs
+bandwidth, and a longer R3 does the reverse, about 7 MHz of the one-level bandwidth for each
 degree either way.
-
-The input noise moves little. The noise bench reads 686 nA at ff_hot and 5 uA and 463 nA at
-ss_cold and 50 uA on the drawing of commit b290c3f, against 687 and 468 nA on the drawing of
-commit 7524cc5 with its R8 and R8R changed to the new sizes in the extracted netlist (scratch
-configuration with that netlist as `extracted`). Both are above the 627 and 440 nA of the
-sign-off at commit 8c0bb0a, because of the larger R8.

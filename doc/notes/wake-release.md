@@ -7,10 +7,10 @@ holds `o1` at vdd. The replica's own clamps let go at bias_en, and M13R lets go 
 later. At stage_en the main stage's clamps let go, `hold` falls once vbn is up, and M13 lets go of
 `o1` after it.
 
-All figures below come from the wake bench (tb/wake.spice) through a scratch configuration:
-every block from its sheet, and tia_front from the extraction of the drawn core at commit 7524cc5
-with the sizes and devices of this pass edited in (R8, R8R, M13 and M13R gates, M22 to M25). The
-drawn core's own en to ren coupling (9.4 fF) is in those figures.
+The failures below were measured on the wake bench (tb/wake.spice) through a scratch
+configuration: every block from its sheet, and tia_front from the extraction of the drawn core at
+commit 7524cc5 with the sizes and devices of this pass edited in (R8, R8R, M13 and M13R gates,
+M22 to M25). That drawing still had its 9.4 fF from en to ren.
 
 ## Failures
 
@@ -52,20 +52,24 @@ and the swing grew to 507 mV.
 
 ## Results
 
-The wake bench at every corner, 5 and 50 uA, cnt 0 and 15, pd just after a clock edge:
+The wake bench at every corner, 5 and 50 uA, cnt 0 and 15, pd just after a clock edge, on the
+redrawn core with the final active-inductor load (`signoff sim signoff/tia.toml wake ...
+--samples 0` at commit 422e135, extracted tia_front, the other blocks from their sheets):
 
 | Figure | Row | Worst | Where |
 |---|---|---|---|
-| highest of `o1`, `o1r`, outp, outn above vdd | wake_peak, at most 50 mV | 25.9 mV | ff_cold |
+| highest of `o1`, `o1r`, outp, outn above vdd | wake_peak, at most 50 mV | 22.0 mV | ss_cold, cnt 15 |
 | highest enable above vddd | enable_peak, at most 50 mV | 40.1 mV | ss_cold (`fast`, the buffer's own step) |
-| bias_en above vddd | | 37.6 mV | ff_hot |
-| largest outp - outn | printed | 416 mV | ff_hot, cnt 15, 5 uA |
-| bias_en, stage_en, `fast` 10-90% rise | | 71, 104, 126 ps | ss_hot |
-| settle at 5 uA | settle_5ua, at most 200 ns | 187.6 ns | ss_hot, cnt 15 |
-| ready after settle | ready_after_settle, at least 0 | 8.6 ns | ss_cold, cnt 0, 5 uA |
+| bias_en above vddd | | 2.0 mV | ff_hot |
+| largest outp - outn | printed | 414 mV | ff_hot, cnt 15 |
+| bias_en, stage_en, `fast` 10-90% rise | | 54, 79, 127 ps | ss_hot |
+| settle at 5 uA | settle_5ua, at most 200 ns | 188.0 ns | ss_hot, cnt 15 |
+| ready after settle | ready_after_settle, at least 0 | 8.4 ns | ss_cold, cnt 0, 5 uA |
 
-The largest outp - outn is the count's own state (about 0.4 V, outp high) at every corner. It
-goes in the datasheet for the limiting amplifier, which sees it until ready rises.
+bias_en no longer rises with stage_en, since the drawn core keeps en and ren apart
+(doc/notes/layout-parasitics.md). The largest outp - outn is the count's own state (about 0.4 V,
+outp high) at every corner: the replica drives outp to its operating level while `o1` is held at
+vdd. It goes in the datasheet for the limiting amplifier, which sees it until ready rises.
 
 ## Phase of pd
 
@@ -75,15 +79,18 @@ the old 100 ns too). This adds 2.9 ns to every settle figure (tt, cnt 0, 5 uA: 1
 100 ns, 117.7 ns at 97.1 ns).
 
 `make wake-phase` sweeps pd over one clock period in 16 steps of 0.5 ns (97.1 to 104.6 ns) at
-5 uA, cnt 0 and 15. It ran once on the design of commit 7967ebc with CONFIG set to the scratch configuration
-above, at ss_hot and ss_cold, the worst corners of settle_5ua:
+5 uA, cnt 0 and 15. It ran once at ss_hot and ss_cold, the worst corners of settle_5ua, on the
+design of commit 422e135 (`make wake-phase JOBS=8`, extracted tia_front):
 
 | Corner, cnt | Settle, best to worst | Worst at | Ready margin |
 |---|---|---|---|
 | ss_hot, 0 | 131.9 to 139.4 ns | 97.1 ns | 20.6 ns |
-| ss_hot, 15 | 180.1 to 187.6 ns | 97.1 ns | 28.4 ns |
-| ss_cold, 0 | 143.9 to 151.4 ns | 97.1 ns | 8.6 ns |
-| ss_cold, 15 | 179.9 to 187.4 ns | 97.1 ns | 28.6 ns |
+| ss_hot, 15 | 180.5 to 188.0 ns | 97.1 ns | 28.0 ns |
+| ss_cold, 0 | 144.1 to 151.6 ns | 97.1 ns | 8.4 ns |
+| ss_cold, 15 | 180.0 to 187.5 ns | 97.1 ns | 28.5 ns |
+
+An earlier run on the design of commit 7967ebc, before the active-inductor load and the redrawn
+core, gave the same phase dependence within 0.5 ns.
 
 The settle moves by one step for each step of pd and is worst just after the edge, where the
 bench now sits. The ready margin does not move, because ready and the output both follow the
