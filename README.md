@@ -86,10 +86,12 @@ On a fresh machine of this kind, from the project's root:
 
 ```
 apt-get install -y tcl8.6 make && make demo   # the whole receiver at typical: woken by its sequencer, PRBS7 at 5 and 50 uA, with its eye
-bash .ci/run                                  # installs what it needs, then the unit tests, the sequencer's bench and the whole sign-off (make test)
+bash .ci/run                                  # installs what it needs, then the unit tests, the sequencer's bench, the antenna check and the whole sign-off (make test)
 ```
 
-`make test` runs the same tests without the installation step. `make layout` draws tia_front
+`make test` runs the same tests without the installation step, and `make signoff` runs every
+configuration in signoff/. `make antenna` runs the kit's antenna deck on every drawn cell, which
+signoff does not check (one thread each, in `make test`). `make layout` draws tia_front
 and writes its GDS to build/layout, and `make layout-plot` renders it to doc/plots.
 `make eye-long` fits the Verilog-A model at every corner and runs its long PRBS7 and PRBS15
 eyes, and writes [doc/notes/long-eyes.md](doc/notes/long-eyes.md) (about 15 minutes on three
@@ -97,6 +99,8 @@ cores). `make noise-shares CORNER=ff_hot` lists the noise share of every device 
 (on the schematic, where every device keeps its name), `make sheets` renders the leaf sheets to
 doc/plots, `make datasheet RUN=...` writes doc/datasheet.md and doc/results.md from the last
 sign-off run, and `make plots` draws its curves.
+`make wake-phase` runs the wake bench with `pd` falling at 16 phases over one clock period at
+ss_hot and ss_cold (outside CI, [doc/notes/wake-release.md](doc/notes/wake-release.md)).
 `make seq-flow` takes tia_seq through the kit's stock OpenROAD flow in build/seq_flow and prints
 its slack at the slow and fast corners and its routing violations
 ([doc/notes/sequencer-flow.md](doc/notes/sequencer-flow.md)).
@@ -111,6 +115,8 @@ its slack at the slow and fast corners and its routing violations
   for the enable buffers.
 - The OpenROAD flow (ORFS) under `$FLOW_HOME`, with OpenROAD, Yosys with read_slang, OpenSTA
   (`sta`) and KLayout, for the sequencer's flow.
+- The kit's KLayout antenna deck, run by the Python in `$PYTHON_EXE` (which must have KLayout's
+  module), for `make antenna`.
 - gnuplot, for `make plots` only, ImageMagick's convert, for `make sheets` and
   `make layout-plot`, and xvfb-run, for `make layout-plot` only (Magic colours a plot only with
   a display).
@@ -126,8 +132,8 @@ its slack at the slow and fast corners and its routing violations
 | flow/ | the sequencer's flow settings and constraints, and seq_flow.tcl, which runs the flow and times the routed block |
 | tb/ | benches, their shared measurements (tb/measure), photodiode model, sequencer testbenches and their command bench (seq_sim.tcl) |
 | model/ | Verilog-A model (tia.va), its fit, the model bench and the long-eye runs |
-| tools/ | stimulus writer, eye measurement, noise shares, datasheet and plot scripts |
-| tests/ | tests of every measurement in tb/measure, of the eye, noise-share, VDS - VDSAT, stimulus, datasheet and flow scripts, of the seq_sim bench's log reader and of the model's fit, with their cases; the planted faults in tests/faults |
+| tools/ | stimulus writer, eye measurement, noise shares, antenna check, datasheet and plot scripts |
+| tests/ | tests of every measurement in tb/measure, of the eye, noise-share, VDS - VDSAT, antenna, stimulus, datasheet and flow scripts, of the seq_sim bench's log reader and of the model's fit, with their cases; the planted faults in tests/faults |
 | signoff/ | configurations (tia.toml for the receiver, tia_front.toml for the drawn core), the specification's limits, open items |
 | crossings/ | configuration of the crossings outside the corners, run outside CI |
 | doc/ | datasheet, results, design review, design notes, plots |

@@ -1,5 +1,31 @@
 # Crossings outside the corners
 
+## On the drawn core
+
+The crossings were run again on the redrawn core with its active-inductor load, once, outside
+CI: `signoff run crossings/tia_crossings.toml -j 8 --out build/crossings` at commit c51ec00 (20
+minutes), with tia_front from its extracted layout and the other blocks from their sheets. The
+configuration now carries the noise and offset benches and the ai_lift, wake_peak, enable_peak
+and ready_after_settle rows. Of its 22 rows 19 hold at every crossing. The three that miss:
+
+- noise: 473 to 708 nA (ss_cold_vddd_high at 50 uA to ff_hot_vddd_low at 5 uA) against 400 nA,
+  the same figures as the sign-off corners; the row is out of reach and listed in signoff/pending.
+- vdsat: -39.6 mV at ss_bcs_hot and 13.4 mV at ss_bcs_cold (M1A, M1B and M1R in or near their
+  linear region), as on the schematic before.
+- headroom (50 uA): 33 mV at ss_bcs_hot and 48 mV at ss_bcs_cold, against 25 mV read in the old
+  25 mV steps.
+
+The slow transistors with fast passives are therefore still the one crossing that breaks a row
+of the design's own, for the cause below, and they stay listed in signoff/pending. Every other
+row keeps margin at every crossing: zt at least 59.0 dBohm, bandwidth at least 1081 MHz
+(ff_wcs_hot_low, 91 uA), peaking at most 0.64 dB (ff_wcs_cold), booster margin at least 59.3
+degrees, the load's lift at least 1.230 (ss_bcs_hot, 50 uA), settle at most 186 ns and ready
+margin at least 30.4 ns (ff_wcs_hot_low, cnt 15, 5 uA), the eye at least 140% and 93.2% of its own
+swing, power at most 5.75 mW, wake_peak at most 26.9 mV and enable_peak at most 41.1 mV
+(ss_bcs_cold, cnt 15). The offset without mismatch is below 0.02 mV.
+
+The sections below are the first run on the schematic.
+
 The five corners of the sign-off tie the passives to the transistors (ss with wcs, ff with bcs),
 run fast transistors only at the high supply and keep the logic supply equal to the analog one.
 We ran the crossings below once, outside CI, from their own configuration
