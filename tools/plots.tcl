@@ -93,7 +93,7 @@ foreach corner {tt ss_cold ff_hot} {
     lappend lines "'$data' using (\$1*1e9):(\$2*1e3) with lines title '$corner'"
 }
 png 720,440 [file join $output wake.png] {time (ns)} {outp - outn (mV)} \
-    {Wake from pd falling at 100 ns, cnt = 0, 50 uA, extracted input stage} \
+    {Wake from pd falling at 97.1 ns, cnt = 0, 50 uA, extracted input stage} \
     "set xrange \[80:300\]\nset grid\nplot [join $lines {, }]"
 
 file delete -force $work

@@ -27,7 +27,7 @@ after a sleep.
 
 ## Results
 
-Every figure below comes from the sign-off run of .ci/run at commit 8c0bb0a (`signoff run
+Every figure below comes from the sign-off run of .ci/run at commit d5833a3 (`signoff run
 signoff/tia.toml` and `signoff run signoff/tia_front.toml`). tia_front is drawn
 ([layout/tia_front.tcl](layout/tia_front.tcl)) and every bench simulates its layout as Magic
 extracts it (capacitance only). tia_gain, tia_buf and tia_bias are schematics, with estimated
@@ -39,35 +39,50 @@ are generated from that run.
 | Figure | Limit | Typical | Worst corner | Status |
 |---|---|---|---|---|
 | Transimpedance at 100 MHz | >= 56 dBohm | 60.4 dBohm | 59.5 dBohm (ff_cold) | met |
-| -3 dB bandwidth, extracted core | >= 800 MHz | 1553 MHz (5 uA), 1457 MHz (50 uA) | 940 MHz (ss_hot, 50 uA); 818 MHz with the 91 uA one level | met |
-| Peaking | <= 1 dB | 0.03 dB | 0.08 dB (ff_hot) | met |
-| Input noise, 10 kHz to 1 GHz (.noise estimate) | <= 400 nA | 533 nA | 627 nA (ff_hot) | missed, pending |
-| Active power | <= 7 mW | 4.3 mW | 6.5 mW (ff_hot) | met at every corner |
-| Wake, pd to 10% settle, 50 uA | <= 200 ns | 147 ns (cnt = 15) | 150 ns (ff_hot, cnt = 15); 183 ns at 5 uA | met |
+| -3 dB bandwidth, extracted core | >= 800 MHz | 1773 MHz (5 uA), 1649 MHz (50 uA) | 1039 MHz (ss_hot, 50 uA); 858 MHz with the 91 uA one level | met |
+| Peaking | <= 1 dB | 0.001 dB | 0.76 dB (ff_cold) | met |
+| Input noise, 10 kHz to 1 GHz (.noise estimate) | <= 400 nA | 596 nA | 708 nA (ff_hot) | missed, pending |
+| Active power | <= 7 mW | 4.1 mW | 6.2 mW (ff_hot) | met at every corner |
+| Wake, pd to 10% settle, 50 uA | <= 200 ns | 151 ns (cnt = 15) | 160 ns (ff_cold, cnt = 15); 188 ns at 5 uA | met |
 | Power-down supply current | <= 5 uA | 0.02 uA | 2.3 uA (ff_hot), also with the clock stopped | met |
-| PRBS7 eye, woken by the sequencer | >= 70% | 166% | 148% (ff_cold, 5 uA); 92.2% of its own swing | met |
-| Booster loop phase margin | >= 45 deg | 62 deg | 47.9 deg (ff_cold); replica 59.7 deg | met |
-| Bias start-up | <= 100 ns | 35 ns | 53 ns (ss_cold) | met |
-| Supply headroom | >= 50 mV | 100 mV | 50 mV (ss_cold; ss_hot at 50 uA) | met |
+| PRBS7 eye over 1.5 us, woken by the sequencer | >= 70% | 166% | 148% (ff_cold, 5 uA); 92.4% of its own swing | met |
+| Booster loop phase margin | >= 45 deg | 79 deg | 57.9 deg (ff_cold); replica 61.5 deg | met |
+| Bias start-up | <= 100 ns | 36 ns | 55 ns (ss_cold) | met |
+| Supply headroom, to 1 mV | >= 50 mV | 115 mV | 54 mV (ss_hot); 67 mV at 50 uA | met |
 | Least VDS - VDSAT of the signal path | >= 20 mV | 63 mV | 29.3 mV (ss_hot) | met |
-| Model against the transistors, zt at 100 MHz | <= 1 dB | 0.09 dB | 0.12 dB (ss_hot) | met |
+| Lift of the active-inductor load, below 3 GHz | >= 1.2 | 1.32 | 1.25 (ff_hot, 50 uA) | met |
+| Highest of o1, o1r, outp, outn above vdd in the wake | <= 50 mV | 20 mV | 22 mV (ss_cold) | met |
+| Highest enable above vddd in the wake | <= 50 mV | 31 mV | 40 mV (ss_cold, `fast`) | met |
+| Model against the transistors, zt at 100 MHz | <= 1 dB | 0.06 dB | 0.06 dB (ss_cold) | met |
 | Sequencer testbench failures and unknowns after reset | 0 | 0 and 0 | | met |
 | Sequencer slack at slow and fast, 5% derate, 125 MHz | >= 0 ns | | setup 4.78 ns, hold 0.126 ns | met |
 | Sequencer routing, DRC and antenna violations | 0 | 0 | | met |
-| Bandwidth of tia_front alone into the gain stage, extracted | >= 900 MHz | 1620 MHz (5 uA), 1518 MHz (50 uA) | 994 MHz (ss_hot, 50 uA) | met |
-| Area of the drawn tia_front | quoted | 15842 um2 (bounding box, about 69 x 229 um) | | quoted |
+| Bandwidth of tia_front alone into the gain stage, extracted | >= 900 MHz | 1868 MHz (5 uA), 1738 MHz (50 uA) | 1125 MHz (ss_hot, 50 uA) | met |
+| Area of the drawn tia_front | quoted | 17202 um2 (about 84 x 204 um) | | quoted |
 
-tia_front passes DRC (the kit's KLayout deck) and LVS, and its own configuration ends in
-SIGNOFF PASS. The layout is in [doc/plots/layout_tia_front.png](doc/plots/layout_tia_front.png).
-Drawing it cost bandwidth and booster margin against the schematic's estimates (1025 MHz and 57.9
-degrees before). The wiring was reworked and the booster's compensation retuned for the drawn
-loads, as [doc/notes/layout-parasitics.md](doc/notes/layout-parasitics.md) records.
+tia_front passes DRC (the kit's KLayout deck), LVS and the kit's antenna deck (`make antenna`,
+which signoff does not run), and its own configuration ends in SIGNOFF PASS. The layout is in
+[doc/plots/layout_tia_front.png](doc/plots/layout_tia_front.png). M1 and its replica are in
+common centroid, and the other devices share rows with their replicas in halves of their own,
+which took the wiring on `in` from 50.7 to 24.8 fF and every supply lane to twice its current at
+ff_hot ([doc/notes/layout-parasitics.md](doc/notes/layout-parasitics.md),
+[doc/notes/layout-current.md](doc/notes/layout-current.md)).
 
-The noise row is not met after three attempts on the revised design. It is the one row listed
-in [signoff/pending](signoff/pending), with its figures and the shares that limit it
-([doc/notes/input-noise.md](doc/notes/input-noise.md)), so `signoff run signoff/tia.toml` ends
-in SIGNOFF OPEN. The model's long PRBS eyes (`make eye-long`, outside CI) are recorded with
-their failures in [doc/notes/long-eyes.md](doc/notes/long-eyes.md).
+The input stage's load is an active inductor: R8 (1.15 kohm) and C5 (about 20 fF) on the gates
+of M5. Against the same stage with R8 shorted it raises the bandwidth with the one level at
+ss_hot from 722 to 858 MHz and costs 286 nA of noise at tt in quadrature
+([doc/notes/active-inductor.md](doc/notes/active-inductor.md)). The wake releases the stages in
+an order that keeps every node inside the rails; outp - outn swings from -344 to +414 mV before
+ready rises ([doc/notes/wake-release.md](doc/notes/wake-release.md)).
+
+The noise row is not met, and the locked limits carry it as out of reach after three recorded
+attempts. It is the one row listed in [signoff/pending](signoff/pending), with its figures and
+the shares that limit it ([doc/notes/input-noise.md](doc/notes/input-noise.md)), so `signoff run
+signoff/tia.toml` ends in SIGNOFF OPEN. The crossings outside the corners, run once on the drawn
+core, hold every row but the noise and the headroom and VDS - VDSAT of slow transistors with
+fast passives, which are listed too ([doc/notes/crossings.md](doc/notes/crossings.md)). The
+model's long PRBS eyes (`make eye-long`, outside CI) are recorded with their failures in
+[doc/notes/long-eyes.md](doc/notes/long-eyes.md), from a run before the active-inductor load.
 
 Five planted faults are patches that signoff applies to copies, and each fails its row in the
 same run:

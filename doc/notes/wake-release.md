@@ -62,6 +62,7 @@ redrawn core with the final active-inductor load (`signoff sim signoff/tia.toml 
 | highest enable above vddd | enable_peak, at most 50 mV | 40.1 mV | ss_cold (`fast`, the buffer's own step) |
 | bias_en above vddd | | 2.0 mV | ff_hot |
 | largest outp - outn | printed | 414 mV | ff_hot, cnt 15 |
+| lowest outp - outn, a few ns after stage_en | | -344 mV | ff_cold (from the waveforms of the sign-off run of .ci/run at commit d5833a3) |
 | bias_en, stage_en, `fast` 10-90% rise | | 54, 79, 127 ps | ss_hot |
 | settle at 5 uA | settle_5ua, at most 200 ns | 188.0 ns | ss_hot, cnt 15 |
 | ready after settle | ready_after_settle, at least 0 | 8.4 ns | ss_cold, cnt 0, 5 uA |
@@ -69,7 +70,10 @@ redrawn core with the final active-inductor load (`signoff sim signoff/tia.toml 
 bias_en no longer rises with stage_en, since the drawn core keeps en and ren apart
 (doc/notes/layout-parasitics.md). The largest outp - outn is the count's own state (about 0.4 V,
 outp high) at every corner: the replica drives outp to its operating level while `o1` is held at
-vdd. It goes in the datasheet for the limiting amplifier, which sees it until ready rises.
+vdd. At stage_en the main stage's start kicks the difference to the other sign for a few ns, down
+to -344 mV against -455 mV before this pass. Both go in the datasheet for the limiting amplifier,
+which sees them until ready rises. A release that keeps the difference small through the count
+(both sides held, or the gain stage's outputs joined until stage_en) was not tried.
 
 ## Phase of pd
 
