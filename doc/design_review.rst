@@ -279,7 +279,7 @@ what is planned and their last column says so. Rows are those of signoff/tia.tom
      - Antenna violation on ``ren`` that the sign-off's DRC does not run
      - medium
      - the kit's antenna deck failed Ant.b at the M10R gate: ratio 205 against 200
-     - ``ren`` to M10R routed short (worst ratio now 117); the kit's antenna deck runs on every
+     - ``ren`` to M10R routed short (worst ratio 117 on the drawing of commit 462c65b); the kit's antenna deck runs on every
        drawn cell as a check of the project's own
      - ``make antenna`` in ``make test`` (tools/antenna.tcl, tests/antenna.test); the tool_antenna
        row of signoff/pending

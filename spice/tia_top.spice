@@ -17,13 +17,13 @@ aseqout [dbias_en dstage_en dfast dready] [bias_en_bridge stage_en_bridge fast_b
 * ENABLE BUFFERS
 * The kit's cells on vddd, so that their current stays out of the analog supply. Each keeps its
 * 10-90% edge within 200 ps at ss_hot into its gates and 10 fF of wire (wake bench, ss_hot).
-* bias_en: 9.9 um of gate in tia_bias and 0.8 um on ren in tia_front, 71 ps. buf_8, because
-* stage_en couples into it in the drawn core and a weaker driver lets it rise above vddd.
+* bias_en: 9.9 um of gate in tia_bias and 0.8 um on ren in tia_front, 54 ps. buf_8, chosen when
+* stage_en still coupled into ren in the drawn core and a weaker driver let it rise above vddd.
 xdrive_bias_en bias_en bias_en_bridge vddd vss sg13g2_buf_8
-* stage_en: 2.8 um on en in tia_front, 104 ps
+* stage_en: 2.8 um on en in tia_front, 79 ps
 xdrive_stage_en stage_en stage_en_bridge vddd vss sg13g2_buf_4
 * fast: the boost switches and their inverter in tia_bias and the filter switch and its inverter
-* in tia_gain, 23 um, 126 ps. buf_8 is faster but its output jumps 62 mV above vddd at ss_cold
+* in tia_gain, 23 um, 127 ps. buf_8 is faster but its output jumps 62 mV above vddd at ss_cold
 * just before it falls.
 xdrive_fast fast fast_bridge vddd vss sg13g2_buf_4
 
