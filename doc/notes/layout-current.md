@@ -13,8 +13,9 @@ prints each junction's cut count to build/layout/draw.log. Magic writes 0.19 um 
 Currents are those of the devices at ff_hot and 5 uA (the lowest photocurrent, where M1 and M5
 carry most), from an operating point of the receiver deck of the front bench with tia_front's
 schematic (ngspice, `show all : ids`, working tree at commit 4ade051; the release inverters M22
-to M25, drawn later, carry no current while awake). The margin is the smaller of the lane's and
-the cuts' limits over the current.
+to M25, drawn later, carry no current while awake). The lanes are those of the drawing at commit
+e225532, where each M1 row's replica unit (half of M1R's current) has lanes of its own on its
+gate side. The margin is the smaller of the lane's and the cuts' limits over the current.
 
 | Lane | Rows | Current (uA) | Width (um) | Cuts | Lane limit (mA) | Cut limit (mA) | Margin |
 |---|---|---|---|---|---|---|---|
@@ -33,10 +34,11 @@ the cuts' limits over the current.
 | `in` | M1, facing rows | 323 | 0.35 | 3 | 0.7 | 1.2 | 2.2 |
 | `in` | M2, facing rows | 92 | 0.3 | 3 | 0.6 | 1.2 | 6.5 |
 | `inr` | M4, facing rows | 210 | 0.3 | 2 | 0.6 | 0.8 | 2.9 |
-| `inr` | M1, facing rows | 164 | 0.3 | 1 | 0.6 | 0.4 | 2.4 |
+| `inr` | M1, each row's gate side | 82 | 0.3 | 1 | 0.6 | 0.4 | 4.9 |
 | `o1` | M1, facing rows | 323 | 0.35 | 2 | 0.7 | 0.8 | 2.2 |
 | `o1` | M5 | 323 | 0.4 | 2 | 0.8 | 0.8 | 2.5 |
-| `o1r` | M1, M5 | 164 | 0.3 | 1 | 0.6 | 0.4 | 2.4 |
+| `o1r` | M1, each row's gate side | 82 | 0.3 | 1 | 0.6 | 0.4 | 4.9 |
+| `o1r` | M5 | 164 | 0.3 | 1 | 0.6 | 0.4 | 2.4 |
 | `x` | M6 | 92 | 0.3 | 1 | 0.6 | 0.4 | 4.4 |
 | `x` | M2, each row | 46 | 0.3 | 1 | 0.6 | 0.4 | 8.7 |
 
